@@ -1,0 +1,42 @@
+# Cessa build, benches and tests
+
+PDK_ROOT ?= /opt/pdk
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_PORTS := clk rst_n cmp done sel cal ratio start trim_4 trim_3 trim_2 trim_1 trim_0 cal_done
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all logic harvest test pytest signoff clean
+
+all: logic
+
+logic: build/rtl/cessa_ctrl.vvp build/logic/cessa_ctrl.spice
+
+build/rtl/cessa_ctrl.vvp: rtl/cessa_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+build/logic/cessa_ctrl.v: rtl/cessa_ctrl.sv logic/synth.tcl
+	mkdir -p $(@D)
+	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/synth.tcl > /dev/null
+
+build/logic/cessa_ctrl.spice: build/logic/cessa_ctrl.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --ports "$(CTRL_PORTS)"
+
+harvest: logic
+	signoff sim signoff/cessa.toml harvest --corner $(CORNER)
+	$(PYTHON) -m cessa.plot_flip build/signoff/cessa.sim.harvest doc/flip.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	signoff run signoff/cessa.toml
+
+test: logic pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurements and parameter extraction for the Cessa benches."""
