@@ -1,17 +1,32 @@
 * Cessa top level
 
-.subckt cessa vp vn cf1t cf1b cf2t cf2b cf3t cf3b vrect vhv vdd vss clk rst_n cal_done
-
-* Rectifier and reference
-xrect vp vn vrect vss rectifier
+* Reference, comparator, trim, phases and the logic behind kit buffers
+.subckt cessa_control vp vn e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb vdd vss clk rst_n cal_done
 xbias izcd idac iphase vdd vss bias
-
-* Comparator and trim
 xzcd vp vn sel cal ratio izcd ntrim cmp vdd vss zcd
 xdac trim0 trim1 trim2 trim3 trim4 idac ntrim vdd vss trim_dac
-
-* Phases
 xphase start sel iphase e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb done vdd vss phase_gen
+
+xbclk clk vss vss vdd vdd clk_l sky130_fd_sc_hd__buf_1
+xbrst rst_n vss vss vdd vdd rst_l sky130_fd_sc_hd__buf_1
+xbcmp cmp vss vss vdd vdd cmp_l sky130_fd_sc_hd__buf_1
+xbdone done vss vss vdd vdd done_l sky130_fd_sc_hd__buf_1
+xctrl clk_l rst_l cmp_l done_l sel_l cal_l ratio_l start_l t4_l t3_l t2_l t1_l t0_l cal_done_l vdd vss cessa_ctrl
+xbsel sel_l vss vss vdd vdd sel sky130_fd_sc_hd__buf_1
+xbcal cal_l vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
+xbratio ratio_l vss vss vdd vdd ratio sky130_fd_sc_hd__buf_1
+xbstart start_l vss vss vdd vdd start sky130_fd_sc_hd__buf_1
+xbt4 t4_l vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xbt3 t3_l vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xbt2 t2_l vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xbt1 t1_l vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xbt0 t0_l vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xbcd cal_done_l vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_1
+.ends cessa_control
+
+.subckt cessa vp vn cf1t cf1b cf2t cf2b cf3t cf3b vrect vhv vdd vss clk rst_n cal_done
+xrect vp vn vrect vss rectifier
+xcontrol vp vn e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb vdd vss clk rst_n cal_done cessa_control
 
 * Drivers, one per switch
 xd1tp e1tp on1tp off1tp vdd vhv vss ls_driver
@@ -29,28 +44,9 @@ xd3bn e3bn on3bn off3bn vdd vhv vss ls_driver
 xdsa esa onsa offsa vdd vhv vss ls_driver
 xdsb esb onsb offsb vdd vhv vss ls_driver
 
-* Switches
 xsw vp vn cf1t cf1b cf2t cf2b cf3t cf3b
 + on1tp off1tp on1tn off1tn on1bp off1bp on1bn off1bn
 + on2tp off2tp on2tn off2tn on2bp off2bp on2bn off2bn
 + on3tp off3tp on3tn off3tn on3bp off3bp on3bn off3bn
 + onsa offsa onsb offsb vhv vdd vss switch_network
-
-* Logic behind kit buffers
-xbclk clk vss vss vdd vdd clk_l sky130_fd_sc_hd__buf_1
-xbrst rst_n vss vss vdd vdd rst_l sky130_fd_sc_hd__buf_1
-xbcmp cmp vss vss vdd vdd cmp_l sky130_fd_sc_hd__buf_1
-xbdone done vss vss vdd vdd done_l sky130_fd_sc_hd__buf_1
-xctrl clk_l rst_l cmp_l done_l sel_l cal_l ratio_l start_l t4_l t3_l t2_l t1_l t0_l cal_done_l vdd vss cessa_ctrl
-xbsel sel_l vss vss vdd vdd sel sky130_fd_sc_hd__buf_1
-xbcal cal_l vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
-xbratio ratio_l vss vss vdd vdd ratio sky130_fd_sc_hd__buf_1
-xbstart start_l vss vss vdd vdd start sky130_fd_sc_hd__buf_1
-xbt4 t4_l vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1
-xbt3 t3_l vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_1
-xbt2 t2_l vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
-xbt1 t1_l vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
-xbt0 t0_l vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
-xbcd cal_done_l vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_1
-
 .ends cessa

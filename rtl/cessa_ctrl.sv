@@ -146,7 +146,8 @@ module cessa_ctrl #(
       last_armed <= armed_fire;
       if (armed_fire) begin
         restarts <= '0;
-        if (last_armed) period <= timer;
+        // A conduction window far shorter than the source's half period is not a period.
+        if (last_armed && timer > 10'(DEFAULT_HALF / 2)) period <= timer;
       end else if (restarts == 2'(SLIP_AFTER)) begin
         // Several restarts in a row without conduction: slip the polarity once.
         restarts <= '0;

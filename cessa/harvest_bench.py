@@ -1,0 +1,212 @@
+"""Whole-circuit harvest bench: finds its own steady-state preset, then runs five zero crossings from reset."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import flips as flipping
+from . import waves
+from .report import figure
+
+FREQUENCY = 22.0
+SOURCE_AMPLITUDE = 2.075e-6
+HARVESTER_CAPACITANCE = 10e-9
+HARVESTER_RESISTANCE = 20e6
+FLIP_CAPACITANCE = 47e-9
+STORAGE_CAPACITANCE = 2.1e-6
+START_PHASE = 100.0
+DIODE_DROP = 0.3
+IDEAL_FRACTIONS = (0.712, 0.475, 0.237)
+HELD_PERCENT = 0.5
+CLOCK_PERIOD = 1 / 32768
+RESET_RELEASE = 3 * CLOCK_PERIOD
+
+START = "xdut.xcontrol.start"
+DONE = "xdut.xcontrol.done"
+SAVED = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", START, DONE, "cal_done"]
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+DECK = """* harvest run {name}
+.include "{header}"
+.include "{netlist}"
+.include "{kit}"
+.include "{root}/cells/cessa.spice"
+.include "{logic}"
+
+* Harvester
+ip vn vp sin(0 {amplitude} {frequency} 0 0 {phase})
+cp vp vn {cp}
+rp vp vn {rp}
+
+* Flip capacitors with their series resistance
+cf1 cf1t cf1s 47n
+rf1 cf1s cf1b 1
+cf2 cf2t cf2s 47n
+rf2 cf2s cf2b 1
+cf3 cf3t cf3s 47n
+rf3 cf3s cf3b 1
+
+* Storage, load and the rails
+cs vrect 0 2.1u
+rl vrect 0 {load}
+vhvm vrect vhv 0
+vdds vdds 0 {{vdd}}
+rdds vdds vdd 1
+cdd vdd 0 100n
+
+* Clock and reset through 1 kOhm with 20 ns edges
+vclk clks 0 pulse(0 {{vdd}} 10u 20n 20n {clock_high} {clock_period})
+rclk clks clk 1k
+vrst rsts 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+rrst rsts rst_n 1k
+
+xdut vp vn cf1t cf1b cf2t cf2b cf3t cf3b vrect vhv vdd 0 clk rst_n cal_done cessa
+
+.ic v(vp)={vp} v(vn)={vn} v(vrect)={vrect} {capacitor_ic}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved} i(vdds) i(vhvm)
+tran 2u {stop} 0 4u
+wrdata {name}.txt {saved} i(vdds) i(vhvm)
+.endc
+.end
+"""
+
+
+def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice"):
+    root = os.getcwd()
+    high = vrect + 0.05
+    capacitor_ic = " ".join(
+        f"v(cf{n}t)={high:.6g} v(cf{n}b)={high - value:.6g}" for n, value in zip(flipping.CAPACITORS, presets)
+    )
+    return DECK.format(
+        name=name, logic=logic, kit=os.path.expandvars(KIT_CELLS), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+        amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY, phase=START_PHASE, cp=HARVESTER_CAPACITANCE,
+        rp=HARVESTER_RESISTANCE, load=f"{load:.6g}", clock_high=f"{CLOCK_PERIOD / 2 - 20e-9:.6g}",
+        clock_period=f"{CLOCK_PERIOD:.9g}", release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
+        vp=f"{high:.6g}", vn=f"{-DIODE_DROP:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
+        saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}",
+    )
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if done.returncode != 0 or "simulation(s) aborted" in output or "Timestep too small" in output:
+        raise RuntimeError(f"ngspice failed in {name}; see {log}")
+    return waves.read(folder / f"{name}.txt")
+
+
+def link_logic(folder):
+    """Link the logic's Icarus image into the run folder, where the cosim model finds it."""
+    image = Path("build/rtl/cessa_ctrl.vvp").resolve()
+    if not image.is_file():
+        raise FileNotFoundError(f"{image} is not built; run make logic")
+    link = folder / "cessa_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = Path("cells/cessa_ctrl_cosim.spice").read_text()
+    if "$ROOT/build/rtl/cessa_ctrl.vvp" not in text:
+        raise ValueError("cells/cessa_ctrl_cosim.spice no longer names the image that this bench links")
+    (folder / "cessa_ctrl_cosim.spice").write_text(text.replace("$ROOT/build/rtl/cessa_ctrl.vvp", "./cessa_ctrl.vvp"))
+
+
+def first_load(vrect, coefficient=0.68):
+    """Load that takes the harvested current of a flip with this coefficient, to start the search."""
+    swing = 2 * SOURCE_AMPLITUDE / (2 * math.pi * FREQUENCY)
+    needed = HARVESTER_CAPACITANCE * (1 - coefficient) * (vrect + 2 * DIODE_DROP)
+    lost = 0.7 * vrect / HARVESTER_RESISTANCE / (2 * FREQUENCY)
+    charge = max(swing - needed - lost, 1e-9)
+    return vrect / (charge * 2 * FREQUENCY)
+
+
+def next_load(record, first, second, load):
+    """Load that holds vrect where it was, from the storage charge between two flips."""
+    time, vrect = record.time, record["vrect"]
+    mean = waves.mean(time, vrect, first, second)
+    change = waves.at(time, vrect, second) - waves.at(time, vrect, first)
+    current = mean / load + STORAGE_CAPACITANCE * change / (second - first)
+    if current <= 0:
+        raise waves.WaveError("the storage capacitor lost charge between two flips, so no load holds vrect")
+    return mean / current
+
+
+def power(record, first, second):
+    """Mean power drawn from vdd and vhv between two times, in nW."""
+    time = record.time
+    drawn_vdd = -record["vdd"] * record["i(vdds)"]
+    drawn_vhv = record["vhv"] * record["i(vhvm)"]
+    return waves.mean(time, drawn_vdd, first, second) * 1e9, waves.mean(time, drawn_vhv, first, second) * 1e9
+
+
+def main(argv):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vrect = float(os.environ["SIGNOFF_VRECT"])
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    measuring_power = argv[1:] == ["power"]
+    link_logic(folder)
+
+    half = 0.5 / FREQUENCY
+    height = vrect + 2 * DIODE_DROP
+    presets = [fraction * height for fraction in IDEAL_FRACTIONS]
+    load = first_load(vrect)
+    crossings = flipping.source_zero_crossings(START_PHASE, FREQUENCY, 1.0)
+
+    # Preset search: two flips from the ideal preset, then the fixed point of each capacitor
+    record = simulate(folder, "preset", deck("preset", vrect, presets, load, crossings[1] + 2e-3))
+    found = flipping.find_flips(record, level, START, DONE)
+    if len(found) < 2:
+        raise waves.WaveError(f"the preset run made {len(found)} flips, and two are needed")
+    presets = [flipping.fixed_point([start, found[0].capacitors[n], found[1].capacitors[n]]) for n, start in enumerate(presets)]
+    load = next_load(record, found[0].end, found[1].end, load)
+    print(f"preset from the first run: {', '.join(f'{value:.4f} V' for value in presets)}, load {load / 1e6:.3f} MOhm")
+
+    if measuring_power:
+        # One source period between the first and third flips, with the logic as kit cells
+        logic = Path("build/logic/cessa_ctrl.spice").resolve()
+        if not logic.is_file():
+            raise FileNotFoundError(f"{logic} is not built; run make logic")
+        (folder / "logic.spice").write_text(f'.include "{logic}"\n')
+        record = simulate(folder, "power", deck("power", vrect, presets, load, crossings[2] + 2e-3, "logic.spice"))
+        found = flipping.find_flips(record, level, START, DONE)
+        if len(found) < 3:
+            raise waves.WaveError(f"the power run made {len(found)} flips, and three are needed for one source period")
+        from_vdd, from_vhv = power(record, found[0].start, found[2].start)
+        figure("power_vdd_nw", from_vdd)
+        figure("power_vhv_nw", from_vhv)
+        figure("power_nw", from_vdd + from_vhv)
+        return 0
+
+    # Five zero crossings from reset
+    stop = crossings[4] + 2.5e-3
+    record = simulate(folder, "harvest", deck("harvest", vrect, presets, load, stop))
+    found = flipping.find_flips(record, level, START, DONE)
+    crossings = [crossing for crossing in crossings if crossing <= stop]
+    for flip in found:
+        print(f"flip at {flip.start * 1e3:.3f} ms: {flip.before:.4f} V to {flip.after:.4f} V, coefficient {flip.coefficient:.4f}")
+    figure("missed_flips", flipping.missed(crossings, found, half))
+    delays = flipping.fire_delays(crossings, found, half)
+    if delays:
+        figure("fire_delay_us", max(delays) * 1e6)
+    figure("vrect_end", waves.at(record.time, record["vrect"], record.time[-1]))
+    if len(found) >= 2:
+        drift = flipping.drift(presets, found[-1].capacitors)
+        figure("capacitor_drift_pct", drift)
+        if drift <= HELD_PERCENT:
+            for flip in found[-2:]:
+                figure("flip_coefficient", flip.coefficient)
+        else:
+            print(f"no flip_coefficient: a capacitor drifted {drift:.3f}% from its preset, more than {HELD_PERCENT}%")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

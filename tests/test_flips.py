@@ -1,0 +1,88 @@
+import math
+
+import numpy as np
+import pytest
+
+from cessa import flips
+from cessa.waves import WaveError, Waves
+
+
+def record(events, stop=10e-3, points=20001):
+    """A harvester that holds +before and steps to after during each (start, done_fall, before, after) event."""
+    time = np.linspace(0, stop, points)
+    harvester = np.full_like(time, events[0][2])
+    start = np.zeros_like(time)
+    done = np.zeros_like(time)
+    for rise, fall, before, after in events:
+        start[(time >= rise) & (time < fall - 50e-6)] = 1.8
+        done[(time >= fall - 100e-6) & (time < fall)] = 1.8
+        harvester[time >= rise] = before
+        harvester[time >= fall] = after
+    columns = {"time": time, "vp": harvester, "vn": np.zeros_like(time), "start": start, "done": done}
+    for n, value in zip("123", (2.0, 1.4, 0.7)):
+        columns[f"cf{n}t"] = np.full_like(time, 3.0)
+        columns[f"cf{n}b"] = np.full_like(time, 3.0 - value)
+    return Waves(columns)
+
+
+def test_finds_each_flip_and_its_coefficient():
+    found = flips.find_flips(record([(1e-3, 1.6e-3, 3.0, -2.0), (5e-3, 5.6e-3, -2.0, 1.3)]), 0.9)
+    assert len(found) == 2
+    assert found[0].coefficient == pytest.approx(2.0 / 3.0, abs=1e-6)
+    assert found[1].coefficient == pytest.approx(0.65, abs=1e-6)
+    assert found[0].start == pytest.approx(1e-3, abs=1e-6)
+    assert found[0].capacitors == pytest.approx((2.0, 1.4, 0.7))
+
+
+def test_a_flip_that_keeps_its_sign_is_not_complete():
+    flip = flips.Flip(0, 1, 3.0, 0.5, (0, 0, 0))
+    assert not flip.complete
+    assert flips.Flip(0, 1, 3.0, -0.5, (0, 0, 0)).complete is False
+    assert flips.Flip(0, 1, -3.0, 2.0, (0, 0, 0)).complete
+
+
+def test_zero_crossings_of_the_source():
+    crossings = flips.source_zero_crossings(100.0, 22.0, 0.05)
+    period = 1 / 22.0
+    assert crossings == pytest.approx([80 / 360 * period, 260 / 360 * period])
+
+
+def test_missed_counts_crossings_without_a_flip_in_either_order():
+    half = 10e-3
+    good = flips.Flip(10.2e-3, 10.8e-3, 3.0, -2.1, (0, 0, 0))
+    late = flips.Flip(25e-3, 25.5e-3, -3.0, 2.1, (0, 0, 0))
+    assert flips.missed([10e-3, 20e-3], [good, late], half) == 1
+    assert flips.missed([20e-3, 10e-3], [late, good], half) == 1
+    assert flips.missed([10e-3], [good], half) == 0
+
+
+def test_fire_delays_measure_from_the_crossing():
+    half = 10e-3
+    found = [flips.Flip(10.3e-3, 11e-3, 3.0, -2.0, (0, 0, 0)), flips.Flip(20.1e-3, 21e-3, -3.0, 2.0, (0, 0, 0))]
+    assert flips.fire_delays([10e-3, 20e-3], found, half) == pytest.approx([0.3e-3, 0.1e-3])
+
+
+def test_fixed_point_of_a_known_relaxation():
+    target, relax = 2.35, 0.88
+    series = [3.0]
+    for _ in range(2):
+        series.append(target + relax * (series[-1] - target))
+    assert flips.fixed_point(series) == pytest.approx(target, abs=1e-9)
+    rising = [1.0]
+    for _ in range(2):
+        rising.append(target + relax * (rising[-1] - target))
+    assert flips.fixed_point(rising) == pytest.approx(target, abs=1e-9)
+
+
+def test_fixed_point_needs_three_finite_values():
+    with pytest.raises(WaveError):
+        flips.fixed_point([1.0, 2.0])
+    with pytest.raises(WaveError):
+        flips.fixed_point([1.0, math.nan, 2.0])
+
+
+def test_drift_is_the_worst_relative_change():
+    assert flips.drift([2.0, 1.0], [2.01, 0.98]) == pytest.approx(2.0)
+    assert flips.drift([1.0, 2.0], [0.98, 2.01]) == pytest.approx(2.0)
+    with pytest.raises(WaveError):
+        flips.drift([1.0], [1.0, 2.0])
