@@ -76,7 +76,7 @@ module tb_cessa_ctrl;
     // Calibration over the trim range
     foreach (offsets[i]) begin
       reset_and_calibrate(offsets[i], cycles);
-      check(!$isunknown({sel, cal, ratio, start, trim, cal_done}), "no unknown output after reset");
+      check((^{sel, cal, ratio, start, trim, cal_done}) !== 1'bx, $sformatf("no unknown output after reset (%b %b %b %b %b %b)", sel, cal, ratio, start, trim, cal_done));
       residual = offsets[i] - (real'(trim) - 16.0) * LSB_MV;
       check(cycles == 53, $sformatf("cal_done after %0d cycles", cycles));
       check(residual > -0.01 && residual < LSB_MV + 0.01, $sformatf("residual %0.2f mV at offset %0.1f", residual, offsets[i]));
