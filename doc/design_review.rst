@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work, and reviewed again later by reading the plan and
+the specification. Each finding below was shown with a concrete failing case. The table gives
+the fix that the design carries and the test or run that covers it. Where that test is still to
+come, the entry says so and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At tt and 3.3 V the rectifier diode still drops about 0.25 V when its current reverses, so
+       a comparator at 0 V fires about 30 degrees late and the gain at a coefficient of 0.60
+       falls to about 4.
+     - blocker
+     - The comparator fires at about -150 mV, set by the operating ratio after the search.
+     - harvest (``fire_delay_us`` from each source zero crossing), offset (operating
+       threshold). The model's agreement is still to come.
+   * - R2
+     - A missed or wrong-polarity flip leaves the harvester swinging 3 V inside a bridge that
+       needs 4.6 V or more, so harvesting stops for good.
+     - blocker
+     - The probe repeats until a terminal reads below threshold, and a restart flip is fired
+       when nothing arms within a measured half period.
+     - ``tests/logic/tb_cessa_ctrl.sv`` (restart, probe with nothing conducting). The cases
+       around the model and a restart on transistors are still to come.
+   * - R3
+     - At ss, 0 C and 2 V no plain NMOS, PMOS or transmission gate conducts from about 0.8 to
+       1.15 V, so capacitor 2 stalls in c2.
+     - blocker
+     - Bottom-plate switches are bootstrapped NMOS, top-plate and short switches PMOS with wells
+       on vhv.
+     - switch_ron (own row), flip_coefficient at ss_cold and 2 V.
+   * - R4
+     - Preset at the lossless voltages, a design whose true steady state is 0.596 reads 0.62.
+     - serious
+     - The harvest bench finds its own preset from a first run, and prints no coefficient
+       unless every flip capacitor ends within 0.5% of its preset.
+     - harvest (``capacitor_drift_pct``), ``tests/test_flips.py`` (fixed point of a known
+       relaxation).
+   * - R5
+     - Through d_cosim the flip-flops draw nothing from vdd.
+     - serious
+     - The power bench runs the logic as its synthesised kit-cell netlist. Clock gating leaves
+       15 flip-flops clocked after calibration.
+     - power
+   * - R6
+     - A kit gate reading a starved ramp or the comparator output draws microamps for tens of
+       microseconds, about 0.7 uW in all.
+     - serious
+     - Every reader of a slow node is current-limited.
+     - power, phase_timing (``energy_nj``)
+   * - R7
+     - With 5 nA branches the search does not settle, and the trimmed offset reaches 3 to 3.7 mV.
+     - serious
+     - 20 nA branches and DAC, an LSB of 1.5 to 2 mV, 12 cycles of settling and 8 cycles a bit.
+     - offset (20 samples at 0 C and 70 C), calibration
+   * - R8
+     - With Rp = 10 MOhm a design at 0.60 stops conducting at vrect 5 V.
+     - serious
+     - The bench harvester has Rp = 20 MOhm with Ip = 2.075 uA.
+     - harvest at vrect 5 V, every corner
+   * - R9
+     - While vdd ramps with vrect charged no level shifter is defined, and one stray switch can
+       short the harvester or pull a plate below ground.
+     - serious
+     - A vhv-side clamp holds every driver off while vdd is below about 1.2 V.
+     - power_up (own row, 1 us and 1 ms ramps)
+   * - R10
+     - The rectifier PMOS sees vrect + Vd across its gate.
+     - minor
+     - Vd is held to 0.35 V at ss, and the port range to 5.35 V.
+     - harvest (``gate_oxide_v``, own row at vrect 5 V), rectifier_drop
+   * - R11
+     - A current ratio would leave the trim 64 times weaker in operation.
+     - serious
+     - The ratio changes the reference width at constant branch current.
+     - offset
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss, 0 C, vdd 1.6 V and vrect 5 V the body effect lifts the boosted NMOS threshold to
+       1.7 to 1.9 V, so the bottom-plate switch of capacitor 3 does not conduct in c3.
+     - blocker
+     - A PMOS with its well on vhv is placed in parallel with each boosted bottom-plate NMOS.
+     - switch_ron at ss_cold with vrect 2, 3.3 and 5 V
+   * - S2
+     - Reset released while the harvester does not conduct: the probe repeats for ever and the
+       chip never flips.
+     - blocker
+     - The restart timer runs during the probe from a default half period (745 cycles) plus a
+       sixteenth, so the attempts sweep the source phase, and each attempt fires with the
+       selection that the probe holds.
+     - ``tests/logic/tb_cessa_ctrl.sv`` (probe with nothing conducting). A whole-circuit case
+       from reset with a free-running harvester and empty flip capacitors is still to come.
+   * - S3
+     - The trimmed offset read at the search ratio passes while the operating threshold is off
+       by several mV, since the ratio devices bring mismatch that the search never saw.
+     - serious
+     - The offset row also holds the operating threshold of each sample to the mismatch-free
+       one, and the ratio device is sized for it.
+     - offset (``offset_trimmed_mv`` at both ratios)
+   * - S4
+     - A restart that toggles sel fires the wrong polarity twice in a row at vrect 5 V.
+     - serious
+     - A restart fires with the present selection and lets done toggle it. After four restarts
+       in a row without arming, the polarity slips once.
+     - ``tests/logic/tb_cessa_ctrl.sv`` (restart keeps the selection, one slip in five). An
+       unarmed half cycle at vrect 5 V on transistors is still to come.
