@@ -30,10 +30,12 @@ xdut vp vn cf1t cf1b cf2t cf2b cf3t cf3b vrect vhv vdd 0 clk rst_n cal_done cess
 
 .ic v(vrect)={vrect} v(vp)={vrect*0.8} v(vn)={vrect*0.3} v(cf1t)={vrect} v(cf1b)={vrect*0.3} v(cf2t)={vrect} v(cf2b)={vrect*0.5} v(cf3t)={vrect} v(cf3b)={vrect*0.75}
 
+.option klu bypass=1 chgtol=1e-13
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rst_n) v(cal_done) v(xdut.xcontrol.trim4) v(xdut.xcontrol.trim3) v(xdut.xcontrol.trim2) v(xdut.xcontrol.trim1) v(xdut.xcontrol.trim0) v(xdut.xcontrol.start)
+save v(clk) v(rst_n) v(cal_done) v(xdut.xcontrol.xsense.trim4) v(xdut.xcontrol.xsense.trim3) v(xdut.xcontrol.xsense.trim2) v(xdut.xcontrol.xsense.trim1) v(xdut.xcontrol.xsense.trim0) v(xdut.xcontrol.start)
 tran 1u 2.2m 0 2u
-wrdata calibration.txt v(clk) v(rst_n) v(cal_done) v(xdut.xcontrol.trim4) v(xdut.xcontrol.trim3) v(xdut.xcontrol.trim2) v(xdut.xcontrol.trim1) v(xdut.xcontrol.trim0) v(xdut.xcontrol.start)
+wrdata calibration.txt v(clk) v(rst_n) v(cal_done) v(xdut.xcontrol.xsense.trim4) v(xdut.xcontrol.xsense.trim3) v(xdut.xcontrol.xsense.trim2) v(xdut.xcontrol.xsense.trim1) v(xdut.xcontrol.xsense.trim0) v(xdut.xcontrol.start)
 .endc

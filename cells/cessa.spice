@@ -1,11 +1,10 @@
 * Cessa top level
 
-* Reference, comparator, trim, phases and the logic behind kit buffers
-.subckt cessa_control vp vn e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb vdd vss clk rst_n cal_done
+* Reference, comparator, trim and the logic behind kit buffers
+.subckt cessa_sense vp vn sel start done iphase vdd vss clk rst_n cal_done
 xbias izcd idac iphase vdd vss bias
 xzcd vp vn sel cal ratio izcd ntrim cmp vdd vss zcd
 xdac trim0 trim1 trim2 trim3 trim4 idac ntrim vdd vss trim_dac
-xphase start sel iphase e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb done vdd vss phase_gen
 
 xbclk clk vss vss vdd vdd clk_l sky130_fd_sc_hd__buf_1
 xbrst rst_n vss vss vdd vdd rst_l sky130_fd_sc_hd__buf_1
@@ -22,6 +21,12 @@ xbt2 t2_l vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
 xbt1 t1_l vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
 xbt0 t0_l vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
 xbcd cal_done_l vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_1
+.ends cessa_sense
+
+* The above with the phase generator
+.subckt cessa_control vp vn e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb vdd vss clk rst_n cal_done
+xsense vp vn sel start done iphase vdd vss clk rst_n cal_done cessa_sense
+xphase start sel iphase e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb done vdd vss phase_gen
 .ends cessa_control
 
 .subckt cessa vp vn cf1t cf1b cf2t cf2b cf3t cf3b vrect vhv vdd vss clk rst_n cal_done

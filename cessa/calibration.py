@@ -36,7 +36,7 @@ def main():
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     record = waves.read(folder / "calibration.txt")
     figure("cycles", cycles_to_done(record, level))
-    names = [f"xdut.xcontrol.trim{bit}" for bit in range(4, -1, -1)]
+    names = [f"xdut.xcontrol.xsense.trim{bit}" for bit in range(4, -1, -1)]
     figure("trim_code", code(record, level, names, record.time[-1]))
     starts = waves.crossings(record.time, record["xdut.xcontrol.start"], level, +1)
     figure("flips_during_calibration", len(starts))

@@ -2,12 +2,13 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 from . import flips as flipping
-from . import waves
+from . import oxide, waves
 from .report import figure
 
 FREQUENCY = 22.0
@@ -17,6 +18,7 @@ HARVESTER_RESISTANCE = 20e6
 FLIP_CAPACITANCE = 47e-9
 STORAGE_CAPACITANCE = 2.1e-6
 START_PHASE = 100.0
+PRESET_PHASE = 150.0
 DIODE_DROP = 0.3
 IDEAL_FRACTIONS = (0.712, 0.475, 0.237)
 HELD_PERCENT = 0.5
@@ -25,6 +27,7 @@ RESET_RELEASE = 3 * CLOCK_PERIOD
 
 START = "xdut.xcontrol.start"
 DONE = "xdut.xcontrol.done"
+PINS = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", "0", "clk", "rst_n", "cal_done"]
 SAVED = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", START, DONE, "cal_done"]
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -62,22 +65,25 @@ rclk clks clk 1k
 vrst rsts 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
 rrst rsts rst_n 1k
 
-xdut vp vn cf1t cf1b cf2t cf2b cf3t cf3b vrect vhv vdd 0 clk rst_n cal_done cessa
+xdut {pins} cessa
 
+* A charge tolerance of 0.1 pC keeps the step from collapsing at every clock edge, far below the nC that a flip moves.
+.option klu bypass=1 chgtol=1e-13 {accuracy}
 .ic v(vp)={vp} v(vn)={vn} v(vrect)={vrect} {capacitor_ic}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save {saved} i(vdds) i(vhvm)
-tran 2u {stop} 0 4u
+save {saved} i(vdds) i(vhvm) {extra}
+tran 2u {stop} 0 20u
 wrdata {name}.txt {saved} i(vdds) i(vhvm)
+{measures}
 .endc
 .end
 """
 
 
-def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice"):
+def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measures=(), extra=(), phase=START_PHASE, accuracy=""):
     root = os.getcwd()
     high = vrect + 0.05
     capacitor_ic = " ".join(
@@ -85,12 +91,33 @@ def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice"):
     )
     return DECK.format(
         name=name, logic=logic, kit=os.path.expandvars(KIT_CELLS), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-        amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY, phase=START_PHASE, cp=HARVESTER_CAPACITANCE,
+        amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY, phase=phase, accuracy=accuracy, cp=HARVESTER_CAPACITANCE,
         rp=HARVESTER_RESISTANCE, load=f"{load:.6g}", clock_high=f"{CLOCK_PERIOD / 2 - 20e-9:.6g}",
         clock_period=f"{CLOCK_PERIOD:.9g}", release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
         vp=f"{high:.6g}", vn=f"{-DIODE_DROP:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
-        saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}",
+        saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
+        measures="\n".join(measures), extra=" ".join(f"v({node})" for node in extra),
     )
+
+
+def stressed_devices():
+    """The 5 V devices of the whole circuit, by the node names of this bench."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + Path("cells/cessa.spice").read_text()
+    found = oxide.devices(text, "xdut", "cessa", PINS)
+    if not found:
+        raise waves.WaveError("the netlist holds no 5 V device")
+    return found
+
+
+def measured(folder, name):
+    """name = value lines that ngspice printed in a run's log."""
+    values = {}
+    for match in re.finditer(r"(?m)^(\w+)\s+=\s+(\S+)", (folder / f"{name}.log").read_text()):
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    return values
 
 
 def simulate(folder, name, text):
@@ -160,8 +187,10 @@ def main(argv):
     load = first_load(vrect)
     crossings = flipping.source_zero_crossings(START_PHASE, FREQUENCY, 1.0)
 
-    # Preset search: two flips from the ideal preset, then the fixed point of each capacitor
-    record = simulate(folder, "preset", deck("preset", vrect, presets, load, crossings[1] + 2e-3))
+    # Preset search: two flips from the ideal preset, then the fixed point of each capacitor.
+    # It only sets the start of the run that is measured, so it starts later in the cycle and at a coarser tolerance.
+    early = flipping.source_zero_crossings(PRESET_PHASE, FREQUENCY, 1.0)
+    record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[1] + 2e-3, phase=PRESET_PHASE, accuracy="reltol=3e-3"))
     found = flipping.find_flips(record, level, START, DONE)
     if len(found) < 2:
         raise waves.WaveError(f"the preset run made {len(found)} flips, and two are needed")
@@ -185,9 +214,12 @@ def main(argv):
         figure("power_nw", from_vdd + from_vhv)
         return 0
 
-    # Five zero crossings from reset
+    # Five zero crossings from reset, with the gate-oxide stress of every 5 V device
     stop = crossings[4] + 2.5e-3
-    record = simulate(folder, "harvest", deck("harvest", vrect, presets, load, stop))
+    lines, names, nodes = oxide.measures(stressed_devices())
+    record = simulate(folder, "harvest", deck("harvest", vrect, presets, load, stop, measures=lines, extra=nodes))
+    stress, device = oxide.worst(measured(folder, "harvest"), names)
+    print(f"largest gate-oxide voltage {stress:.3f} V on {device}")
     found = flipping.find_flips(record, level, START, DONE)
     crossings = [crossing for crossing in crossings if crossing <= stop]
     for flip in found:
@@ -197,6 +229,7 @@ def main(argv):
     if delays:
         figure("fire_delay_us", max(delays) * 1e6)
     figure("vrect_end", waves.at(record.time, record["vrect"], record.time[-1]))
+    figure("gate_oxide_v", stress)
     if len(found) >= 2:
         drift = flipping.drift(presets, found[-1].capacitors)
         figure("capacitor_drift_pct", drift)
