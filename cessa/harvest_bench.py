@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import flips as flipping
-from . import oxide, waves
+from . import oxide, power, waves
 from .report import figure
 
 FREQUENCY = 22.0
@@ -19,10 +19,14 @@ FLIP_CAPACITANCE = 47e-9
 STORAGE_CAPACITANCE = 2.1e-6
 START_PHASE = 100.0
 PRESET_PHASE = 150.0
+POWER_AFTER = 25.0
 DIODE_DROP = 0.3
 IDEAL_FRACTIONS = (0.712, 0.475, 0.237)
 HELD_PERCENT = 0.5
 CLOCK_PERIOD = 1 / 32768
+# tanh spans 10% to 90% over 2.2, so this gives the sine's zero crossing a 20 ns edge
+EDGE_SHARPNESS = 2.2 / (20e-9 * 2 * math.pi / CLOCK_PERIOD)
+MAX_STEP = 4e-6
 RESET_RELEASE = 3 * CLOCK_PERIOD
 
 START = "xdut.xcontrol.start"
@@ -59,8 +63,10 @@ vdds vdds 0 {{vdd}}
 rdds vdds vdd 1
 cdd vdd 0 100n
 
-* Clock and reset through 1 kOhm with 20 ns edges
-vclk clks 0 pulse(0 {{vdd}} 10u 20n 20n {clock_high} {clock_period})
+* Clock and reset through 1 kOhm with 20 ns edges. The clock's edges are smooth (tanh of a sine),
+* so they set no breakpoint: after a breakpoint ngspice restarts at a nanosecond step and doubles it
+* back, which costs about 35 points a clock cycle over a run of 3,000 cycles.
+bclk clks 0 v = {{vdd}} / 2 * (1 + tanh({sharpness} * sin(2 * pi * {clock_frequency} * (time - 10u))))
 rclk clks clk 1k
 vrst rsts 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
 rrst rsts rst_n 1k
@@ -75,7 +81,7 @@ xdut {pins} cessa
 set wr_singlescale
 set wr_vecnames
 save {saved} i(vdds) i(vhvm) {extra}
-tran 2u {stop} 0 20u
+tran 2u {stop} 0 {max_step}
 wrdata {name}.txt {saved} i(vdds) i(vhvm)
 {measures}
 .endc
@@ -92,8 +98,7 @@ def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measu
     return DECK.format(
         name=name, logic=logic, kit=os.path.expandvars(KIT_CELLS), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
         amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY, phase=phase, accuracy=accuracy, cp=HARVESTER_CAPACITANCE,
-        rp=HARVESTER_RESISTANCE, load=f"{load:.6g}", clock_high=f"{CLOCK_PERIOD / 2 - 20e-9:.6g}",
-        clock_period=f"{CLOCK_PERIOD:.9g}", release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
+        rp=HARVESTER_RESISTANCE, load=f"{load:.6g}", sharpness=f"{EDGE_SHARPNESS:.4g}", clock_frequency=f"{1 / CLOCK_PERIOD:.9g}", max_step=f"{MAX_STEP:.3g}", release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
         vp=f"{high:.6g}", vn=f"{-DIODE_DROP:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
         saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
         measures="\n".join(measures), extra=" ".join(f"v({node})" for node in extra),
@@ -166,14 +171,6 @@ def next_load(record, first, second, load):
     return mean / current
 
 
-def power(record, first, second):
-    """Mean power drawn from vdd and vhv between two times, in nW."""
-    time = record.time
-    drawn_vdd = -record["vdd"] * record["i(vdds)"]
-    drawn_vhv = record["vhv"] * record["i(vhvm)"]
-    return waves.mean(time, drawn_vdd, first, second) * 1e9, waves.mean(time, drawn_vhv, first, second) * 1e9
-
-
 def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vrect = float(os.environ["SIGNOFF_VRECT"])
@@ -199,19 +196,28 @@ def main(argv):
     print(f"preset from the first run: {', '.join(f'{value:.4f} V' for value in presets)}, load {load / 1e6:.3f} MOhm")
 
     if measuring_power:
-        # One source period between the first and third flips, with the logic as kit cells
+        # The logic as kit cells, from reset through one flip with idle time on both sides of it
         logic = Path("build/logic/cessa_ctrl.spice").resolve()
         if not logic.is_file():
             raise FileNotFoundError(f"{logic} is not built; run make logic")
         (folder / "logic.spice").write_text(f'.include "{logic}"\n')
-        record = simulate(folder, "power", deck("power", vrect, presets, load, crossings[2] + 2e-3, "logic.spice"))
+        stop = early[0] + POWER_AFTER / 360 / FREQUENCY
+        record = simulate(folder, "power", deck("power", vrect, presets, load, stop, "logic.spice", phase=PRESET_PHASE))
         found = flipping.find_flips(record, level, START, DONE)
-        if len(found) < 3:
-            raise waves.WaveError(f"the power run made {len(found)} flips, and three are needed for one source period")
-        from_vdd, from_vhv = power(record, found[0].start, found[2].start)
-        figure("power_vdd_nw", from_vdd)
-        figure("power_vhv_nw", from_vhv)
-        figure("power_nw", from_vdd + from_vhv)
+        calibrated = waves.crossings(record.time, record["cal_done"], level, +1)
+        if len(found) != 1 or not calibrated:
+            raise waves.WaveError(f"the power run made {len(found)} flips and {len(calibrated)} calibrations, and one of each is needed")
+        idle, window = power.windows_around(found[0].start, found[0].end, calibrated[0], record.time[-1])
+        figures = {}
+        for rail, values in zip(("vdd", "vhv"), power.drawn(record)):
+            figures[rail] = power.period_power(record.time, values, idle, window, 1 / FREQUENCY)
+        mean = sum(value[0] for value in figures.values())
+        power.check_finite(mean)
+        figure("power_vdd_nw", figures["vdd"][0] * 1e9)
+        figure("power_vhv_nw", figures["vhv"][0] * 1e9)
+        figure("idle_power_nw", sum(value[1] for value in figures.values()) * 1e9)
+        figure("flip_energy_nj", sum(value[2] for value in figures.values()) * 1e9)
+        figure("power_nw", mean * 1e9)
         return 0
 
     # Five zero crossings from reset, with the gate-oxide stress of every 5 V device
