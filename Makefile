@@ -6,6 +6,7 @@ LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_PORTS := clk rst_n cmp done sel cal ratio start trim_4 trim_3 trim_2 trim_1 trim_0 cal_done
 PYTHON ?= python3
 CORNER ?= tt
+VRECT ?= 3.3
 
 .PHONY: all logic harvest test pytest signoff clean
 
@@ -25,7 +26,7 @@ build/logic/cessa_ctrl.spice: build/logic/cessa_ctrl.v scripts/verilog_to_spice.
 	$(PYTHON) scripts/verilog_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --ports "$(CTRL_PORTS)"
 
 harvest: logic
-	signoff sim signoff/cessa.toml harvest --corner $(CORNER)
+	signoff sim signoff/cessa.toml harvest --corner $(CORNER) --at vrect=$(VRECT)
 	$(PYTHON) -m cessa.plot_flip build/signoff/cessa.sim.harvest doc/flip.png
 
 pytest:

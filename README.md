@@ -1,0 +1,73 @@
+# Cessa
+
+Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power chip, built on SKY130. It flips the harvester voltage at every zero crossing of the source current by stepping the harvester through three external 47 nF flip capacitors and a short (multilevel synchronized switch harvesting on capacitors, ML-SSHC), so no inductor is needed. The chip times every flip itself: a common-gate zero-crossing comparator watches the end of rectifier conduction, and the control logic trims that comparator with its own 5-bit successive-approximation search at power-up, before the first flip.
+
+## Block diagram
+
+```
+            vp ─┬──────────────┬───────────────────────┬─────────────┐
+ harvester      │  rectifier   │ vrect ─ Cstorage, load│  switch     │── cf1t cf1b
+ Ip ‖ Cp ‖ Rp   │  (PMOS pair, │                       │  network    │── cf2t cf2b
+            vn ─┴─ NMOS diodes)┴──┐                    │  (14 × 5 V) │── cf3t cf3b
+                                  │                    └──────▲──────┘
+                       ┌──────────▼─────────┐                 │ on, off
+                       │ zcd: select, cal,  │◄── trim_dac     │
+                       │ common-gate stage  │       ▲    14 × ls_driver (vdd → vhv)
+                       └─────────┬──────────┘       │         ▲
+                                 │ cmp              │ trim    │ 14 enables
+   clk, rst_n ──► cessa_ctrl (RTL, kit buffers) ────┘         │
+                  sel, cal, ratio, start ◄── done ── phase_gen┘
+                                                       ▲
+                     bias (beta multiplier) ───────────┴── izcd, idac, iphase
+```
+
+RESULTS_PLACEHOLDER
+
+## Ports
+
+| Port | Range | Function |
+|---|---|---|
+| vp, vn | −0.35 to 5.35 V | Harvester terminals |
+| cf1t, cf1b, cf2t, cf2b, cf3t, cf3b | 0 to 5.35 V | Flip capacitor terminals (t holds the higher voltage) |
+| vrect | 2.0 to 5.0 V | Rectified output, storage capacitor and load |
+| vhv | = vrect | Driver rail, a separate pad so that its current is measured |
+| vdd | 1.6 to 1.95 V | Control rail |
+| vss | 0 V | Ground and substrate |
+| clk | 0 to vdd | 32.768 kHz clock |
+| rst_n | 0 to vdd | Active-low reset, released once vdd is valid |
+| cal_done | 0 to vdd | High once the trim is set |
+
+## Blocks
+
+| Block | File | What it does |
+|---|---|---|
+| rectifier | cells/rectifier.spice | Cross-coupled 5 V PMOS pair to vrect, native 5 V NMOS diodes from vss |
+| zcd | cells/zcd.spice | Common-gate comparator on the low terminal, with select, cal switch and the switched operating ratio |
+| trim_dac | cells/trim_dac.spice | 5-bit binary current DAC into the comparator's input branch, zero at code 16 |
+| bias | cells/bias.spice | Beta-multiplier nanoamp reference with start-up, sinking izcd, idac and iphase |
+| phase_gen | cells/phase_gen.spice | Current-starved delays giving the seven non-overlapping flip phases, decoded with sel into 14 enables |
+| ls_driver | cells/ls_driver.spice | Level shifter from vdd to vhv with tapered outputs and a power-on clamp, one per switch |
+| switch_network | cells/switch_network.spice | Twelve flip-capacitor switches and two short switches |
+| cessa_ctrl | rtl/cessa_ctrl.sv | Reset, trim search, probe, arming, firing, restart and clock gating |
+
+The top level `cells/cessa.spice` holds the leaves, the kit buffers on every logic port and the logic (`cessa_ctrl`). Benches include it with either `cells/cessa_ctrl_cosim.spice` (the RTL in Icarus through ngspice's d_cosim) or `build/logic/cessa_ctrl.spice` (the synthesised kit-cell netlist on transistors).
+
+## Control sequence
+
+After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then searches the trim code MSB first at 8 cycles a bit, reading the comparator through a two-stage synchroniser. A high comparator with the input grounded means the code is too high, so that bit is cleared. At cycle 53 it opens the cal switch, sets `ratio` (the operating threshold near −150 mV) and raises `cal_done`. It then probes the two terminals in turn until one reads below threshold, arms on conduction, and fires `start` when the terminal reads above threshold on two samples in a row. `done` from the phase generator toggles `sel`. If nothing arms within the measured half period plus a sixteenth (745 cycles before the first measurement), a restart flip is fired with the present selection, and after four restarts in a row the polarity slips once. After calibration 15 flip-flops stay clocked.
+
+| Signal | Level | Meaning |
+|---|---|---|
+| sel | 0 / 1 | vn / vp is the low terminal that the comparator watches |
+| cal | 1 | input grounded for the search |
+| ratio | 0 / 1 | search threshold near 0 V / operating threshold near −150 mV |
+| trim[4:0] | 16 | zero DAC current; a larger code moves the threshold down |
+
+## Using it
+
+The project needs the `signoff` command, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and Icarus, Yosys with `read_slang`, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`.
+
+- `make harvest` runs the whole circuit at typical (vrect 2, 3.3 and 5 V), prints its figures and writes `doc/flip.png`.
+- `make test` runs the Python and logic tests, then `signoff run signoff/cessa.toml`, then prints `signoff/pending`.
+
+`.ci/run` installs what the project uses and calls `make test`. What is not met yet stands in `signoff/pending` with its reason.

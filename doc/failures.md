@@ -1,0 +1,26 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## Switch network and drivers
+
+- **False static current in the driver.** The driver seemed to draw 10 to 30 nA on vhv for tens of microseconds after each edge, though the operating point showed picoamps. It was ringing of ngspice's trapezoidal integration on the latch nodes, so the driver and switch benches use Gear integration.
+- **Bottom switch never turned on.** An NMOS gated by `on` lifted the boost capacitor's bottom plate onto the source before the gate rose. The recharge PMOS then dumped the boost capacitor into vdd and the pass device stayed off, so capacitor 3's bottom switches read 3.5 MOhm at ss_cold. That device was removed.
+- **5.52 V on the kick device at turn-on (ff_hot, vrect 5 V).** The floating bottom plate dipped a diode drop below ground while the boost capacitor charged the gate. A small MIM capacitor from the bottom plate to vss holds it up.
+- **5.9 to 6.4 V at turn-off.** With that capacitor at 1 pF the top plate stayed high while the gate was pulled to 0 V. It was cut to 0.3 pF, the bottom-plate pull-down was made stronger and the gate pull-down slower, so the top plate leads the gate down.
+- **Slow power-up bench.** A 1 ms ramp took 331 CPU-seconds because a 20 ns print step capped the time step. The step now follows the ramp length.
+
+## Comparator and trim
+
+- **Model bins.** A 1.8 V PMOS with L = 40 um has no model in the kit, whose bins stop at 20 um. Longer devices are series stacks of 20 um instances.
+- **DAC unit drift.** With a reference at half the unit's length the unit current moved 20% over the corners (LSB 1.45 to 2.57 mV). The reference is now built from copies of the unit, and the LSB stays within 1.60 to 2.01 mV.
+- **cmp chatter.** On a slow falling ramp at ss_cold the output stages kicked ntrim back by about 6 mV as they switched. An 8 fF capacitor from cmp to ntrim gives positive feedback only while cmp moves.
+
+## Logic
+
+- **Reset never seen in d_cosim.** With `rst_n` low from time zero, Icarus saw no falling edge and the asynchronous reset never acted, so the state machine left reset in an unknown state. Every bench holds `rst_n` low across the first clock edges, so that the reset acts at a clock edge too.
+- **A short conduction window taken as the period.** A conduction window of 2 ms right after a flip was measured as the half period, and the restart timer then fired every 2 ms. The period is now only taken from an interval longer than half the default one.
+
+## Whole-circuit runs
+
+- **CPU time of a whole-circuit run.** The plan's estimate of under 6 core-minutes for a whole-circuit run does not hold. Every edge of the 32.768 kHz clock costs about 35 time points, because ngspice cuts its step at the edge and grows it back by doubling, and each time point evaluates all of the circuit's devices. A first cut took about 49 s of CPU for each millisecond simulated (about 80 minutes for a harvest run). A charge tolerance of 0.1 pC (`chgtol=1e-13`), KLU and device bypass brought this to about 27 s a millisecond.
