@@ -27,6 +27,13 @@ CLOCK_PERIOD = 1 / 32768
 # tanh spans 10% to 90% over 2.2, so this gives the sine's zero crossing a 20 ns edge
 EDGE_SHARPNESS = 2.2 / (20e-9 * 2 * math.pi / CLOCK_PERIOD)
 MAX_STEP = 4e-6
+
+# The smooth clock sets no breakpoint. After a breakpoint ngspice restarts at a nanosecond step and
+# doubles it back, which costs about 35 points a clock cycle, so the logic in d_cosim gets this one,
+# with a step short enough to sample every half period. The logic as kit cells needs its clock
+# edges resolved, so it gets the plain pulse.
+SMOOTH_CLOCK = (f"bclk clks 0 v = {{vdd}} / 2 * (1 + tanh({EDGE_SHARPNESS:.4g} * sin(2 * pi * {1 / CLOCK_PERIOD:.9g} * (time - 10u))))")
+PULSE_CLOCK = f"vclk clks 0 pulse(0 {{vdd}} 10u 20n 20n {CLOCK_PERIOD / 2 - 20e-9:.6g} {CLOCK_PERIOD:.9g})"
 RESET_RELEASE = 3 * CLOCK_PERIOD
 
 START = "xdut.xcontrol.start"
@@ -63,10 +70,8 @@ vdds vdds 0 {{vdd}}
 rdds vdds vdd 1
 cdd vdd 0 100n
 
-* Clock and reset through 1 kOhm with 20 ns edges. The clock's edges are smooth (tanh of a sine),
-* so they set no breakpoint: after a breakpoint ngspice restarts at a nanosecond step and doubles it
-* back, which costs about 35 points a clock cycle over a run of 3,000 cycles.
-bclk clks 0 v = {{vdd}} / 2 * (1 + tanh({sharpness} * sin(2 * pi * {clock_frequency} * (time - 10u))))
+* Clock and reset through 1 kOhm with 20 ns edges
+{clock}
 rclk clks clk 1k
 vrst rsts 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
 rrst rsts rst_n 1k
@@ -89,7 +94,8 @@ wrdata {name}.txt {saved} i(vdds) i(vhvm)
 """
 
 
-def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measures=(), extra=(), phase=START_PHASE, accuracy=""):
+def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measures=(), extra=(), phase=START_PHASE, accuracy="",
+         smooth=True):
     root = os.getcwd()
     high = vrect + 0.05
     capacitor_ic = " ".join(
@@ -98,7 +104,7 @@ def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measu
     return DECK.format(
         name=name, logic=logic, kit=os.path.expandvars(KIT_CELLS), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
         amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY, phase=phase, accuracy=accuracy, cp=HARVESTER_CAPACITANCE,
-        rp=HARVESTER_RESISTANCE, load=f"{load:.6g}", sharpness=f"{EDGE_SHARPNESS:.4g}", clock_frequency=f"{1 / CLOCK_PERIOD:.9g}", max_step=f"{MAX_STEP:.3g}", release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
+        rp=HARVESTER_RESISTANCE, load=f"{load:.6g}", clock=SMOOTH_CLOCK if smooth else PULSE_CLOCK, max_step=f"{MAX_STEP if smooth else 20e-6:.3g}", release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
         vp=f"{high:.6g}", vn=f"{-DIODE_DROP:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
         saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
         measures="\n".join(measures), extra=" ".join(f"v({node})" for node in extra),
@@ -202,7 +208,7 @@ def main(argv):
             raise FileNotFoundError(f"{logic} is not built; run make logic")
         (folder / "logic.spice").write_text(f'.include "{logic}"\n')
         stop = early[0] + POWER_AFTER / 360 / FREQUENCY
-        record = simulate(folder, "power", deck("power", vrect, presets, load, stop, "logic.spice", phase=PRESET_PHASE))
+        record = simulate(folder, "power", deck("power", vrect, presets, load, stop, "logic.spice", phase=PRESET_PHASE, smooth=False))
         found = flipping.find_flips(record, level, START, DONE)
         calibrated = waves.crossings(record.time, record["cal_done"], level, +1)
         if len(found) != 1 or not calibrated:
