@@ -85,21 +85,43 @@ def fire_delays(zero_crossings, flips, half_period, early=0.1, late=0.3):
     return delays
 
 
-def fixed_point(series, relax_bounds=(0.3, 0.97)):
-    """Fixed point of x[k+1] = a x[k] + b from three or more successive values.
+def ideal_flip(capacitors, harvester, cp, cf):
+    """Flip capacitor voltages and harvester voltage after a lossless flip with sel = 0.
 
-    a is taken from the last three values and held inside relax_bounds, since a
-    step much smaller than the noise gives a ratio that means nothing.
+    The harvester shares charge with capacitors 1, 2 and 3 in turn, is shorted, and
+    then shares charge with 3, 2 and 1 connected the other way round.
     """
-    values = np.asarray(series, dtype=float)
-    if len(values) < 3 or not np.all(np.isfinite(values)):
-        raise WaveError("a fixed point needs three finite successive values")
-    x0, x1, x2 = values[-3:]
-    step = x1 - x0
-    if abs(step) < 1e-6 * max(abs(x1), 1e-3):
-        return float(x2)
-    relax = min(max((x2 - x1) / step, relax_bounds[0]), relax_bounds[1])
-    return float(x2 + (x2 - x1) * relax / (1.0 - relax))
+    voltages, volts = list(capacitors), harvester
+    for n in range(3):
+        volts = (cp * volts + cf * voltages[n]) / (cp + cf)
+        voltages[n] = volts
+    volts = 0.0
+    for n in (2, 1, 0):
+        volts = (cp * volts - cf * voltages[n]) / (cp + cf)
+        voltages[n] = -volts
+    return np.array(voltages), volts
+
+
+def flip_jacobian(cp, cf, harvester=1.0):
+    """How the capacitor voltages after a lossless flip follow those before it (the map is linear)."""
+    base, _ = ideal_flip(np.zeros(3), harvester, cp, cf)
+    return np.column_stack([ideal_flip(np.eye(3)[n], harvester, cp, cf)[0] - base for n in range(3)])
+
+
+def coupled_fixed_point(states, jacobian):
+    """Fixed point of x[k+1] = J x[k] + b for the capacitors together, from two or more successive states.
+
+    The capacitors are coupled through the harvester, so each relaxes with a mix of
+    the map's modes and a ratio taken capacitor by capacitor means nothing. J comes
+    from the lossless flip and b from the states, by least squares.
+    """
+    states = np.asarray(states, dtype=float)
+    if states.ndim != 2 or len(states) < 2 or not np.all(np.isfinite(states)):
+        raise WaveError("a fixed point needs two or more finite successive states")
+    size = states.shape[1]
+    rows = np.vstack([np.eye(size) - jacobian] * (len(states) - 1))
+    targets = np.concatenate([states[k + 1] - jacobian @ states[k] for k in range(len(states) - 1)])
+    return np.linalg.lstsq(rows, targets, rcond=None)[0]
 
 
 def drift(presets, values):

@@ -197,7 +197,8 @@ def main(argv):
     found = flipping.find_flips(record, level, START, DONE)
     if len(found) < 2:
         raise waves.WaveError(f"the preset run made {len(found)} flips, and two are needed")
-    presets = [flipping.fixed_point([start, found[0].capacitors[n], found[1].capacitors[n]]) for n, start in enumerate(presets)]
+    jacobian = flipping.flip_jacobian(HARVESTER_CAPACITANCE, FLIP_CAPACITANCE)
+    presets = list(flipping.coupled_fixed_point([presets, found[0].capacitors, found[1].capacitors], jacobian))
     load = next_load(record, found[0].end, found[1].end, load)
     print(f"preset from the first run: {', '.join(f'{value:.4f} V' for value in presets)}, load {load / 1e6:.3f} MOhm")
 

@@ -47,7 +47,7 @@ First review
      - The harvest bench finds its own preset from a first run, and prints no coefficient
        unless every flip capacitor ends within 0.5% of its preset.
      - harvest (``capacitor_drift_pct``), ``tests/test_flips.py`` (fixed point of a known
-       relaxation).
+       coupled map).
    * - R5
      - Through d_cosim the flip-flops draw nothing from vdd.
      - serious

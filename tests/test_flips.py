@@ -62,27 +62,36 @@ def test_fire_delays_measure_from_the_crossing():
     assert flips.fire_delays([10e-3, 20e-3], found, half) == pytest.approx([0.3e-3, 0.1e-3])
 
 
-def test_fixed_point_of_a_known_relaxation():
-    target, relax = 2.35, 0.88
-    series = [3.0]
-    for _ in range(2):
-        series.append(target + relax * (series[-1] - target))
-    assert flips.fixed_point(series) == pytest.approx(target, abs=1e-9)
-    rising = [1.0]
-    for _ in range(2):
-        rising.append(target + relax * (rising[-1] - target))
-    assert flips.fixed_point(rising) == pytest.approx(target, abs=1e-9)
-
-
-def test_fixed_point_needs_three_finite_values():
-    with pytest.raises(WaveError):
-        flips.fixed_point([1.0, 2.0])
-    with pytest.raises(WaveError):
-        flips.fixed_point([1.0, math.nan, 2.0])
-
-
 def test_drift_is_the_worst_relative_change():
     assert flips.drift([2.0, 1.0], [2.01, 0.98]) == pytest.approx(2.0)
     assert flips.drift([1.0, 2.0], [0.98, 2.01]) == pytest.approx(2.0)
     with pytest.raises(WaveError):
         flips.drift([1.0], [1.0, 2.0])
+
+
+def test_lossless_flip_has_the_known_coefficient():
+    state = np.array([0.712, 0.475, 0.237]) * 3.9
+    for _ in range(80):
+        state, after = flips.ideal_flip(state, 3.9, 10e-9, 47e-9)
+    assert -after / 3.9 == pytest.approx(3 * 4.7 / (4 * 4.7 + 1), abs=2e-3)
+    assert state[0] > state[1] > state[2] > 0
+
+
+def test_coupled_fixed_point_of_a_known_map():
+    jacobian = flips.flip_jacobian(10e-9, 47e-9)
+    assert max(abs(np.linalg.eigvals(jacobian))) == pytest.approx(0.878, abs=0.005)
+    target = np.array([2.52, 1.77, 0.91])
+    offset = target - jacobian @ target
+    states = [np.array([2.78, 1.85, 0.92])]
+    for _ in range(2):
+        states.append(jacobian @ states[-1] + offset)
+    assert flips.coupled_fixed_point(states, jacobian) == pytest.approx(target, abs=1e-9)
+    assert flips.coupled_fixed_point(states[::-1][:2][::-1], jacobian) == pytest.approx(target, abs=1e-9)
+
+
+def test_coupled_fixed_point_needs_two_finite_states():
+    jacobian = flips.flip_jacobian(10e-9, 47e-9)
+    with pytest.raises(WaveError):
+        flips.coupled_fixed_point([[1.0, 2.0, 3.0]], jacobian)
+    with pytest.raises(WaveError):
+        flips.coupled_fixed_point([[1.0, 2.0, 3.0], [1.0, math.nan, 3.0]], jacobian)
