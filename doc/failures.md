@@ -16,6 +16,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **DAC unit drift.** With a reference at half the unit's length the unit current moved 20% over the corners (LSB 1.45 to 2.57 mV). The reference is now built from copies of the unit, and the LSB stays within 1.60 to 2.01 mV.
 - **cmp chatter.** On a slow falling ramp at ss_cold the output stages kicked ntrim back by about 6 mV as they switched. An 8 fF capacitor from cmp to ntrim gives positive feedback only while cmp moves.
 
+## Phase generator
+
+- **Detector with hysteresis.** A latch in the ramp detector is bistable over a band of ramp voltages, and at a 1 us step ngspice settled it in the wrong state, giving early, repeated and cascading phases. The detectors have no hysteresis now, and a 0.1 us run matched the 1 us run within 0.02 us on the phases.
+- **Shared detector load.** A load switch placed at the detector node dumped the charge of an idle load onto that node and fired the next detector at once. The load is switched at its source instead.
+- **Chain latched at power-up.** A dump of the fired ramp that was not gated by the stage's own input made a second latch, which held the chain at power-up. The dump is driven by the next stage's output and gated by the stage's input.
+
 ## Logic
 
 - **Reset never seen in d_cosim.** With `rst_n` low from time zero, Icarus saw no falling edge and the asynchronous reset never acted, so the state machine left reset in an unknown state. Every bench holds `rst_n` low across the first clock edges, so that the reset acts at a clock edge too.
