@@ -55,15 +55,15 @@ cp vp vn {cp}
 rp vp vn {rp}
 
 * Flip capacitors with their series resistance
-cf1 cf1t cf1s 47n
+cf1 cf1t cf1s {cf}
 rf1 cf1s cf1b 1
-cf2 cf2t cf2s 47n
+cf2 cf2t cf2s {cf}
 rf2 cf2s cf2b 1
-cf3 cf3t cf3s 47n
+cf3 cf3t cf3s {cf}
 rf3 cf3s cf3b 1
 
 * Storage, load and the rails
-cs vrect 0 2.1u
+cs vrect 0 {storage}
 rl vrect 0 {load}
 vhvm vrect vhv 0
 vdds vdds 0 {{vdd}}
@@ -103,7 +103,7 @@ def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measu
     )
     return DECK.format(
         name=name, logic=logic, kit=os.path.expandvars(KIT_CELLS), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-        amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY, phase=phase, accuracy=accuracy, cp=HARVESTER_CAPACITANCE,
+        amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY, phase=phase, accuracy=accuracy, cp=HARVESTER_CAPACITANCE, cf=FLIP_CAPACITANCE, storage=STORAGE_CAPACITANCE,
         rp=HARVESTER_RESISTANCE, load=f"{load:.6g}", clock=SMOOTH_CLOCK if smooth else PULSE_CLOCK, max_step=f"{MAX_STEP if smooth else 20e-6:.3g}", release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
         vp=f"{high:.6g}", vn=f"{-DIODE_DROP:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
         saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
@@ -158,23 +158,16 @@ def link_logic(folder):
 
 
 def first_load(vrect, coefficient=0.68):
-    """Load that takes the harvested current of a flip with this coefficient, to start the search."""
+    """Load that takes the harvested current of a flip with this coefficient.
+
+    An error of a few percent moves vrect by about a millivolt over a run, since the
+    storage capacitor is 2.1 uF, so the estimate of the harvester's own loss is enough.
+    """
     swing = 2 * SOURCE_AMPLITUDE / (2 * math.pi * FREQUENCY)
     needed = HARVESTER_CAPACITANCE * (1 - coefficient) * (vrect + 2 * DIODE_DROP)
     lost = 0.7 * vrect / HARVESTER_RESISTANCE / (2 * FREQUENCY)
     charge = max(swing - needed - lost, 1e-9)
     return vrect / (charge * 2 * FREQUENCY)
-
-
-def next_load(record, first, second, load):
-    """Load that holds vrect where it was, from the storage charge between two flips."""
-    time, vrect = record.time, record["vrect"]
-    mean = waves.mean(time, vrect, first, second)
-    change = waves.at(time, vrect, second) - waves.at(time, vrect, first)
-    current = mean / load + STORAGE_CAPACITANCE * change / (second - first)
-    if current <= 0:
-        raise waves.WaveError("the storage capacitor lost charge between two flips, so no load holds vrect")
-    return mean / current
 
 
 def main(argv):
@@ -190,16 +183,17 @@ def main(argv):
     load = first_load(vrect)
     crossings = flipping.source_zero_crossings(START_PHASE, FREQUENCY, 1.0)
 
-    # Preset search: two flips from the ideal preset, then the fixed point of each capacitor.
-    # It only sets the start of the run that is measured, so it starts later in the cycle and at a coarser tolerance.
+    # Preset search: one flip from the ideal preset, then the fixed point of the three capacitors
+    # together through the lossless flip's map. It only sets the start of the measured run, so it
+    # starts late in the cycle and at a coarser tolerance.
     early = flipping.source_zero_crossings(PRESET_PHASE, FREQUENCY, 1.0)
-    record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[1] + 2e-3, phase=PRESET_PHASE, accuracy="reltol=3e-3"))
+    record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[0] + 2e-3, phase=PRESET_PHASE, accuracy="reltol=3e-3"))
     found = flipping.find_flips(record, level, START, DONE)
-    if len(found) < 2:
-        raise waves.WaveError(f"the preset run made {len(found)} flips, and two are needed")
+    if len(found) != 1:
+        raise waves.WaveError(f"the preset run made {len(found)} flips, and one is needed")
     jacobian = flipping.flip_jacobian(HARVESTER_CAPACITANCE, FLIP_CAPACITANCE)
-    presets = list(flipping.coupled_fixed_point([presets, found[0].capacitors, found[1].capacitors], jacobian))
-    load = next_load(record, found[0].end, found[1].end, load)
+    presets = list(flipping.coupled_fixed_point([presets, found[0].capacitors], jacobian))
+    load = first_load(vrect, found[0].coefficient)
     print(f"preset from the first run: {', '.join(f'{value:.4f} V' for value in presets)}, load {load / 1e6:.3f} MOhm")
 
     if measuring_power:
