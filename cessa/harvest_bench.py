@@ -26,7 +26,7 @@ HELD_PERCENT = 0.5
 CLOCK_PERIOD = 1 / 32768
 # tanh spans 10% to 90% over 2.2, so this gives the sine's zero crossing a 20 ns edge
 EDGE_SHARPNESS = 2.2 / (20e-9 * 2 * math.pi / CLOCK_PERIOD)
-MAX_STEP = 4e-6
+MAX_STEP = 6e-6
 
 # The smooth clock sets no breakpoint. After a breakpoint ngspice restarts at a nanosecond step and
 # doubles it back, which costs about 35 points a clock cycle, so the logic in d_cosim gets this one,
