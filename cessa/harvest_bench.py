@@ -26,12 +26,13 @@ HELD_PERCENT = 0.5
 CLOCK_PERIOD = 1 / 32768
 # tanh spans 10% to 90% over 2.2, so this gives the sine's zero crossing a 20 ns edge
 EDGE_SHARPNESS = 2.2 / (20e-9 * 2 * math.pi / CLOCK_PERIOD)
-MAX_STEP = 6e-6
+MAX_STEP = 7e-6
 
 # The smooth clock sets no breakpoint. After a breakpoint ngspice restarts at a nanosecond step and
-# doubles it back, which costs about 35 points a clock cycle, so the logic in d_cosim gets this one,
-# with a step short enough to sample every half period. The logic as kit cells needs its clock
-# edges resolved, so it gets the plain pulse.
+# doubles it back, which costs about 70 Newton iterations a clock edge, against about 20 when the
+# edge falls inside one step. So the logic in d_cosim gets this clock, with the longest step under
+# half of a half period, so that every half period is sampled twice and an edge is seen at most
+# 7 us late. The logic as kit cells needs its clock edges resolved, so it gets the plain pulse.
 SMOOTH_CLOCK = (f"bclk clks 0 v = {{vdd}} / 2 * (1 + tanh({EDGE_SHARPNESS:.4g} * sin(2 * pi * {1 / CLOCK_PERIOD:.9g} * (time - 10u))))")
 PULSE_CLOCK = f"vclk clks 0 pulse(0 {{vdd}} 10u 20n 20n {CLOCK_PERIOD / 2 - 20e-9:.6g} {CLOCK_PERIOD:.9g})"
 RESET_RELEASE = 3 * CLOCK_PERIOD
