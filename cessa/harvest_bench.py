@@ -18,8 +18,8 @@ HARVESTER_RESISTANCE = 20e6
 FLIP_CAPACITANCE = 47e-9
 STORAGE_CAPACITANCE = 2.1e-6
 START_PHASE = 100.0
-PRESET_PHASE = 150.0
-POWER_AFTER = 25.0
+PRESET_PHASE = 125.0
+POWER_AFTER = 15.0
 DIODE_DROP = 0.3
 IDEAL_FRACTIONS = (0.712, 0.475, 0.237)
 HELD_PERCENT = 0.5
@@ -186,7 +186,9 @@ def main(argv):
 
     # Preset search: one flip from the ideal preset, then the fixed point of the three capacitors
     # together through the lossless flip's map. It only sets the start of the measured run, so it
-    # starts late in the cycle and at a coarser tolerance.
+    # starts later in the cycle and at a coarser tolerance. At vrect 5 V the harvester's own Rp
+    # ends conduction about 8 degrees before the zero crossing, so the start leaves the logic
+    # 40 degrees of conduction after its search to arm in.
     early = flipping.source_zero_crossings(PRESET_PHASE, FREQUENCY, 1.0)
     record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[0] + 2e-3, phase=PRESET_PHASE, accuracy="reltol=3e-3"))
     found = flipping.find_flips(record, level, START, DONE)
