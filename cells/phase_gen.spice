@@ -1,111 +1,125 @@
 * Current-starved phase generator for the flip sequence
 
-* One starved delay. The ramp is held at vdd while go is low and falls at the
-* shared tail current once go rises. out rises when the ramp has fallen
-* through the threshold of the detector at its load of about 20 nA. The ramp keeps
-* falling until dump (the next delay's output) rises, which takes it off the
-* tail and grounds it. The detector has no hysteresis: a latch here is
-* bistable over a band of ramp voltages, and a coarse time step can settle it
-* in the wrong state.
-.subckt phase_gen_delay go out dump ntail pb vdd vss size=29
+* One stage of the chain. The ramp is held at vdd while go is low and falls at its own
+* tail current once go rises. Two detectors read it against equal loads from pb, and the
+* early one fires about 100 mV above the late one, which sets the gap. The threshold of
+* the short lvt detector moves more over process and temperature than the early one's,
+* so the gap stays near 5 us although C/I spans a factor of two over the corners.
+* The detectors have no hysteresis: a latch here is bistable over a band of ramp
+* voltages, and a coarse time step can settle it in the wrong state.
+.subckt phase_gen_stage go gob earlyb lateb late nb pb vdd vss size=16.7
 
-xgob go vss vss vdd vdd gob sky130_fd_sc_hd__inv_1
-xdumpb dump vss vss vdd vdd dumpb sky130_fd_sc_hd__inv_1
-
-* ramp: reset to vdd, discharge into the shared tail, timing capacitor
-* The ramp falls from vdd to about the NMOS threshold. At ss and cold both the rail and the
-* swing are low while the bias current is low too, which holds the corners inside the band.
-xrst ramp go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1 ramp go sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsw2 sw dumpb ntail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ramp
+xrst ramp go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the ramp within a few ns of go falling
+xsw ramp go tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only
+xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit of xnd, 10 nA
 xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size}
 
-* dump, gated by go so that a reset always wins
-xdump ramp dump dmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdgo dmid go vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* detector loads, on from the start of the stage to the end of the flip
+xlen lsrc gob vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only, hvt for leakage
+xlde xe pb lsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 20 nA, small gate on pb
+xldl xl pb lsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xlde
 
-* detector, loaded while go is high
-* The load is switched at its source: a switch at x would dump the charge of an idle load node onto x.
-xdet x ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlen lsrc gob vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xld x pb lsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* early tap
+xdete xe ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short, its threshold drops at ff and hot where C/I is small
+xiep earlyb xe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar current on the slow xe
+xien earlyb xe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as xiep
 
-* x rises at the load current: long devices keep this inverter's crowbar current small
-xip xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xin xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xout xb vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+* late tap
+xdetl xl ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ width sets the gap, length and lvt its spread
+xilp lateb xl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar current on the slow xl
+xiln lateb xl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as xilp
+xlop late lateb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the next stage, hvt for leakage
+xlon late lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-.ends phase_gen_delay
+.ends phase_gen_stage
+
+
+* Phase gate, low while a and b are both high
+.subckt phase_gen_nand a b phaseb vdd vss
+xpa phaseb a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, hvt for leakage
+xpb phaseb b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, hvt for leakage
+xna phaseb a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+.ends phase_gen_nand
+
+
+* Phase driver
+.subckt phase_gen_inv in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two enables through their muxes, hvt for leakage
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+.ends phase_gen_inv
+
+
+* Enable mux, a while sel is low and b while sel is high
+.subckt phase_gen_mux a b sel selb out vdd vss
+xan a selb out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, one driver input
+xap a sel out vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xbn b sel out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xbp b selb out vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+.ends phase_gen_mux
 
 
 .subckt phase_gen start sel iphase e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn
 + esa esb done vdd vss
 
+* start and sel inverted
+xsbp startb start vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xsbn startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xslp selb sel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twelve mux gates
+xsln selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
 * bias from iphase, on only while start is high
-* Mirror units are separate instances of one size: in weak inversion a ratio of widths is not kept.
-xstb start vss vss vdd vdd stb sky130_fd_sc_hd__inv_1
-xpsw pb start iphase vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpup pb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpn1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpn2 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndn nb stb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Between flips every load is switched off and every ramp is held at vdd, so pb and nb
+* are left to float. Mirror units are separate instances of one size: in weak inversion
+* a ratio of widths is not kept.
+xpsw pb start iphase vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage between flips
+xpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+xpn nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 10 nA into xnd
+xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
 
-* Shared tails, about 30 nA. The phase delays use tail a and the gap delays tail b,
-* so that a delay that has just fired is never on the tail of the one that it starts.
-xtaila1 tla nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtaila2 tla nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtaila3 tla nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailb1 tlb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailb2 tlb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailb3 tlb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stages: phase k runs from the late tap of stage k-1 to the early tap of stage k
+* 16.7 um of MIM (0.6 pF) at 10 nA gives about 66 us a phase at tt. Stage 1 is 4% larger
+* because the charge that iphase's node takes at start overdrives the tails for about 1 us.
+xs1 start startb earlyb1 lateb1 late1 nb pb vdd vss phase_gen_stage size=17.05
+xs2 late1 lateb1 earlyb2 lateb2 late2 nb pb vdd vss phase_gen_stage size=16.7
+xs3 late2 lateb2 earlyb3 lateb3 late3 nb pb vdd vss phase_gen_stage size=16.7
+xs4 late3 lateb3 earlyb4 lateb4 late4 nb pb vdd vss phase_gen_stage size=16.7
+xs5 late4 lateb4 earlyb5 lateb5 late5 nb pb vdd vss phase_gen_stage size=16.7
+xs6 late5 lateb5 earlyb6 lateb6 late6 nb pb vdd vss phase_gen_stage size=16.7
+xs7 late6 lateb6 earlyb7 lateb7 done nb pb vdd vss phase_gen_stage size=16.7
 
-* delay chain: phase k runs from late k-1 to early k
-* Stage k is a phase delay (early tap) and a gap delay (late tap). 29 um of MIM (1.7 pF) at 30 nA
-* gives 64 us a phase at tt, and 8 um (0.14 pF with the switch and detector) gives 5.3 us a gap.
-xm1 start early1 late1 tla pb vdd vss phase_gen_delay size=29
-xg1 early1 late1 early2 tlb pb vdd vss phase_gen_delay size=8
-xm2 late1 early2 late2 tla pb vdd vss phase_gen_delay size=29
-xg2 early2 late2 early3 tlb pb vdd vss phase_gen_delay size=8
-xm3 late2 early3 late3 tla pb vdd vss phase_gen_delay size=29
-xg3 early3 late3 early4 tlb pb vdd vss phase_gen_delay size=8
-xm4 late3 early4 late4 tla pb vdd vss phase_gen_delay size=29
-xg4 early4 late4 early5 tlb pb vdd vss phase_gen_delay size=8
-xm5 late4 early5 late5 tla pb vdd vss phase_gen_delay size=29
-xg5 early5 late5 early6 tlb pb vdd vss phase_gen_delay size=8
-xm6 late5 early6 late6 tla pb vdd vss phase_gen_delay size=29
-xg6 early6 late6 early7 tlb pb vdd vss phase_gen_delay size=8
-xm7 late6 early7 late7 tla pb vdd vss phase_gen_delay size=29
-xg7 early7 late7 vss tlb pb vdd vss phase_gen_delay size=8
-
-* phases d1 d2 d3 sh c3 c2 c1, each gated by start so that nothing from the chain
-* reaches an enable or done while start is low, even as vdd ramps
-xp1 early1 start start vss vss vdd vdd d1 sky130_fd_sc_hd__and3b_1
-xp2 early2 late1 start vss vss vdd vdd d2 sky130_fd_sc_hd__and3b_1
-xp3 early3 late2 start vss vss vdd vdd d3 sky130_fd_sc_hd__and3b_1
-xp4 early4 late3 start vss vss vdd vdd sh sky130_fd_sc_hd__and3b_1
-xp5 early5 late4 start vss vss vdd vdd c3 sky130_fd_sc_hd__and3b_1
-xp6 early6 late5 start vss vss vdd vdd c2 sky130_fd_sc_hd__and3b_1
-xp7 early7 late6 start vss vss vdd vdd c1 sky130_fd_sc_hd__and3b_1
+* phases d1 d2 d3 sh c3 c2 c1
+* d1 reads start directly. Every later phase needs the late tap of the stage before,
+* which stays low while start is low because every ramp is then held at vdd.
+xd1n start earlyb1 d1b vdd vss phase_gen_nand
+xd1 d1b d1 vdd vss phase_gen_inv
+xd2n late1 earlyb2 d2b vdd vss phase_gen_nand
+xd2 d2b d2 vdd vss phase_gen_inv
+xd3n late2 earlyb3 d3b vdd vss phase_gen_nand
+xd3 d3b d3 vdd vss phase_gen_inv
+xshn late3 earlyb4 shb vdd vss phase_gen_nand
+xsha shb esa vdd vss phase_gen_inv
+xshb shb esb vdd vss phase_gen_inv
+xc3n late4 earlyb5 c3b vdd vss phase_gen_nand
+xc3 c3b c3 vdd vss phase_gen_inv
+xc2n late5 earlyb6 c2b vdd vss phase_gen_nand
+xc2 c2b c2 vdd vss phase_gen_inv
+xc1n late6 earlyb7 c1b vdd vss phase_gen_nand
+xc1 c1b c1 vdd vss phase_gen_inv
 
 * switch decoding: sel = 0 takes dN to tp and bn, cN to tn and bp
-xe1tp d1 c1 sel vss vss vdd vdd e1tp sky130_fd_sc_hd__mux2_1
-xe1bn d1 c1 sel vss vss vdd vdd e1bn sky130_fd_sc_hd__mux2_1
-xe1tn c1 d1 sel vss vss vdd vdd e1tn sky130_fd_sc_hd__mux2_1
-xe1bp c1 d1 sel vss vss vdd vdd e1bp sky130_fd_sc_hd__mux2_1
-xe2tp d2 c2 sel vss vss vdd vdd e2tp sky130_fd_sc_hd__mux2_1
-xe2bn d2 c2 sel vss vss vdd vdd e2bn sky130_fd_sc_hd__mux2_1
-xe2tn c2 d2 sel vss vss vdd vdd e2tn sky130_fd_sc_hd__mux2_1
-xe2bp c2 d2 sel vss vss vdd vdd e2bp sky130_fd_sc_hd__mux2_1
-xe3tp d3 c3 sel vss vss vdd vdd e3tp sky130_fd_sc_hd__mux2_1
-xe3bn d3 c3 sel vss vss vdd vdd e3bn sky130_fd_sc_hd__mux2_1
-xe3tn c3 d3 sel vss vss vdd vdd e3tn sky130_fd_sc_hd__mux2_1
-xe3bp c3 d3 sel vss vss vdd vdd e3bp sky130_fd_sc_hd__mux2_1
-xesa sh vss vss vdd vdd esa sky130_fd_sc_hd__buf_1
-xesb sh vss vss vdd vdd esb sky130_fd_sc_hd__buf_1
-
-xdone late7 start vss vss vdd vdd done sky130_fd_sc_hd__and2_1
+xe1tp d1 c1 sel selb e1tp vdd vss phase_gen_mux
+xe1bn d1 c1 sel selb e1bn vdd vss phase_gen_mux
+xe1tn c1 d1 sel selb e1tn vdd vss phase_gen_mux
+xe1bp c1 d1 sel selb e1bp vdd vss phase_gen_mux
+xe2tp d2 c2 sel selb e2tp vdd vss phase_gen_mux
+xe2bn d2 c2 sel selb e2bn vdd vss phase_gen_mux
+xe2tn c2 d2 sel selb e2tn vdd vss phase_gen_mux
+xe2bp c2 d2 sel selb e2bp vdd vss phase_gen_mux
+xe3tp d3 c3 sel selb e3tp vdd vss phase_gen_mux
+xe3bn d3 c3 sel selb e3bn vdd vss phase_gen_mux
+xe3tn c3 d3 sel selb e3tn vdd vss phase_gen_mux
+xe3bp c3 d3 sel selb e3bp vdd vss phase_gen_mux
 
 .ends phase_gen

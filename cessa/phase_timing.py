@@ -82,6 +82,9 @@ def measure_flip(record, level, start, stop):
     gaps = [separation(a, b)
             for (_, group_a), (_, group_b) in itertools.combinations(groups, 2)
             for a in group_a for b in group_b]
+    neighbour_gaps = [separation(a, b)
+                      for (_, group_a), (_, group_b) in zip(groups, groups[1:])
+                      for a in group_a for b in group_b]
 
     # energy: the flip up to done, and the reset after start falls
     current = record["i(vmeas)"]
@@ -92,6 +95,7 @@ def measure_flip(record, level, start, stop):
     return {
         "widths": widths,
         "gaps": gaps,
+        "neighbour_gaps": neighbour_gaps,
         "flip": done[0] - start,
         "energy": energy,
     }
@@ -134,10 +138,12 @@ def measure(record):
 
     widths = [w for flip in flips for w in flip["widths"]]
     gaps = [g for flip in flips for g in flip["gaps"]]
+    neighbour_gaps = [g for flip in flips for g in flip["neighbour_gaps"]]
     return {
         "phase_min_us": min(widths) * 1e6,
         "phase_max_us": max(widths) * 1e6,
         "gap_min_us": min(gaps) * 1e6,
+        "gap_max_us": max(neighbour_gaps) * 1e6,
         "flip_us": max(flip["flip"] for flip in flips) * 1e6,
         "energy_nj": max(flip["energy"] for flip in flips) * 1e9,
         "idle_na": idle * 1e9,

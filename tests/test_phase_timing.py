@@ -69,6 +69,7 @@ def test_widths_gaps_and_flip_of_a_known_sequence():
     assert result["phase_min_us"] == pytest.approx(57, abs=0.01)
     assert result["phase_max_us"] == pytest.approx(63, abs=0.01)
     assert result["gap_min_us"] == pytest.approx(4.2, abs=0.01)
+    assert result["gap_max_us"] == pytest.approx(6, abs=0.01)
     assert result["flip_us"] == pytest.approx(sum(WIDTHS) + sum(GAPS), abs=0.01)
     assert result["energy_nj"] == pytest.approx(expected_energy(spans[0][0]), rel=1e-3)
     assert result["idle_na"] == pytest.approx(IDLE * 1e9, rel=1e-3)
@@ -78,7 +79,7 @@ def test_widths_gaps_and_flip_of_a_known_sequence():
 def test_extremes_are_found_in_either_order():
     forward = phase_timing.measure(record([(100 * US, 0, {})])[0])
     backward = phase_timing.measure(record([(100 * US, 0, {"widths": WIDTHS[::-1], "gaps": GAPS[::-1]})])[0])
-    for name in ("phase_min_us", "phase_max_us", "gap_min_us"):
+    for name in ("phase_min_us", "phase_max_us", "gap_min_us", "gap_max_us"):
         assert forward[name] == pytest.approx(backward[name], abs=0.01)
 
 
@@ -86,6 +87,12 @@ def test_an_overlap_reads_as_a_negative_gap():
     gaps = [5, -1.5, 6, 5, 5, 4.5, 5]
     result = phase_timing.measure(record([(100 * US, 0, {"gaps": gaps})])[0])
     assert result["gap_min_us"] == pytest.approx(-1.5, abs=0.01)
+
+
+def test_the_wait_for_done_is_not_a_gap():
+    gaps = [5, 4.2, 6, 5, 5, 4.5, 9]
+    result = phase_timing.measure(record([(100 * US, 0, {"gaps": gaps})])[0])
+    assert result["gap_max_us"] == pytest.approx(6, abs=0.01)
 
 
 def test_sel_one_swaps_the_plates_and_a_wrong_decode_fails():
@@ -143,6 +150,7 @@ def test_post_prints_figures_from_a_case():
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert float(figures["phase_min_us"]) == pytest.approx(57, abs=0.05)
     assert float(figures["gap_min_us"]) == pytest.approx(4.2, abs=0.05)
+    assert float(figures["gap_max_us"]) == pytest.approx(6, abs=0.05)
 
 
 def test_post_fails_on_a_missing_or_garbled_record(tmp_path):
