@@ -65,24 +65,31 @@ def find_flips(record, level, start="start", done="done", settle=20e-6):
     return flips
 
 
-def missed(zero_crossings, flips, half_period, early=0.1, late=0.3):
-    """Zero crossings not followed by a complete flip that starts within the window around them."""
-    count = 0
+def paired(zero_crossings, flips, half_period, reach=0.45):
+    """{zero crossing: the complete flip that answers it}, nearest first, each flip used once.
+
+    A flip answers the zero crossing whose half period it falls in. At vrect 5 V the
+    harvester's own Rp ends conduction before the source current reverses, so a flip
+    may come before its zero crossing as well as after it.
+    """
+    pairs, used = {}, set()
     for crossing in zero_crossings:
-        window = (crossing - early * half_period, crossing + late * half_period)
-        if not any(window[0] <= flip.start <= window[1] and flip.complete for flip in flips):
-            count += 1
-    return count
+        near = [flip for flip in flips if flip.complete and id(flip) not in used and abs(flip.start - crossing) <= reach * half_period]
+        if near:
+            best = min(near, key=lambda flip: abs(flip.start - crossing))
+            pairs[crossing] = best
+            used.add(id(best))
+    return pairs
 
 
-def fire_delays(zero_crossings, flips, half_period, early=0.1, late=0.3):
-    """Delay from each zero crossing to the start of the flip that answers it, where there is one."""
-    delays = []
-    for crossing in zero_crossings:
-        starts = [flip.start for flip in flips if crossing - early * half_period <= flip.start <= crossing + late * half_period]
-        if starts:
-            delays.append(starts[0] - crossing)
-    return delays
+def missed(zero_crossings, flips, half_period):
+    """Zero crossings that no complete flip answers."""
+    return len(zero_crossings) - len(paired(zero_crossings, flips, half_period))
+
+
+def fire_delays(zero_crossings, flips, half_period):
+    """Start of each answering flip less its zero crossing (negative when it fires before it)."""
+    return [flip.start - crossing for crossing, flip in paired(zero_crossings, flips, half_period).items()]
 
 
 def ideal_flip(capacitors, harvester, cp, cf):

@@ -80,7 +80,8 @@ rrst rsts rst_n 1k
 xdut {pins} cessa
 
 * A charge tolerance of 0.1 pC keeps the step from collapsing at every clock edge, far below the nC that a flip moves.
-.option klu bypass=1 chgtol=1e-13 {accuracy}
+* Gear integration, since the trapezoidal rule rings on the floating nodes of the bootstrapped switches.
+.option klu bypass=1 chgtol=1e-13 method=gear
 .ic v(vp)={vp} v(vn)={vn} v(vrect)={vrect} {capacitor_ic}
 
 .control
@@ -95,8 +96,7 @@ wrdata {name}.txt {saved} i(vdds) i(vhvm)
 """
 
 
-def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measures=(), extra=(), phase=START_PHASE, accuracy="",
-         smooth=True):
+def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measures=(), extra=(), phase=START_PHASE, smooth=True):
     root = os.getcwd()
     high = vrect + 0.05
     capacitor_ic = " ".join(
@@ -104,7 +104,7 @@ def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measu
     )
     return DECK.format(
         name=name, logic=logic, kit=os.path.expandvars(KIT_CELLS), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-        amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY, phase=phase, accuracy=accuracy, cp=HARVESTER_CAPACITANCE, cf=FLIP_CAPACITANCE, storage=STORAGE_CAPACITANCE,
+        amplitude=SOURCE_AMPLITUDE, frequency=FREQUENCY, phase=phase, cp=HARVESTER_CAPACITANCE, cf=FLIP_CAPACITANCE, storage=STORAGE_CAPACITANCE,
         rp=HARVESTER_RESISTANCE, load=f"{load:.6g}", clock=SMOOTH_CLOCK if smooth else PULSE_CLOCK, max_step=f"{MAX_STEP if smooth else 20e-6:.3g}", release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
         vp=f"{high:.6g}", vn=f"{-DIODE_DROP:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
         saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
@@ -186,11 +186,11 @@ def main(argv):
 
     # Preset search: one flip from the ideal preset, then the fixed point of the three capacitors
     # together through the lossless flip's map. It only sets the start of the measured run, so it
-    # starts later in the cycle and at a coarser tolerance. At vrect 5 V the harvester's own Rp
+    # starts later in the cycle. At vrect 5 V the harvester's own Rp
     # ends conduction about 8 degrees before the zero crossing, so the start leaves the logic
     # 40 degrees of conduction after its search to arm in.
     early = flipping.source_zero_crossings(PRESET_PHASE, FREQUENCY, 1.0)
-    record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[0] + 2e-3, phase=PRESET_PHASE, accuracy="reltol=3e-3"))
+    record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[0] + 2e-3, phase=PRESET_PHASE))
     found = flipping.find_flips(record, level, START, DONE)
     if len(found) != 1:
         raise waves.WaveError(f"the preset run made {len(found)} flips, and one is needed")
@@ -237,7 +237,8 @@ def main(argv):
     figure("missed_flips", flipping.missed(crossings, found, half))
     delays = flipping.fire_delays(crossings, found, half)
     if delays:
-        figure("fire_delay_us", max(delays) * 1e6)
+        figure("fire_delay_max_us", max(delays) * 1e6)
+        figure("fire_delay_min_us", min(delays) * 1e6)
     figure("vrect_end", waves.at(record.time, record["vrect"], record.time[-1]))
     figure("gate_oxide_v", stress)
     if len(found) >= 2:

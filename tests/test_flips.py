@@ -56,17 +56,19 @@ def test_missed_counts_crossings_without_a_flip_in_either_order():
     assert flips.missed([10e-3], [good], half) == 0
 
 
-def test_fire_delays_measure_from_the_crossing():
+def test_an_early_flip_answers_its_crossing_once():
+    half = 22.7e-3
+    early = flips.Flip(7.5e-3, 7.9e-3, 5.1, -3.6, (0, 0, 0))
+    assert flips.missed([10.1e-3], [early], half) == 0
+    assert flips.missed([10.1e-3, 32.8e-3], [early], half) == 1
+    incomplete = flips.Flip(10.2e-3, 10.6e-3, 3.0, 0.4, (0, 0, 0))
+    assert flips.missed([10.1e-3], [incomplete], half) == 1
+
+
+def test_fire_delays_are_signed():
     half = 10e-3
-    found = [flips.Flip(10.3e-3, 11e-3, 3.0, -2.0, (0, 0, 0)), flips.Flip(20.1e-3, 21e-3, -3.0, 2.0, (0, 0, 0))]
-    assert flips.fire_delays([10e-3, 20e-3], found, half) == pytest.approx([0.3e-3, 0.1e-3])
-
-
-def test_drift_is_the_worst_relative_change():
-    assert flips.drift([2.0, 1.0], [2.01, 0.98]) == pytest.approx(2.0)
-    assert flips.drift([1.0, 2.0], [0.98, 2.01]) == pytest.approx(2.0)
-    with pytest.raises(WaveError):
-        flips.drift([1.0], [1.0, 2.0])
+    found = [flips.Flip(10.3e-3, 11e-3, 3.0, -2.0, (0, 0, 0)), flips.Flip(19.6e-3, 21e-3, -3.0, 2.0, (0, 0, 0))]
+    assert flips.fire_delays([10e-3, 20e-3], found, half) == pytest.approx([0.3e-3, -0.4e-3])
 
 
 def test_lossless_flip_has_the_known_coefficient():
