@@ -47,12 +47,14 @@ module cessa_ctrl #(
   logic [1:0] restarts;
   logic       held_sel;
   logic       last_armed;
+  logic       calibrated;
+  logic       firing;
 
   wire        cmp_high  = cmp_sync[1];
   wire        done_high = done_sync[1];
   wire [10:0] limit     = 11'(period) + 11'(period >> 4);
   wire        timeout   = 11'(timer) >= limit || timer == '1;
-  wire        searching = state == CALIBRATE;
+  wire        searching = !calibrated;
   wire        flipping  = state == FIRE || state == RELEASE;
   wire        probe_sel = held_sel ^ timer[3];
   wire        probe_end = timer[2:0] == 3'(DWELL_CYCLES - 1);
@@ -63,13 +65,14 @@ module cessa_ctrl #(
   wire probe_arm  = state == PROBE && !timeout && probe_end && !cmp_high;
   wire fire_now   = armed_fire || restart;
   wire flip_ended = state == RELEASE && !done_high;
+  wire flip_done  = state == FIRE && done_high;
 
   // Clock gates
   logic search_clk, flip_clk, event_clk;
 
   cessa_icg search_gate (.clk(clk), .enable(searching), .gated(search_clk));
   cessa_icg flip_gate (.clk(clk), .enable(flipping), .gated(flip_clk));
-  cessa_icg event_gate (.clk(clk), .enable(fire_now || flip_ended || probe_arm), .gated(event_clk));
+  cessa_icg event_gate (.clk(clk), .enable(fire_now || flip_done || flip_ended || probe_arm), .gated(event_clk));
 
   // Calibration search
   // The free-running timer counts the cycles of the search too.
@@ -78,10 +81,14 @@ module cessa_ctrl #(
   wire       bit_end      = timer >= 10'(WAIT_CYCLES) && int'(timer) < SEARCH_END
                             && search_cycle % 10'(BIT_CYCLES) == 10'(BIT_CYCLES - 1);
 
+  // The outputs that reach the analog blocks come straight from flip-flops: a decode of the
+  // state would glitch while several of its bits change, and close the cal switch or start a flip.
   always_ff @(posedge search_clk or negedge rst_n) begin
     if (!rst_n) begin
-      trim <= 5'b10000;
+      trim       <= 5'b10000;
+      calibrated <= 1'b0;
     end else begin
+      if (int'(timer) == SEARCH_END) calibrated <= 1'b1;
       if (bit_end) begin
         // A high comparator with the input grounded means the code is too high.
         if (cmp_high) trim[bit_index] <= 1'b0;
@@ -114,7 +121,7 @@ module cessa_ctrl #(
       end else begin
         case (state)
           CALIBRATE:
-            if (int'(timer) == SEARCH_END) begin
+            if (calibrated) begin
               state <= PROBE;
               timer <= '0;
             end
@@ -138,11 +145,15 @@ module cessa_ctrl #(
       period     <= 10'(DEFAULT_HALF);
       restarts   <= '0;
       last_armed <= 1'b0;
+      firing     <= 1'b0;
+    end else if (flip_done) begin
+      firing <= 1'b0;
     end else if (flip_ended) begin
       held_sel <= !held_sel;
     end else if (probe_arm) begin
       held_sel <= probe_sel;
     end else if (fire_now) begin
+      firing     <= 1'b1;
       last_armed <= armed_fire;
       if (armed_fire) begin
         restarts <= '0;
@@ -160,10 +171,10 @@ module cessa_ctrl #(
   end
 
   assign sel      = state == PROBE ? probe_sel : held_sel;
-  assign cal      = searching;
-  assign ratio    = !searching;
-  assign cal_done = !searching;
-  assign start    = state == FIRE;
+  assign cal      = !calibrated;
+  assign ratio    = calibrated;
+  assign cal_done = calibrated;
+  assign start    = firing;
 
 endmodule
 
