@@ -51,8 +51,9 @@ First review
    * - R5
      - Through d_cosim the flip-flops draw nothing from vdd.
      - serious
-     - The power bench runs the logic as its synthesised kit-cell netlist. Clock gating leaves
-       15 flip-flops clocked after calibration.
+     - The power bench runs the logic as its synthesised kit-cell netlist. Clock gating after
+       calibration is not in the logic yet (all 38 flip-flops stay clocked), so it stands in
+       ``signoff/pending``.
      - power
    * - R6
      - A kit gate reading a starved ramp or the comparator output draws microamps for tens of

@@ -55,7 +55,6 @@ module cessa_ctrl #(
   wire [10:0] limit     = 11'(period) + 11'(period >> 4);
   wire        timeout   = 11'(timer) >= limit || timer == '1;
   wire        searching = !calibrated;
-  wire        flipping  = state == FIRE || state == RELEASE;
   wire        probe_sel = held_sel ^ timer[3];
   wire        probe_end = timer[2:0] == 3'(DWELL_CYCLES - 1);
 
@@ -67,13 +66,6 @@ module cessa_ctrl #(
   wire flip_ended = state == RELEASE && !done_high;
   wire flip_done  = state == FIRE && done_high;
 
-  // Clock gates
-  logic search_clk, flip_clk, event_clk;
-
-  cessa_icg search_gate (.clk(clk), .enable(searching), .gated(search_clk));
-  cessa_icg flip_gate (.clk(clk), .enable(flipping), .gated(flip_clk));
-  cessa_icg event_gate (.clk(clk), .enable(fire_now || flip_done || flip_ended || probe_arm), .gated(event_clk));
-
   // Calibration search
   // The free-running timer counts the cycles of the search too.
   wire [9:0] search_cycle = timer - 10'(WAIT_CYCLES);
@@ -83,11 +75,11 @@ module cessa_ctrl #(
 
   // The outputs that reach the analog blocks come straight from flip-flops: a decode of the
   // state would glitch while several of its bits change, and close the cal switch or start a flip.
-  always_ff @(posedge search_clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim       <= 5'b10000;
       calibrated <= 1'b0;
-    end else begin
+    end else if (searching) begin
       if (int'(timer) == SEARCH_END) calibrated <= 1'b1;
       if (bit_end) begin
         // A high comparator with the input grounded means the code is too high.
@@ -103,7 +95,7 @@ module cessa_ctrl #(
     else cmp_sync <= {cmp_sync[0], cmp};
   end
 
-  always_ff @(posedge flip_clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) done_sync <= '0;
     else done_sync <= {done_sync[0], done};
   end
@@ -139,7 +131,7 @@ module cessa_ctrl #(
   end
 
   // Selection, measured half period and restart count
-  always_ff @(posedge event_clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       held_sel   <= 1'b0;
       period     <= 10'(DEFAULT_HALF);
@@ -176,19 +168,4 @@ module cessa_ctrl #(
   assign cal_done = calibrated;
   assign start    = firing;
 
-endmodule
-
-// Latch-based clock gate, glitch-free while clk is high.
-module cessa_icg (
-    input  logic clk,
-    input  logic enable,
-    output logic gated
-);
-  logic enable_latched;
-
-  always_latch begin
-    if (!clk) enable_latched = enable;
-  end
-
-  assign gated = clk & enable_latched;
 endmodule

@@ -54,7 +54,7 @@ The top level `cells/cessa.spice` holds the leaves, the kit buffers on every log
 
 ## Control sequence
 
-After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then searches the trim code MSB first at 8 cycles a bit, reading the comparator through a two-stage synchroniser. A high comparator with the input grounded means the code is too high, so that bit is cleared. At cycle 53 it opens the cal switch, sets `ratio` (the operating threshold near −150 mV) and raises `cal_done`. It then probes the two terminals in turn until one reads below threshold, arms on conduction, and fires `start` when the terminal reads above threshold on two samples in a row. `done` from the phase generator toggles `sel`. If nothing arms within the measured half period plus a sixteenth (745 cycles before the first measurement), a restart flip is fired with the present selection, and after four restarts in a row the polarity slips once. After calibration 15 flip-flops stay clocked.
+After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then searches the trim code MSB first at 8 cycles a bit, reading the comparator through a two-stage synchroniser. A high comparator with the input grounded means the code is too high, so that bit is cleared. At cycle 53 it opens the cal switch, sets `ratio` (the operating threshold near −150 mV) and raises `cal_done`. It then probes the two terminals in turn until one reads below threshold, arms on conduction, and fires `start` when the terminal reads above threshold on two samples in a row. `done` from the phase generator toggles `sel`. If nothing arms within the measured half period plus a sixteenth (745 cycles before the first measurement), a restart flip is fired with the present selection, and after four restarts in a row the polarity slips once. The outputs that reach the analog blocks come straight from flip-flops. All 38 flip-flops run on the one clock with enables, since gated domains raced the state register on transistors (see `doc/failures.md`).
 
 | Signal | Level | Meaning |
 |---|---|---|

@@ -25,7 +25,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## Logic
 
 - **Reset never seen in d_cosim.** With `rst_n` low from time zero, Icarus saw no falling edge and the asynchronous reset never acted, so the state machine left reset in an unknown state. Every bench holds `rst_n` low across the first clock edges, so that the reset acts at a clock edge too.
-- **Decode glitches on the logic's outputs.** `start`, `cal`, `ratio` and `cal_done` were decoded from the state register. On the kit-cell netlist a state change of three bits (ARMED to ABOVE) passed through other codes for a few hundred picoseconds, so `cal` closed the cal switch, `start` started a flip and the search clock gate opened; the power run then made seven flips and recalibrated. These outputs now come straight from flip-flops (`calibrated` and `firing`), and the logic has 38 flip-flops, 15 of them clocked after calibration.
+- **Decode glitches on the logic's outputs.** `start`, `cal`, `ratio` and `cal_done` were decoded from the state register. On the kit-cell netlist a state change of three bits (ARMED to ABOVE) passed through other codes for a few hundred picoseconds, so `cal` closed the cal switch, `start` started a flip and the search clock gate opened; the power run then made seven flips and recalibrated. These outputs now come straight from flip-flops (`calibrated` and `firing`).
+- **Gated clock domains racing the state register.** The search, flip and event registers ran on latch-based gated clocks, and their inputs came from the state register on the free clock. On transistors the gated edge came a latch and a gate later than the free one, so those registers caught the new state instead of the old one: the kit-cell netlist calibrated but never fired. Every register now runs on the one clock with enables, so all 38 flip-flops are clocked after calibration. Gating comes back once the logic's flow builds a clock tree and repairs hold.
 - **A short conduction window taken as the period.** A conduction window of 2 ms right after a flip was measured as the half period, and the restart timer then fired every 2 ms. The period is now only taken from an interval longer than half the default one.
 
 ## Whole-circuit runs
