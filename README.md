@@ -21,7 +21,36 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
                      bias (beta multiplier) ───────────┴── izcd, idac, iphase
 ```
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/cessa.toml` on this revision's circuits, unless the row says otherwise. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+
+| Row | Limit | Typical (tt, 1.8 V, 25 C) | Worst over the corners |
+|---|---|---|---|
+| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.713 (vrect 3.3 V) | 0.710 (ff_hot, vrect 3.3 V); not measured at ff_hot, vrect 2 V |
+| Flipping coefficient at typical (stretch) | at least 0.65 | 0.713 | |
+| Zero crossings without a flip, from reset | 0 | 0 | 0 at all nine points |
+| Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | | 2.81 mV (ss_cold, 70 C) |
+| Comparator offset before trim (reported) | | | −1.28 to 3.58 mV |
+| Calibration, cycles from reset | at most 64 | 53 | 53 |
+| Mean power from vdd and vhv | at most 400 nW | POWER_TT | |
+| Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 24.7 us | 29.5 us (ss_cold, 1 us ramp) |
+| Harvest gain, model agreement | at least 4, within 0.03 | not built | |
+| Logic bench, reset test, flow | | not built | |
+
+The project's own rows:
+
+| Row | Limit | Typical | Worst over the corners |
+|---|---|---|---|
+| Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 95.8 Ohm | 314 Ohm (ss_cold, vrect 2 V) |
+| Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V | 5.64 V (missed) |
+| Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 0 V | 4.2 uV (ss_cold, 1 us ramp) |
+| Rectifier diode drop at 2 uA | at most 350 mV | 266 mV | 292 mV (ss_cold) |
+| Flip phases | 40 to 100 us | 66.1 to 67.0 us | 50.2 us (ff_hot) to 80.3 us (ss_cold) |
+| Gap between phases | 3 to 8 us | 5.35 to 5.59 us | 5.12 to 5.80 us |
+
+At every point the comparator fires within about 0.1 ms of the source zero crossing at typical, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.6 ms before it at ff_hot with vrect 5 V (Rp ends conduction about 8 degrees before the current reverses). A whole-circuit harvest run takes 10 to 15 minutes of one core. What is not met stands in `signoff/pending` with its reason.
+
 
 ## Ports
 
