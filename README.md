@@ -27,7 +27,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 
 | Row | Limit | Typical (tt, 1.8 V, 25 C) | Worst over the corners |
 |---|---|---|---|
-| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.713 (vrect 3.3 V) | 0.710 (ff_hot, vrect 3.3 V); not measured at ff_hot, vrect 2 V |
+| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.713 (vrect 3.3 V) | 0.710 (ff_hot, vrect 2, 3.3 and 5 V) |
 | Flipping coefficient at typical (stretch) | at least 0.65 | 0.713 | |
 | Zero crossings without a flip, from reset | 0 | 0 | 0 at all nine points |
 | Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | | 2.81 mV (ss_cold, 70 C) |
