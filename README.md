@@ -33,7 +33,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 | Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | | 2.81 mV (ss_cold, 70 C) |
 | Comparator offset before trim (reported) | | | −1.28 to 3.58 mV |
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
-| Mean power from vdd and vhv | at most 400 nW | POWER_TT | |
+| Mean power from vdd and vhv | at most 400 nW | not measured (see `signoff/pending`) | |
 | Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 24.7 us | 29.5 us (ss_cold, 1 us ramp) |
 | Harvest gain, model agreement | at least 4, within 0.03 | not built | |
 | Logic bench, reset test, flow | | not built | |
