@@ -49,6 +49,10 @@ The project's own rows:
 | Flip phases | 40 to 100 us | 66.1 to 67.0 us | 50.2 us (ff_hot) to 80.3 us (ss_cold) |
 | Gap between phases | 3 to 8 us | 5.35 to 5.59 us | 5.12 to 5.80 us |
 
+![Harvester voltage over a harvest run and one flip close up](doc/flip.png)
+
+The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`) is the harvest bench at tt with vrect 3.3 V, on the schematic: five flips from reset, and the last one with the three flip-capacitor voltages through its seven phases.
+
 At every point the comparator fires within about 0.1 ms of the source zero crossing at typical, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.6 ms before it at ff_hot with vrect 5 V (Rp ends conduction about 8 degrees before the current reverses). A whole-circuit harvest run takes 10 to 15 minutes of one core. What is not met stands in `signoff/pending` with its reason.
 
 
