@@ -23,7 +23,7 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/cessa.toml` on this revision's circuits, unless the row says otherwise. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/cessa.toml` in a clean-clone run of `.ci/run` at commit 7b17697, whose circuits, logic and benches are those of this revision. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
 
 | Row | Limit | Typical (tt, 1.8 V, 25 C) | Worst over the corners |
 |---|---|---|---|
@@ -53,7 +53,7 @@ The project's own rows:
 
 The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`) is the harvest bench at tt with vrect 3.3 V, on the schematic: five flips from reset, and the last one with the three flip-capacitor voltages through its seven phases.
 
-At every point the comparator fires within about 0.1 ms of the source zero crossing at typical, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.6 ms before it at ff_hot with vrect 5 V (Rp ends conduction about 8 degrees before the current reverses). A whole-circuit harvest run takes 10 to 15 minutes of one core. What is not met stands in `signoff/pending` with its reason.
+The comparator fires 0.08 to 0.11 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.6 ms before it at ff_hot with vrect 5 V (Rp ends conduction about 8 degrees before the current reverses). A whole-circuit harvest run takes 10 to 15 minutes of one core. What is not met stands in `signoff/pending` with its reason.
 
 
 ## Ports
