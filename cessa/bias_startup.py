@@ -2,12 +2,12 @@
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from cessa import waves
+from cessa import report
 from cessa.report import figure
 
 TOLERANCE = 0.05
@@ -108,7 +108,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveError, OSError) as error:
-        sys.exit(f"bias_startup: {error}")
+    report.run_post(main, "bias_startup")

@@ -1,12 +1,12 @@
 """Output edges of the level-shifting driver and its energy per switching cycle."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from cessa import waves
+from cessa import report
 from cessa.report import figure
 
 OUTPUTS = ("ontop", "offtop", "onbottom", "offbottom")
@@ -80,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveError, KeyError) as error:
-        print(f"driver_edge: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run_post(main, "driver_edge")

@@ -13,12 +13,10 @@ import sys
 from pathlib import Path
 
 from . import waves
-from .harvest_bench import KIT_CELLS, link_logic, simulate
+from .harvest_bench import KIT_CELLS, PULSE_CLOCK, RESET_RELEASE, link_logic, simulate
 from .report import figure
 from .waves import WaveError
 
-CLOCK_PERIOD = 1 / 32768
-RESET_RELEASE = 3 * CLOCK_PERIOD
 CALIBRATION_STOP = 2.0e-3
 SETTLE = 2e-3
 
@@ -45,7 +43,7 @@ cp vp 0 10n
 rns vn 0 1meg
 cn vn 0 10n
 
-vclk clks 0 pulse(0 {{vdd}} 10u 20n 20n {clock_high} {clock_period})
+{clock}
 rclk clks clk 1k
 vrst rsts 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
 rrst rsts rst_n 1k
@@ -103,8 +101,7 @@ def head(what, header):
 
 def calibrate_deck(name, header):
     return CALIBRATE.format(
-        head=head("the logic's search from reset", header), name=name, clock_high=f"{CLOCK_PERIOD / 2 - 20e-9:.6g}",
-        clock_period=f"{CLOCK_PERIOD:.9g}", release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
+        head=head("the logic's search from reset", header), name=name, clock=PULSE_CLOCK, release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
         stop=CALIBRATION_STOP,
     )
 

@@ -2,12 +2,12 @@
 
 import itertools
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from cessa import waves
+from cessa import report
 from cessa.report import figure
 
 ORDER = ["d1", "d2", "d3", "sh", "c3", "c2", "c1"]
@@ -159,7 +159,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveError, OSError) as error:
-        sys.exit(f"phase_timing: {error}")
+    report.run_post(main, "phase_timing")

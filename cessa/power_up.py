@@ -1,12 +1,12 @@
 """Gate drive and pin current of the flip switches while vdd ramps up with vrect charged."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from cessa import waves
+from cessa import report
 from cessa.report import figure
 
 PINS = ("vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b")
@@ -60,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveError, KeyError) as error:
-        print(f"power_up: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run_post(main, "power_up")

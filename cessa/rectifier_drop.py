@@ -1,12 +1,12 @@
 """Diode and PMOS drops of the rectifier at 2 uA, and its reverse leakage."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from cessa import waves
+from cessa import report
 from cessa.report import figure
 
 DRIVE = 2e-6
@@ -65,7 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveError, OSError) as error:
-        sys.exit(f"rectifier_drop: {error}")
+    report.run_post(main, "rectifier_drop")

@@ -1,12 +1,12 @@
 """On-resistance of the flip switches over their swing, and their off-state leakage."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from cessa import waves
+from cessa import report
 from cessa.report import figure
 
 # Swing of each switch as fractions of vrect. The short pair (sa with sb) is one test.
@@ -81,8 +81,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveError, KeyError, ValueError) as error:
-        print(f"switch_ron: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run_post(main, "switch_ron")

@@ -1,13 +1,13 @@
 """Comparator trip points, trim step, delay and rest current from the zcd_trip bench."""
 
 import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from cessa import waves
+from cessa import report
 from cessa.report import figure
 
 BITS = ("t0", "t1", "t2", "t3", "t4")
@@ -151,8 +151,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.WaveError as error:
-        print(f"zcd_trip: {error}", file=sys.stderr)
-        sys.exit(1)
+    report.run_post(main, "zcd_trip")

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -94,8 +95,15 @@ def run_post(folder):
                           text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
 
 
-def test_post_prints_figures_from_a_case():
-    done = run_post(CASES / "bias_settled")
+def run_folder(case, place):
+    """A run folder as the bench leaves it, from a case: its record and ngspice's output as run.log."""
+    shutil.copy(CASES / case / "bias_startup.txt", place / "bias_startup.txt")
+    shutil.copy(CASES / case / "ngspice_output.txt", place / "run.log")
+    return place
+
+
+def test_post_prints_figures_from_a_case(tmp_path):
+    done = run_post(run_folder("bias_settled", tmp_path))
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert float(figures["settle_us"]) == pytest.approx(TAU * math.log(20) * 1e6, rel=0.02)
@@ -104,4 +112,6 @@ def test_post_prints_figures_from_a_case():
 
 def test_post_fails_on_a_missing_or_garbled_record(tmp_path):
     assert run_post(tmp_path).returncode != 0
-    assert run_post(CASES / "bias_garbled").returncode != 0
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    assert run_post(run_folder("bias_garbled", garbled)).returncode != 0
