@@ -13,7 +13,7 @@
 xrst ramp go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the ramp within a few ns of go falling
 xsw ramp go tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only
 xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit of xnd, 10 nA
-xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size}
+xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size} $ with the 10 nA tail sets the phase width
 
 * detector loads, on from the start of the stage to the end of the flip
 xlen lsrc gob vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only, hvt for leakage
@@ -81,13 +81,13 @@ xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * stages: phase k runs from the late tap of stage k-1 to the early tap of stage k
 * 16.7 um of MIM (0.6 pF) at 10 nA gives about 66 us a phase at tt. Stage 1 is 4% larger
 * because the charge that iphase's node takes at start overdrives the tails for about 1 us.
-xs1 start startb earlyb1 lateb1 late1 nb pb vdd vss phase_gen_stage size=17.05
-xs2 late1 lateb1 earlyb2 lateb2 late2 nb pb vdd vss phase_gen_stage size=16.7
-xs3 late2 lateb2 earlyb3 lateb3 late3 nb pb vdd vss phase_gen_stage size=16.7
-xs4 late3 lateb3 earlyb4 lateb4 late4 nb pb vdd vss phase_gen_stage size=16.7
-xs5 late4 lateb4 earlyb5 lateb5 late5 nb pb vdd vss phase_gen_stage size=16.7
-xs6 late5 lateb5 earlyb6 lateb6 late6 nb pb vdd vss phase_gen_stage size=16.7
-xs7 late6 lateb6 earlyb7 lateb7 done nb pb vdd vss phase_gen_stage size=16.7
+xs1 start startb earlyb1 lateb1 late1 nb pb vdd vss phase_gen_stage size=17.05 $ 4% more capacitor: the tails start overdriven for about 1 us
+xs2 late1 lateb1 earlyb2 lateb2 late2 nb pb vdd vss phase_gen_stage size=16.7 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs3 late2 lateb2 earlyb3 lateb3 late3 nb pb vdd vss phase_gen_stage size=16.7 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs4 late3 lateb3 earlyb4 lateb4 late4 nb pb vdd vss phase_gen_stage size=16.7 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs5 late4 lateb4 earlyb5 lateb5 late5 nb pb vdd vss phase_gen_stage size=16.7 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs6 late5 lateb5 earlyb6 lateb6 late6 nb pb vdd vss phase_gen_stage size=16.7 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs7 late6 lateb6 earlyb7 lateb7 done nb pb vdd vss phase_gen_stage size=16.7 $ about 66 us a phase at tt, 40 to 100 us over the corners
 
 * phases d1 d2 d3 sh c3 c2 c1
 * d1 reads start directly. Every later phase needs the late tap of the stage before,
