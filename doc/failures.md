@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. The figures are from the schematic, in the block's own bench (switch_ron, driver_edge, zcd_trip, phase_timing) or in whole-circuit harvest and power runs, as each entry says.
 
 ## Switch network and drivers
 
