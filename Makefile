@@ -23,7 +23,7 @@ build/logic/cessa_ctrl.v: rtl/cessa_ctrl.sv logic/synth.tcl
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/synth.tcl > /dev/null
 
 build/logic/cessa_ctrl.spice: build/logic/cessa_ctrl.v scripts/verilog_to_spice.py
-	$(PYTHON) scripts/verilog_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --ports "$(CTRL_PORTS)"
+	$(PYTHON) scripts/verilog_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --ports "$(CTRL_PORTS)" --clock clk
 
 harvest: logic
 	signoff sim signoff/cessa.toml harvest --corner $(CORNER) --at vrect=$(VRECT)

@@ -6,11 +6,12 @@ xbias izcd idac iphase vdd vss bias
 xzcd vp vn sel cal ratio izcd ntrim cmp vdd vss zcd
 xdac trim0 trim1 trim2 trim3 trim4 idac ntrim vdd vss trim_dac
 
-xbclk clk vss vss vdd vdd clk_l sky130_fd_sc_hd__buf_1
 xbrst rst_n vss vss vdd vdd rst_l sky130_fd_sc_hd__buf_1
 xbcmp cmp vss vss vdd vdd cmp_l sky130_fd_sc_hd__buf_1
 xbdone done vss vss vdd vdd done_l sky130_fd_sc_hd__buf_1
-xctrl clk_l rst_l cmp_l done_l sel_l cal_l ratio_l start_l t4_l t3_l t2_l t1_l t0_l cal_done_l vdd vss cessa_ctrl
+* The clock's buffer is the root of the logic's clock tree, inside its kit-cell view. In the
+* cosim view the input bridge reads the clock pin, so nothing there needs the buffer.
+xctrl clk rst_l cmp_l done_l sel_l cal_l ratio_l start_l t4_l t3_l t2_l t1_l t0_l cal_done_l vdd vss cessa_ctrl
 xbsel sel_l vss vss vdd vdd sel sky130_fd_sc_hd__buf_1
 xbcal cal_l vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
 xbratio ratio_l vss vss vdd vdd ratio sky130_fd_sc_hd__buf_1

@@ -13,7 +13,8 @@ import sys
 from pathlib import Path
 
 from . import waves
-from .harvest_bench import KIT_CELLS, PULSE_CLOCK, RESET_RELEASE, link_logic, simulate
+from .circuit import link_logic, simulate
+from .conditions import KIT_CELLS, clock_and_reset
 from .report import figure
 from .waves import WaveError
 
@@ -44,9 +45,6 @@ rns vn 0 1meg
 cn vn 0 10n
 
 {clock}
-rclk clks clk 1k
-vrst rsts 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
-rrst rsts rst_n 1k
 vdone dones 0 0
 rdone dones done 1k
 
@@ -101,8 +99,7 @@ def head(what, header):
 
 def calibrate_deck(name, header):
     return CALIBRATE.format(
-        head=head("the logic's search from reset", header), name=name, clock=PULSE_CLOCK, release=f"{RESET_RELEASE:.6g}", release_end=f"{RESET_RELEASE + 20e-9:.6g}",
-        stop=CALIBRATION_STOP,
+        head=head("the logic's search from reset", header), name=name, clock=clock_and_reset(smooth=False), stop=CALIBRATION_STOP,
     )
 
 

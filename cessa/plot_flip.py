@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import flips, waves  # noqa: E402
-from .harvest_bench import DONE, START  # noqa: E402
+from .circuit import DONE, START  # noqa: E402
 
 
 def plot(record, level, output, title):

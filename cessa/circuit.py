@@ -1,0 +1,174 @@
+"""Whole-circuit runs: the deck around cells/cessa.spice, and running ngspice on it."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import conditions as bench
+from . import flips as flipping
+from . import oxide, waves
+
+START = "xdut.xcontrol.start"
+DONE = "xdut.xcontrol.done"
+PINS = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", "0", "clk", "rst_n", "cal_done"]
+SAVED = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", START, DONE, "cal_done"]
+START_PHASE = 100.0
+
+DECK = """* whole circuit, {name}
+.include "{header}"
+.include "{netlist}"
+.include "{kit}"
+.include "{root}/cells/cessa.spice"
+.include "{logic}"
+
+* Harvester
+ip vn vp sin(0 {amplitude} {frequency} 0 0 {phase})
+cp vp vn {cp}
+rp vp vn {rp}
+
+* Flip capacitors with their series resistance
+cf1 cf1t cf1s {cf}
+rf1 cf1s cf1b {rf}
+cf2 cf2t cf2s {cf}
+rf2 cf2s cf2b {rf}
+cf3 cf3t cf3s {cf}
+rf3 cf3s cf3b {rf}
+
+* Storage, load and the rails
+cs vrect 0 {storage}
+rl vrect 0 {load}
+vhvm vrect vhv 0
+vdds vdds 0 {{vdd}}
+rdds vdds vdd 1
+cdd vdd 0 100n
+
+{clock}
+
+xdut {pins} cessa
+
+{options}
+.ic v(vp)={vp} v(vn)={vn} v(vrect)={vrect} {capacitor_ic}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved} i(vdds) i(vhvm) {extra}
+tran 2u {stop} 0 {max_step}
+wrdata {name}.txt {saved} i(vdds) i(vhvm)
+{measures}
+.endc
+.end
+"""
+
+# A charge tolerance of 0.1 pC keeps the step from collapsing at every clock edge, far below the nC that a flip moves.
+# Gear integration, since the trapezoidal rule rings on the floating nodes of the bootstrapped switches.
+CLOCKED_OPTIONS = ".option klu bypass=1 chgtol=1e-13 method=gear"
+
+
+def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measures=(), extra=(), phase=START_PHASE,
+         smooth=True, options=CLOCKED_OPTIONS, max_step=None):
+    high = vrect + 0.05
+    capacitor_ic = " ".join(
+        f"v(cf{n}t)={high:.6g} v(cf{n}b)={high - value:.6g}" for n, value in zip(flipping.CAPACITORS, presets)
+    )
+    if max_step is None:
+        max_step = bench.SMOOTH_CLOCK_STEP if smooth else 20e-6
+    return DECK.format(
+        name=name, logic=logic, kit=os.path.expandvars(bench.KIT_CELLS), header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"], root=os.getcwd(),
+        amplitude=bench.SOURCE_AMPLITUDE, frequency=bench.FREQUENCY, phase=phase, cp=bench.HARVESTER_CAPACITANCE,
+        rp=bench.HARVESTER_RESISTANCE, cf=bench.FLIP_CAPACITANCE, rf=bench.FLIP_RESISTANCE, storage=bench.STORAGE_CAPACITANCE,
+        load=f"{load:.6g}", clock=bench.clock_and_reset(smooth), options=options, max_step=f"{max_step:.3g}",
+        vp=f"{high:.6g}", vn=f"{-bench.DIODE_DROP:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
+        saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
+        measures="\n".join(measures), extra=" ".join(f"v({node})" for node in extra),
+    )
+
+
+def stressed_devices():
+    """The 5 V devices of the whole circuit, by the node names of this bench."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + Path("cells/cessa.spice").read_text()
+    found = oxide.devices(text, "xdut", "cessa", PINS)
+    if not found:
+        raise waves.WaveError("the netlist holds no 5 V device")
+    return found
+
+
+def measured(folder, name):
+    """name = value lines that ngspice printed in a run's log."""
+    values = {}
+    for match in re.finditer(r"(?m)^(\w+)\s+=\s+(\S+)", (folder / f"{name}.log").read_text()):
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    return values
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if done.returncode != 0 or "simulation(s) aborted" in output or "Timestep too small" in output:
+        raise RuntimeError(f"ngspice failed in {name}; see {log}")
+    return waves.read(folder / f"{name}.txt")
+
+
+def link_logic(folder):
+    """Link the logic's Icarus image into the run folder, where the cosim model finds it."""
+    image = Path("build/rtl/cessa_ctrl.vvp").resolve()
+    if not image.is_file():
+        raise FileNotFoundError(f"{image} is not built; run make logic")
+    link = folder / "cessa_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = Path("cells/cessa_ctrl_cosim.spice").read_text()
+    if "$ROOT/build/rtl/cessa_ctrl.vvp" not in text:
+        raise ValueError("cells/cessa_ctrl_cosim.spice no longer names the image that this bench links")
+    (folder / "cessa_ctrl_cosim.spice").write_text(text.replace("$ROOT/build/rtl/cessa_ctrl.vvp", "./cessa_ctrl.vvp"))
+
+
+def first_load(vrect, coefficient=0.68):
+    """Load that takes the harvested current of a flip with this coefficient.
+
+    An error of a few percent moves vrect by about a millivolt over a run, since the
+    storage capacitor is 2.1 uF, so the estimate of the harvester's own loss is enough.
+    """
+    swing = 2 * bench.SOURCE_AMPLITUDE / (2 * math.pi * bench.FREQUENCY)
+    needed = bench.HARVESTER_CAPACITANCE * (1 - coefficient) * (vrect + 2 * bench.DIODE_DROP)
+    lost = 0.7 * vrect / bench.HARVESTER_RESISTANCE / (2 * bench.FREQUENCY)
+    charge = max(swing - needed - lost, 1e-9)
+    return vrect / (charge * 2 * bench.FREQUENCY)
+
+
+IDEAL_FRACTIONS = (0.712, 0.475, 0.237)
+PRESET_PHASE = 125.0
+
+
+def steady_preset(folder, vrect, level):
+    """Flip-capacitor preset near steady state, and the load that holds vrect there.
+
+    One flip from the ideal preset, then the fixed point of the three capacitors
+    together through the lossless flip's map. The preset run starts later in the
+    cycle than a measured run. At vrect 5 V the harvester's own Rp ends conduction
+    about 8 degrees before the zero crossing, so the start leaves the logic 40
+    degrees of conduction after its search to arm in.
+    """
+    height = vrect + 2 * bench.DIODE_DROP
+    presets = [fraction * height for fraction in IDEAL_FRACTIONS]
+    load = first_load(vrect)
+    early = flipping.source_zero_crossings(PRESET_PHASE, bench.FREQUENCY, 1.0)
+    record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[0] + 2e-3, phase=PRESET_PHASE))
+    found = flipping.find_flips(record, level, START, DONE)
+    if len(found) != 1:
+        raise waves.WaveError(f"the preset run made {len(found)} flips, and one is needed")
+    jacobian = flipping.flip_jacobian(bench.HARVESTER_CAPACITANCE, bench.FLIP_CAPACITANCE)
+    presets = list(flipping.coupled_fixed_point([presets, found[0].capacitors], jacobian))
+    load = first_load(vrect, found[0].coefficient)
+    print(f"preset from the first run: {', '.join(f'{value:.4f} V' for value in presets)}, load {load / 1e6:.3f} MOhm")
+    return presets, load
