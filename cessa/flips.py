@@ -136,3 +136,23 @@ def drift(presets, values):
     if len(presets) != len(values) or not presets:
         raise WaveError("drift needs one value for each preset")
     return max(abs(value - preset) / abs(preset) * 100.0 for preset, value in zip(presets, values))
+
+
+def slowest_mode(jacobian):
+    """The largest eigenvalue magnitude of the flip map, the rate at which a preset error relaxes."""
+    mode = float(np.max(np.abs(np.linalg.eigvals(jacobian))))
+    if not 0 < mode < 1:
+        raise WaveError(f"the flip map's slowest mode {mode:.4g} does not relax")
+    return mode
+
+
+def drift_after(drift_pct, flips, reference, mode):
+    """A drift seen after some flips, scaled to what the same preset error shows after the reference count.
+
+    A preset error e in the slowest mode shows as e (1 - mode**n) after n flips, so a run
+    with fewer flips than the reference sees less of it. Faster modes have relaxed further,
+    so scaling them by the slowest mode overstates them.
+    """
+    if flips < 1 or reference < 1:
+        raise WaveError("a drift needs at least one flip")
+    return drift_pct * (1 - mode ** reference) / (1 - mode ** flips)

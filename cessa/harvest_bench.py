@@ -10,8 +10,10 @@ from . import flips as flipping
 from . import oxide, waves
 from .report import figure
 
-CROSSINGS = 5
+# The steady-state gate holds the capacitor drift to 0.5% as five flips from the preset would show it.
+CROSSINGS = 3
 HELD_PERCENT = 0.5
+HELD_FLIPS = 5
 
 
 def main():
@@ -42,12 +44,16 @@ def main():
     figure("gate_oxide_v", stress)
     if len(found) >= 2:
         drift = flipping.drift(presets, found[-1].capacitors)
+        mode = flipping.slowest_mode(flipping.flip_jacobian(bench.HARVESTER_CAPACITANCE, bench.FLIP_CAPACITANCE))
+        held = flipping.drift_after(drift, len(found), HELD_FLIPS, mode)
         figure("capacitor_drift_pct", drift)
-        if drift <= HELD_PERCENT:
+        figure("steady_drift_pct", held)
+        if held <= HELD_PERCENT:
             for flip in found[-2:]:
                 figure("flip_coefficient", flip.coefficient)
         else:
-            print(f"no flip_coefficient: a capacitor drifted {drift:.3f}% from its preset, more than {HELD_PERCENT}%")
+            print(f"no flip_coefficient: a capacitor drifted {drift:.3f}% from its preset in {len(found)} flips, "
+                  f"{held:.3f}% as {HELD_FLIPS} flips would show it, more than {HELD_PERCENT}%")
     return 0
 
 

@@ -97,3 +97,25 @@ def test_coupled_fixed_point_needs_two_finite_states():
         flips.coupled_fixed_point([[1.0, 2.0, 3.0]], jacobian)
     with pytest.raises(WaveError):
         flips.coupled_fixed_point([[1.0, 2.0, 3.0], [1.0, math.nan, 3.0]], jacobian)
+
+
+def test_slowest_mode_of_the_lossless_map():
+    jacobian = flips.flip_jacobian(10e-9, 47e-9)
+    assert flips.slowest_mode(jacobian) == pytest.approx(0.878, abs=0.003)
+
+
+def test_drift_scaled_to_the_reference_count():
+    mode = 0.88
+    # a preset error of 1% shows as 1 - 0.88**3 after three flips
+    seen = 1.0 * (1 - mode**3)
+    assert flips.drift_after(seen, 3, 5, mode) == pytest.approx(1.0 - mode**5, rel=1e-9)
+    assert flips.drift_after(0.2, 3, 5, mode) > 0.2
+    assert flips.drift_after(0.2, 5, 5, mode) == pytest.approx(0.2)
+    assert flips.drift_after(0.2, 7, 5, mode) < 0.2
+
+
+def test_drift_needs_a_flip_and_a_relaxing_map():
+    with pytest.raises(WaveError):
+        flips.drift_after(0.1, 0, 5, 0.88)
+    with pytest.raises(WaveError):
+        flips.slowest_mode(np.eye(3) * 1.2)

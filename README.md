@@ -81,7 +81,7 @@ The comparator fires 0.08 to 0.11 ms after the source zero crossing at typical w
 | phase_gen | cells/phase_gen.spice | Current-starved delays giving the seven non-overlapping flip phases, decoded with sel into 14 enables |
 | ls_driver | cells/ls_driver.spice | Level shifter from vdd to vhv with tapered outputs and a power-on clamp, one per switch |
 | switch_network | cells/switch_network.spice | Twelve flip-capacitor switches and two short switches |
-| cessa_ctrl | rtl/cessa_ctrl.sv | Reset, trim search, probe, arming, firing, restart and clock gating |
+| cessa_ctrl | rtl/cessa_ctrl.sv | Reset, trim search, probe, arming, firing and restart, all on one clock |
 
 The top level `cells/cessa.spice` holds the leaves, the kit buffers on every logic port and the logic (`cessa_ctrl`). Benches include it with either `cells/cessa_ctrl_cosim.spice` (the RTL in Icarus through ngspice's d_cosim) or `build/logic/cessa_ctrl.spice` (the synthesised kit-cell netlist on transistors).
 
@@ -100,7 +100,7 @@ After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then se
 
 The project needs the `signoff` command, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and Icarus, Yosys with `read_slang`, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`.
 
-- `make harvest` runs the whole circuit at typical (vrect 2, 3.3 and 5 V), prints its figures and writes `doc/flip.png`.
+- `make harvest` runs the whole circuit at one corner and one vrect (`CORNER=tt VRECT=3.3` by default), prints its figures and writes `doc/flip.png`.
 - `make test` runs the Python and logic tests, then `signoff run signoff/cessa.toml`, then prints `signoff/pending`.
 
 `.ci/run` installs what the project uses and calls `make test`. What is not met yet stands in `signoff/pending` with its reason.
