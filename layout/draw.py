@@ -1,0 +1,350 @@
+"""Draws ls_driver and switch_network on SKY130 and writes their GDS under build/layout.
+
+The transistors and MIM capacitors come from the kit's own device generators, run in
+Magic with the kit's magicrc; this script places them and draws its own wires:
+
+- Every device keeps the generator's guard ring (a substrate tap ring for NMOS, an
+  n-tap ring in its own n-well for PMOS), so each block meets the tap rules locally.
+- Devices stand in one row, gates contacted at the top. Above the row runs a channel
+  of horizontal metal-3 tracks, one per net. Each terminal rises on its own vertical
+  stub (metal 2 from a source, drain or ring, metal 1 from a gate) to its net's track.
+- MIM capacitors sit above the channel and reach it on metal 4.
+- Blocks bring their port nets out as tracks on one side; the switch network stacks
+  blocks in rows between a vp bus (metal 4, left) and a vn bus (right), the halves to
+  vp and to vn mirror images about the vertical centre line, which carries the
+  flip-capacitor straps.
+
+Usage: python3 layout/draw.py [OUTDIR]   (default build/layout)
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+OUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = f"{PDK}/sky130A/libs.tech/magic/sky130A.magicrc"
+
+LAYERS = {
+    "diff": (65, 20), "poly": (66, 20), "li": (67, 20), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "m1.lbl": (68, 5), "m2.lbl": (69, 5), "m3.lbl": (70, 5), "m4.lbl": (71, 5),
+    "capm": (89, 44), "bound": (235, 4),
+}
+
+# Devices: name -> (generator, w per finger, l, fingers). Sizes are the schematics'.
+N5, P5 = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+N18, P18 = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+VARIANTS = {
+    "n18_w0p5": (N18, 0.5, 0.15, 1), "p18_w1": (P18, 1, 0.15, 1),
+    "n_w4": (N5, 4, 0.5, 1), "n_w2_l1": (N5, 2, 1, 1), "n_w0p42_l1": (N5, 0.42, 1, 1),
+    "n_w1": (N5, 1, 0.5, 1), "n_w0p5": (N5, 0.5, 0.5, 1), "n_w2": (N5, 2, 0.5, 1),
+    "n_w0p42": (N5, 0.42, 0.5, 1), "n_w60": (N5, 10, 0.5, 6),
+    "p_w0p42_l2": (P5, 0.42, 2, 1), "p_w2": (P5, 2, 0.5, 1), "p_w0p42_l8": (P5, 0.42, 8, 1),
+    "p_w0p42_l1": (P5, 0.42, 1, 1), "p_w1": (P5, 1, 0.5, 1), "p_w4": (P5, 4, 0.5, 1),
+    "p_w0p42": (P5, 0.42, 0.5, 1), "p_w60": (P5, 10, 0.5, 6), "p_w100": (P5, 10, 0.5, 10),
+    "p_w80": (P5, 10, 0.5, 8),
+    "mim30": (MIM, 30, 30, 0), "mim12": (MIM, 12, 12, 0),
+}
+
+# Drawing rules used here (um): pads around cuts, track width and spacing
+V1, V1PAD, V1PADY = 0.15, 0.26, 0.32
+V2, V2PAD = 0.20, 0.37
+V3, V3PAD = 0.20, 0.40
+TRACK, TRACK_GAP = 0.40, 0.50
+STUB = 0.20           # metal-2 stub width
+GSTUB = 0.30          # metal-1 gate stub width
+STUB_PITCH = 0.62     # least distance between neighbouring stubs
+MODULE_GAP = 2.0      # between the outlines of neighbouring devices
+
+# ls_driver: (instance, variant, source, gate, drain, body); source on the left stripe
+DRIVER = [
+    ("xinn", "n18_w0p5", "vss", "in", "inb", "vss"),
+    ("xna", "n_w4", "vss", "in", "na", "vss"),
+    ("xnb", "n_w4", "vss", "inb", "nb", "vss"),
+    ("xnc", "n_w1", "vss", "hold", "nb", "vss"),
+    ("xnd2", "n_w2_l1", "vss", "vdd", "stack", "vss"),
+    ("xnd1", "n_w2_l1", "stack", "vdd", "hold", "vss"),
+    ("xnh", "n_w0p42_l1", "vss", "hold", "holdb", "vss"),
+    ("xn1n", "n_w0p5", "vss", "nb", "on1", "vss"),
+    ("xn2n", "n_w2", "vss", "on1", "on", "vss"),
+    ("xn1f", "n_w0p5", "vss", "na", "off1", "vss"),
+    ("xn2f", "n_w2", "vss", "off1", "off", "vss"),
+    ("xp2f", "p_w4", "vhv", "off1", "off", "vhv"),
+    ("xp1f", "p_w1", "vhv", "na", "off1", "vhv"),
+    ("xp2n", "p_w4", "vhv", "on1", "on", "vhv"),
+    ("xp1n", "p_w1", "vhv", "nb", "on1", "vhv"),
+    ("xpc", "p_w0p42_l1", "vhv", "holdb", "na", "vhv"),
+    ("xph", "p_w0p42_l1", "vhv", "hold", "holdb", "vhv"),
+    ("xpf", "p_w0p42_l8", "vhv", "holdb", "hold", "vhv"),
+    ("xpl", "p_w2", "vhv", "vhv", "hold", "vhv"),
+    ("xpa", "p_w0p42_l2", "vhv", "nb", "na", "vhv"),
+    ("xpb", "p_w0p42_l2", "vhv", "na", "nb", "vhv"),
+    ("xinp", "p18_w1", "vdd", "in", "inb", "vdd"),
+]
+DRIVER_TRACKS = ["in", "inb", "na", "nb", "hold", "holdb", "stack", "on1", "off1", "on", "off",
+                 "vdd", "vhv", "vss"]
+DRIVER_PORTS = ["in", "on", "off", "vdd", "vhv", "vss"]
+
+# boost_switch: c (flip-capacitor plate) on the right, t (vp or vn) on the left
+BOOST = [
+    ("xmn", "n_w60", "t", "g", "c", "vss"),
+    ("xmbs", "n_w2", "t", "g", "bb", "vss"),
+    ("xmnq", "n_w0p42", "bb", "g", "q", "vss"),
+    ("xmnk", "n_w0p42", "bb", "on", "q", "vss"),
+    ("xmbl", "n_w1", "vss", "off", "bb", "vss"),
+    ("xmgd", "n_w0p42_l1", "vss", "off", "gm", "vss"),
+    ("xmgc", "n_w1", "gm", "vhv", "g", "vss"),
+    ("xmch", "p_w1", "vdd", "g", "bt", "bt"),
+    ("xmtg", "p_w2", "bt", "q", "g", "bt"),
+    ("xmpq", "p_w0p42", "bt", "g", "q", "bt"),
+    ("xmp", "p_w60", "t", "off", "c", "vhv"),
+]
+BOOST_CAPS = [("xcb", "mim30", "bt", "bb"), ("xcg", "mim12", "bb", "vss")]  # top, bottom
+BOOST_TRACKS = ["c", "t", "g", "q", "gm", "on", "off", "vhv", "vdd", "vss", "bt", "bb"]
+WIDE = {"c": 1.6, "t": 1.6, "vp": 1.6, "vn": 1.6}
+
+
+def generate():
+    """Runs the kit's generators in Magic: one GDS per device variant."""
+    dev = OUT / "dev"
+    dev.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for name, (gen, w, l, nf) in VARIANTS.items():
+        lines.append(f"load dev_{name} -silent")
+        lines.append("box 0 0 0 0")
+        if gen == MIM:
+            lines.append(f"magic::gencell sky130::{gen} d_{name} w {w} l {l}")
+        else:
+            body = "viagl 100" if True else ""
+            lines.append(f"magic::gencell sky130::{gen} d_{name} w {w} l {l} nf {nf} "
+                         f"guard 1 topc 1 botc 0 {body} full_metal 1")
+        lines.append(f"gds write dev_{name}.gds")
+    lines.append("quit -noprompt")
+    script = dev / "generate.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "generate.tcl"],
+                         capture_output=True, text=True, cwd=dev)
+    for name in VARIANTS:
+        if not (dev / f"dev_{name}.gds").exists():
+            sys.exit(f"magic did not write dev_{name}.gds:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+
+
+class Drawing:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.li = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+        for name in VARIANTS:
+            self.ly.read(str(OUT / "dev" / f"dev_{name}.gds"))
+        self.dev = {name: self.ly.cell(f"dev_{name}") for name in VARIANTS}
+
+    def box(self, cell, layer, x1, y1, x2, y2):
+        cell.shapes(self.li[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pad(self, cell, layer, x, y, size, size_y=None):
+        hy = (size_y or size) / 2
+        self.box(cell, layer, x - size / 2, y - hy, x + size / 2, y + hy)
+
+    def via1(self, cell, x, y):
+        self.pad(cell, "via1", x, y, V1)
+        self.pad(cell, "m1", x, y, V1PAD, V1PADY)
+        self.pad(cell, "m2", x, y, V1PAD, V1PADY)
+
+    def via2(self, cell, x, y):
+        self.pad(cell, "via2", x, y, V2)
+        self.pad(cell, "m2", x, y, V2PAD)
+        self.pad(cell, "m3", x, y, V2PAD)
+
+    def via3(self, cell, x, y):
+        self.pad(cell, "via3", x, y, V3)
+        self.pad(cell, "m3", x, y, V3PAD)
+        self.pad(cell, "m4", x, y, V3PAD)
+
+    def via3_array(self, cell, x1, y1, x2, y2):
+        """Via-3 cuts filling a box where metal 3 and metal 4 overlap."""
+        pitch = 0.6
+        nx = max(1, int((abs(x2 - x1) - 0.4) / pitch) + 1)
+        ny = max(1, int((abs(y2 - y1) - 0.4) / pitch) + 1)
+        cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.via3(cell, cx + (i - (nx - 1) / 2) * pitch, cy + (j - (ny - 1) / 2) * pitch)
+
+    def label(self, cell, layer, text, x, y):
+        cell.shapes(self.li[layer + ".lbl"]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def shapes(self, cell, layer):
+        """Boxes of one layer in a device cell, merged, in the cell's own coordinates (um)."""
+        region = db.Region(cell.begin_shapes_rec(self.li[layer])).merged()
+        return [p.bbox().to_dtype(self.ly.dbu) for p in region.each()]
+
+    def mos(self, name):
+        """Terminal geometry of a generated transistor."""
+        cell = self.dev[name]
+        diff = self.shapes(cell, "diff")
+        poly = self.shapes(cell, "poly")
+        m1 = self.shapes(cell, "m1")
+        stripes, gates, ring = [], [], []
+        for b in m1:
+            if any(b.overlaps(d) for d in diff):
+                stripes.append(b)
+            elif any(b.overlaps(p) for p in poly):
+                gates.append(b)
+            else:
+                ring.append(b)
+        stripes.sort(key=lambda b: b.center().x)
+        gates.sort(key=lambda b: b.center().x)
+        outline = cell.dbbox()
+        return {"stripes": stripes, "gates": gates, "ring": ring[0], "outline": outline}
+
+
+def stubs_of(d, geo, source, gate, drain, body):
+    """Where each terminal of one device leaves for the channel: (x, y0, net, kind, start).
+
+    kind m2: a via 1 at start (x, y) on the stripe or ring, a metal-2 jog to x, then up.
+    kind g: the gate bar's metal 1 rising at x from y0.
+    """
+    stripes, gates, ring = geo["stripes"], geo["gates"], geo["ring"]
+    out = []
+    gy = max(g.top for g in gates)
+    if len(stripes) == 2:
+        xg = gates[0].center().x
+        xs = min(stripes[0].center().x, xg - STUB_PITCH)
+        xd = max(stripes[1].center().x, xg + STUB_PITCH)
+        mid = (stripes[0].bottom + stripes[0].top) / 2
+        out.append((xs, net(source), "m2", (stripes[0].center().x, mid)))
+        out.append((xg, net(gate), "g", (xg, gy)))
+        out.append((xd, net(drain), "m2", (stripes[1].center().x, mid)))
+        first = xs
+    else:
+        for i, s in enumerate(stripes):
+            mid = (s.bottom + s.top) / 2
+            out.append((s.center().x, net(drain if i % 2 else source), "m2", (s.center().x, mid)))
+        xg = stripes[-1].center().x + STUB_PITCH
+        out.append((xg, net(gate), "g", (xg, gy)))
+        first = stripes[0].center().x
+    rx = min(ring.center().x, first - STUB_PITCH)
+    out.append((rx, net(body), "m2", (ring.center().x, ring.top - 0.25)))
+    return out
+
+
+def net(name):
+    return name
+
+
+def channel_block(dr, name, devices, tracks, left, right, caps=(), gap=MODULE_GAP):
+    """One row of devices under a channel of tracks; returns the cell and track places.
+
+    left, right: nets whose tracks run to the block's left or right edge.
+    """
+    cell = dr.ly.create_cell(name)
+    x = 0.0
+    stubs = []
+    bottom = 0.0
+    tops = []
+    placed = []
+    for inst, variant, source, gate, drain, body in devices:
+        geo = dr.mos(variant)
+        local = stubs_of(inst, geo, source, gate, drain, body)
+        lo = min(geo["outline"].left, min(s[0] for s in local) - 0.4)
+        hi = max(geo["outline"].right, max(s[0] for s in local) + 0.4)
+        dx = x - lo
+        dy = bottom - geo["outline"].bottom
+        cell.insert(db.DCellInstArray(dr.dev[variant].cell_index(), db.DTrans(db.DVector(dx, dy))))
+        placed.append((inst, variant, dx, dy))
+        tops.append(geo["outline"].top + dy)
+        for sx, n, kind, (px, py) in local:
+            stubs.append((sx + dx, n, kind, (px + dx, py + dy)))
+        x = hi + dx + gap
+    width = x - gap
+    # gate bars of multi-finger devices, and their run to the gate stub
+    for inst, variant, dx, dy in placed:
+        geo = dr.mos(variant)
+        gates = geo["gates"]
+        if len(gates) > 1:
+            g0, g1 = gates[0], gates[-1]
+            xg = geo["stripes"][-1].center().x + STUB_PITCH
+            dr.box(cell, "m1", g0.left + dx, g0.bottom + dy, xg + GSTUB / 2 + dx, g1.top + dy)
+    # channel
+    y = max(tops) + 1.0
+    ty = {}
+    for n in tracks:
+        w = WIDE.get(n, TRACK)
+        ty[n] = (y + w / 2, w)
+        y += w + TRACK_GAP
+    channel_top = y - TRACK_GAP
+    # caps above the channel, reaching down on metal 4
+    cap_stubs = []
+    cx = 0.0
+    cap_bottom = channel_top + 2.0
+    for inst, variant, top_net, bottom_net in caps:
+        c = dr.dev[variant]
+        box = c.dbbox()
+        dx, dy = cx - box.left, cap_bottom - box.bottom
+        cell.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(dx, dy))))
+        m4 = sorted(dr.shapes(c, "m4"), key=lambda b: b.width(), reverse=True)
+        plate, strip = m4[0], m4[1]
+        cap_stubs.append((plate.center().x + dx, plate.bottom + dy, top_net, 1.0))
+        cap_stubs.append((strip.center().x + dx, strip.bottom + dy, bottom_net, strip.width()))
+        cx += box.width() + 3.0
+    top = max(channel_top, (cap_bottom + max(dr.dev[v].dbbox().height() for _, v, _, _ in caps)) if caps else 0)
+    width = max(width, cx - 3.0)
+    # stubs
+    for sx, n, kind, (px, py) in stubs:
+        yt = ty[n][0]
+        if kind == "g":
+            dr.box(cell, "m1", sx - GSTUB / 2, py - 0.1, sx + GSTUB / 2, yt)
+            dr.via1(cell, sx, yt)
+        else:
+            dr.via1(cell, px, py)
+            dr.box(cell, "m2", min(px, sx) - STUB / 2, py - STUB / 2, max(px, sx) + STUB / 2, py + STUB / 2)
+            dr.box(cell, "m2", sx - STUB / 2, py, sx + STUB / 2, yt)
+        dr.via2(cell, sx, yt)
+    for sx, sy, n, w in cap_stubs:
+        yt = ty[n][0]
+        dr.box(cell, "m4", sx - w / 2, yt, sx + w / 2, sy + 0.5)
+        dr.via3(cell, sx, yt)
+    # tracks
+    places = {}
+    for n in tracks:
+        xs = [s[0] for s in stubs if s[1] == n] + [s[0] for s in cap_stubs if s[2] == n]
+        lo = min(xs) - 0.3 if xs else 0.0
+        hi = max(xs) + 0.3 if xs else 2.0
+        if n in left:
+            lo = 0.0 - 1.0
+        if n in right:
+            hi = width + 1.0
+        yt, w = ty[n]
+        dr.box(cell, "m3", lo, yt - w / 2, hi, yt + w / 2)
+        places[n] = (yt, w, lo, hi)
+    return cell, places, (-1.0, 0.0, width + 1.0, top)
+
+
+def draw_driver(dr):
+    cell, places, box = channel_block(dr, "ls_driver", DRIVER, DRIVER_TRACKS, DRIVER_PORTS, [])
+    for n in DRIVER_PORTS:
+        yt, w, lo, hi = places[n]
+        dr.label(cell, "m3", n, lo + 0.3, yt)
+    return cell
+
+
+def main():
+    generate()
+    dr = Drawing()
+    driver = draw_driver(dr)
+    for name, cell in [("ls_driver", driver)]:
+        out = db.Layout()
+        dr.ly.write(str(OUT / f"{name}.gds"), db.SaveLayoutOptions(), ) if False else None
+        opts = db.SaveLayoutOptions()
+        opts.add_cell(cell.cell_index())
+        dr.ly.write(str(OUT / f"{name}.gds"), opts)
+        print(f"{name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
