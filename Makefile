@@ -7,8 +7,11 @@ CTRL_PORTS := clk rst_n cmp done sel cal ratio start trim_4 trim_3 trim_2 trim_1
 PYTHON ?= python3
 CORNER ?= tt
 VRECT ?= 3.3
+LAYOUT_PYTHON ?= python3
+LAYOUT_DIR := build/layout
+LAYOUT_PLOT ?= doc/layout.png
 
-.PHONY: all logic harvest test pytest signoff clean
+.PHONY: all logic layout harvest test pytest signoff clean
 
 all: logic
 
@@ -24,6 +27,11 @@ build/logic/cessa_ctrl.v: rtl/cessa_ctrl.sv logic/synth.tcl
 
 build/logic/cessa_ctrl.spice: build/logic/cessa_ctrl.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --ports "$(CTRL_PORTS)"
+
+# The drawn switch network and driver (kit generators in Magic, wires in klayout.db), and their plot
+layout:
+	mkdir -p $(LAYOUT_DIR)
+	$(LAYOUT_PYTHON) layout/draw.py $(LAYOUT_DIR) --plot $(LAYOUT_PLOT)
 
 harvest: logic
 	signoff sim signoff/cessa.toml harvest --corner $(CORNER) --at vrect=$(VRECT)

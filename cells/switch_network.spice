@@ -17,7 +17,6 @@ xmn c g t vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 
 xmp c off t vhv sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ covers the top, where body effect stops the NMOS
 xcb bt bb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, about ten times the gate it drives
 xcg bb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, holds bb near ground while cb charges g
-cwbb bb vss 40f $ estimate: MIM bottom plate and wire
 xmch bt g vdd bt sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges the boost capacitor over the hold
 xmtg g q bt bt sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the boost to the gate within a few ns
 xmpq q g bt bt sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps mtg off while the switch is off
@@ -51,43 +50,5 @@ xb2bp cf2b vp on2bp off2bp g2bp vhv vdd vss boost_switch
 xb2bn cf2b vn on2bn off2bn g2bn vhv vdd vss boost_switch
 xb3bp cf3b vp on3bp off3bp g3bp vhv vdd vss boost_switch
 xb3bn cf3b vn on3bn off3bn g3bn vhv vdd vss boost_switch
-
-* estimated wire loads
-cwvp vp vss 1p $ estimate: pad, bus to seven switches
-cwvn vn vss 1p $ estimate: pad, bus to seven switches
-cwcf1t cf1t vss 0.5p $ estimate: pad and bus to four switches
-cwcf1b cf1b vss 0.5p $ estimate: pad and bus to four switches
-cwcf2t cf2t vss 0.5p $ estimate: pad and bus to four switches
-cwcf2b cf2b vss 0.5p $ estimate: pad and bus to four switches
-cwcf3t cf3t vss 0.5p $ estimate: pad and bus to four switches
-cwcf3b cf3b vss 0.5p $ estimate: pad and bus to four switches
-cwon1tp on1tp vss 5f $ estimate: wire from the driver
-cwoff1tp off1tp vss 20f $ estimate: wire from the driver
-cwon1tn on1tn vss 5f $ estimate: wire from the driver
-cwoff1tn off1tn vss 20f $ estimate: wire from the driver
-cwon1bp on1bp vss 5f $ estimate: wire from the driver
-cwoff1bp off1bp vss 20f $ estimate: wire from the driver
-cwon1bn on1bn vss 5f $ estimate: wire from the driver
-cwoff1bn off1bn vss 20f $ estimate: wire from the driver
-cwon2tp on2tp vss 5f $ estimate: wire from the driver
-cwoff2tp off2tp vss 20f $ estimate: wire from the driver
-cwon2tn on2tn vss 5f $ estimate: wire from the driver
-cwoff2tn off2tn vss 20f $ estimate: wire from the driver
-cwon2bp on2bp vss 5f $ estimate: wire from the driver
-cwoff2bp off2bp vss 20f $ estimate: wire from the driver
-cwon2bn on2bn vss 5f $ estimate: wire from the driver
-cwoff2bn off2bn vss 20f $ estimate: wire from the driver
-cwon3tp on3tp vss 5f $ estimate: wire from the driver
-cwoff3tp off3tp vss 20f $ estimate: wire from the driver
-cwon3tn on3tn vss 5f $ estimate: wire from the driver
-cwoff3tn off3tn vss 20f $ estimate: wire from the driver
-cwon3bp on3bp vss 5f $ estimate: wire from the driver
-cwoff3bp off3bp vss 20f $ estimate: wire from the driver
-cwon3bn on3bn vss 5f $ estimate: wire from the driver
-cwoff3bn off3bn vss 20f $ estimate: wire from the driver
-cwonsa onsa vss 5f $ estimate: wire from the driver
-cwoffsa offsa vss 20f $ estimate: wire from the driver
-cwonsb onsb vss 5f $ estimate: wire from the driver
-cwoffsb offsb vss 20f $ estimate: wire from the driver
 
 .ends switch_network

@@ -14,7 +14,8 @@ Magic with the kit's magicrc; this script places them and draws its own wires:
   vp and to vn mirror images about the vertical centre line, which carries the
   flip-capacitor straps.
 
-Usage: python3 layout/draw.py [OUTDIR]   (default build/layout)
+Usage: python3 layout/draw.py [OUTDIR] [--plot PNG]   (default build/layout)
+With --plot it also renders both drawn cells, read back from their GDS, into PNG.
 """
 
 import os
@@ -24,7 +25,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-OUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+ARGS = [a for a in sys.argv[1:]]
+PLOT = ARGS[ARGS.index("--plot") + 1] if "--plot" in ARGS else None
+if PLOT:
+    del ARGS[ARGS.index("--plot"):ARGS.index("--plot") + 2]
+OUT = Path(ARGS[0] if ARGS else "build/layout")
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = f"{PDK}/sky130A/libs.tech/magic/sky130A.magicrc"
 
@@ -333,17 +338,179 @@ def draw_driver(dr):
     return cell
 
 
+# Switch network rows, bottom to top: (row, cell, terminal net of t, of c, where c goes)
+ROWS = [
+    ("sa", "short_switch", "vp", "vn", "across"),
+    ("sb", "short_switch", "vn", "vp", "across"),
+    ("1t", "top_switch", None, "cf1t", "centre"),
+    ("1b", "boost_switch", None, "cf1b", "centre"),
+    ("2t", "top_switch", None, "cf2t", "centre"),
+    ("2b", "boost_switch", None, "cf2b", "centre"),
+    ("3t", "top_switch", None, "cf3t", "centre"),
+    ("3b", "boost_switch", None, "cf3b", "centre"),
+]
+SUPPLY_X = {"vss": 3.0, "vdd": 6.0, "vhv": 9.0}   # centres of the vertical metal-2 supply buses
+SUPPLY_W = 2.0
+BUS = (11.0, 15.0)                                 # the vp bus on metal 4 (vn mirrors it)
+CELL_X = 17.0                                      # where each block's own origin stands
+ROW_GAP = 4.0
+
+
+class Half:
+    """Draws into the top cell on the left half, or mirrored about the centre line."""
+
+    def __init__(self, dr, top, centre, mirror):
+        self.dr, self.top, self.c, self.m = dr, top, centre, mirror
+
+    def x(self, x):
+        return 2 * self.c - x if self.m else x
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.dr.box(self.top, layer, self.x(x1), y1, self.x(x2), y2)
+
+    def via2(self, x, y):
+        self.dr.via2(self.top, self.x(x), y)
+
+    def via3_array(self, x1, y1, x2, y2):
+        self.dr.via3_array(self.top, self.x(x1), y1, self.x(x2), y2)
+
+    def label(self, layer, text, x, y):
+        self.dr.label(self.top, layer, text, self.x(x), y)
+
+    def place(self, cell, x, y):
+        if self.m:
+            t = db.DTrans(db.DTrans.M90, db.DVector(2 * self.c - x, y))
+        else:
+            t = db.DTrans(db.DVector(x, y))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), t))
+
+
+def draw_switch_network(dr):
+    blocks = {
+        "boost_switch": channel_block(dr, "boost_switch", BOOST, BOOST_TRACKS,
+                                      ["t", "on", "off", "vhv", "vdd", "vss"], ["c"], BOOST_CAPS),
+        "top_switch": channel_block(dr, "top_switch", [("xm", "p_w100", "t", "off", "c", "vhv")],
+                                    ["c", "t", "off", "on", "vhv"], ["t", "off", "on", "vhv"], ["c"]),
+        "short_switch": channel_block(dr, "short_switch", [("xm", "p_w80", "t", "off", "c", "vhv")],
+                                      ["c", "t", "off", "on", "vhv"], ["t", "off", "on", "vhv"], ["c"]),
+    }
+    top = dr.ly.create_cell("switch_network")
+    widest = max(b[2][2] for b in blocks.values())
+    centre = CELL_X + widest + 4.0
+    halves = [Half(dr, top, centre, False), Half(dr, top, centre, True)]
+    y = 0.0
+    for row, kind, tnet, cnet, cgoes in ROWS:
+        cell, places, box = blocks[kind]
+        if row == "sb":
+            sides = [(halves[1], "n")]
+        elif row == "sa":
+            sides = [(halves[0], "p")]
+        else:
+            sides = [(halves[0], "p"), (halves[1], "n")]
+        height = box[3] - box[1]
+        for h, side in sides:
+            h.place(cell, CELL_X, y - box[1])
+            for n, (yt, w, lo, hi) in places.items():
+                yg = yt + y - box[1]
+                if n == "t":
+                    h.box("m3", BUS[0], yg - w / 2, CELL_X + lo, yg + w / 2)
+                    h.via3_array(BUS[0] + 0.3, yg - w / 2, BUS[1] - 0.3, yg + w / 2)
+                elif n == "c":
+                    if cgoes == "centre":
+                        h.box("m3", CELL_X + hi, yg - w / 2, centre + 1.5, yg + w / 2)
+                        h.via3_array(centre - 1.2, yg - w / 2, centre + 1.2, yg + w / 2)
+                    else:
+                        far = 2 * centre - BUS[1]
+                        h.box("m3", CELL_X + hi, yg - w / 2, 2 * centre - BUS[0], yg + w / 2)
+                        h.via3_array(far + 0.3, yg - w / 2, 2 * centre - BUS[0] - 0.3, yg + w / 2)
+                elif n in SUPPLY_X:
+                    sx = SUPPLY_X[n]
+                    h.box("m3", sx - SUPPLY_W / 2, yg - w / 2, CELL_X + lo, yg + w / 2)
+                    for k in (-0.5, 0.0, 0.5):
+                        h.via2(sx + k, yg)
+                elif n in ("on", "off"):
+                    port = n + (row if row in ("sa", "sb") else row + side)
+                    h.box("m3", 0.0, yg - w / 2, CELL_X + lo, yg + w / 2)
+                    h.label("m3", port, 0.3, yg)
+        if cgoes == "centre":
+            dr.box(top, "m4", centre - 1.5, y, centre + 1.5, y + height)
+            dr.label(top, "m4", cnet, centre, y + height / 2)
+        y += height + ROW_GAP
+    ytop = y - ROW_GAP
+    # vp and vn buses, supply buses and their rails below the rows
+    for h, name in [(halves[0], "vp"), (halves[1], "vn")]:
+        h.box("m4", BUS[0], -1.0, BUS[1], ytop + 1.0)
+        h.label("m4", name, (BUS[0] + BUS[1]) / 2, ytop / 2)
+    for i, (n, sx) in enumerate(sorted(SUPPLY_X.items(), key=lambda item: -item[1])):
+        ry = -3.0 - 3.0 * i
+        for h in halves:
+            h.box("m2", sx - SUPPLY_W / 2, ry - 1.0, sx + SUPPLY_W / 2, ytop)
+        dr.box(top, "m2", sx - SUPPLY_W / 2, ry - 1.0, 2 * centre - sx + SUPPLY_W / 2, ry + 1.0)
+        dr.label(top, "m2", n, sx, ytop / 2)
+    return top
+
+
+# Layers shown in the plot: (GDS layer, datatype), name, colour
+PLOT_LAYERS = [
+    ((64, 20), "nwell", "#5a7d5a"), ((65, 20), "diff", "#2e8b57"), ((65, 44), "tap", "#3cb371"),
+    ((66, 20), "poly", "#d03030"), ((67, 20), "li", "#a070d0"), ((68, 20), "metal 1", "#4070ff"),
+    ((69, 20), "metal 2", "#e0a020"), ((70, 20), "metal 3", "#20b0b0"), ((89, 44), "MIM", "#ff70c0"),
+    ((71, 20), "metal 4", "#c0c0c0"),
+]
+
+
+def plot(png):
+    """Both cells from their written GDS, side by side, one colour per layer."""
+    import klayout.lay as lay
+    both = db.Layout()
+    both.dbu = 0.001
+    top = both.create_cell("plot")
+    y = 0.0
+    for name in ("switch_network", "ls_driver"):
+        part = db.Layout()
+        part.read(str(OUT / f"{name}.gds"))
+        cell = both.create_cell(name)
+        cell.copy_tree(part.cell(name))
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(-box.left, y - box.top))))
+        text = f"{name}, {box.width():.0f} x {box.height():.0f} um"
+        top.shapes(both.layer(255, 0)).insert(db.DText(text, db.DTrans(db.DVector(0, y + 3))))
+        y -= box.height() + 12.0
+    path = OUT / "plot.gds"
+    both.write(str(path))
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-color", "#000000")
+    view.set_config("default-text-size", "6")
+    view.load_layout(str(path), False)
+    view.clear_layers()
+    for (layer, dtype), name, colour in PLOT_LAYERS + [((255, 0), "text", "#000000")]:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{dtype}@1"
+        props.name = name
+        props.fill_color = int(colour[1:], 16)
+        props.frame_color = int(colour[1:], 16)
+        props.dither_pattern = 1 if name in ("nwell", "metal 4") else 0
+        props.transparent = name in ("nwell", "metal 4")
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 800, 1300)
+
+
 def main():
     generate()
     dr = Drawing()
-    driver = draw_driver(dr)
-    for name, cell in [("ls_driver", driver)]:
-        out = db.Layout()
-        dr.ly.write(str(OUT / f"{name}.gds"), db.SaveLayoutOptions(), ) if False else None
+    cells = [("ls_driver", draw_driver(dr)), ("switch_network", draw_switch_network(dr))]
+    for name, cell in cells:
         opts = db.SaveLayoutOptions()
         opts.add_cell(cell.cell_index())
         dr.ly.write(str(OUT / f"{name}.gds"), opts)
-        print(f"{name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+        box = cell.dbbox()
+        print(f"{name}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
+    if PLOT:
+        plot(PLOT)
 
 
 if __name__ == "__main__":
