@@ -66,30 +66,31 @@ GSTUB = 0.30          # metal-1 gate stub width
 STUB_PITCH = 0.62     # least distance between neighbouring stubs
 MODULE_GAP = 2.0      # between the outlines of neighbouring devices
 
-# ls_driver: (instance, variant, source, gate, drain, body); source on the left stripe
+# ls_driver: (instance, variant, source, gate, drain, body); source on the left stripe.
+# Each stage's NMOS stands beside its PMOS so that the latch and stage nets stay short.
 DRIVER = [
     ("xinn", "n18_w0p5", "vss", "in", "inb", "vss"),
+    ("xinp", "p18_w1", "vdd", "in", "inb", "vdd"),
     ("xna", "n_w4", "vss", "in", "na", "vss"),
+    ("xpa", "p_w0p42_l2", "vhv", "nb", "na", "vhv"),
     ("xnb", "n_w4", "vss", "inb", "nb", "vss"),
-    ("xnc", "n_w1", "vss", "hold", "nb", "vss"),
-    ("xnd2", "n_w2_l1", "vss", "vdd", "stack", "vss"),
-    ("xnd1", "n_w2_l1", "stack", "vdd", "hold", "vss"),
-    ("xnh", "n_w0p42_l1", "vss", "hold", "holdb", "vss"),
-    ("xn1n", "n_w0p5", "vss", "nb", "on1", "vss"),
-    ("xn2n", "n_w2", "vss", "on1", "on", "vss"),
+    ("xpb", "p_w0p42_l2", "vhv", "na", "nb", "vhv"),
+    ("xpc", "p_w0p42_l1", "vhv", "holdb", "na", "vhv"),
     ("xn1f", "n_w0p5", "vss", "na", "off1", "vss"),
+    ("xp1f", "p_w1", "vhv", "na", "off1", "vhv"),
     ("xn2f", "n_w2", "vss", "off1", "off", "vss"),
     ("xp2f", "p_w4", "vhv", "off1", "off", "vhv"),
-    ("xp1f", "p_w1", "vhv", "na", "off1", "vhv"),
-    ("xp2n", "p_w4", "vhv", "on1", "on", "vhv"),
+    ("xn1n", "n_w0p5", "vss", "nb", "on1", "vss"),
     ("xp1n", "p_w1", "vhv", "nb", "on1", "vhv"),
-    ("xpc", "p_w0p42_l1", "vhv", "holdb", "na", "vhv"),
+    ("xn2n", "n_w2", "vss", "on1", "on", "vss"),
+    ("xp2n", "p_w4", "vhv", "on1", "on", "vhv"),
+    ("xnc", "n_w1", "vss", "hold", "nb", "vss"),
+    ("xnd1", "n_w2_l1", "stack", "vdd", "hold", "vss"),
+    ("xnd2", "n_w2_l1", "vss", "vdd", "stack", "vss"),
+    ("xnh", "n_w0p42_l1", "vss", "hold", "holdb", "vss"),
     ("xph", "p_w0p42_l1", "vhv", "hold", "holdb", "vhv"),
     ("xpf", "p_w0p42_l8", "vhv", "holdb", "hold", "vhv"),
     ("xpl", "p_w2", "vhv", "vhv", "hold", "vhv"),
-    ("xpa", "p_w0p42_l2", "vhv", "nb", "na", "vhv"),
-    ("xpb", "p_w0p42_l2", "vhv", "na", "nb", "vhv"),
-    ("xinp", "p18_w1", "vdd", "in", "inb", "vdd"),
 ]
 DRIVER_TRACKS = ["in", "inb", "na", "nb", "hold", "holdb", "stack", "on1", "off1", "on", "off",
                  "vdd", "vhv", "vss"]

@@ -10,6 +10,11 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **5.9 to 6.4 V at turn-off.** With that capacitor at 1 pF the top plate stayed high while the gate was pulled to 0 V. It was cut to 0.3 pF, the bottom-plate pull-down was made stronger and the gate pull-down slower, so the top plate leads the gate down.
 - **Slow power-up bench.** A 1 ms ramp took 331 CPU-seconds because a 20 ns print step capped the time step. The step now follows the ramp length.
 
+## Layout
+
+- **Off-state leakage three to five times higher on the extracted switch network.** In the switch_ron bench at tt the worst leakage rose from 25, 40 and 311 pA on the schematic to 128, 211 and 1070 pA on the extracted view (vrect 2, 3.3 and 5 V), while the on-resistance moved by at most 10%. The wiring is not the cause. The wide switches are drawn as fingers of 10 um, and the kit's model bin for a 10 um 5 V device leaks more per micron than the bin of the whole width: at tt with 5 V across them, ten 10 um PMOS fingers leak 144 pA against 48 pA for one 100 um device, and six 10 um NMOS fingers 102 pA against 64 pA. No row bounds the leakage, so the fingers stay; the extracted netlist is the one that the benches simulate.
+- **Driver energy nearly doubled on the extracted views.** In the driver_edge bench at tt the energy per cycle rose from 2.77 pJ (schematic without wire estimates) to 5.70 pJ with the first driver layout, which stood all NMOS in one group and all PMOS in another, so the latch nets na and nb ran the length of the 122 um row with 30 fF each. Each stage's NMOS now stands beside its PMOS, which cut na and nb to 14 and 18 fF and the energy to 5.01 pJ. Swapping one view at a time puts about 1.4 pJ of the remaining rise in the driver's wiring and 0.8 pJ in the switch network's.
+
 ## Comparator and trim
 
 - **Model bins.** A 1.8 V PMOS with L = 40 um has no model in the kit, whose bins stop at 20 um. Longer devices are series stacks of 20 um instances.
