@@ -1,21 +1,6 @@
-"""Draws ls_driver and switch_network on SKY130 and writes their GDS under build/layout.
+"""Draws ls_driver and switch_network from the kit's device generators.
 
-The transistors and MIM capacitors come from the kit's own device generators, run in
-Magic with the kit's magicrc; this script places them and draws its own wires:
-
-- Every device keeps the generator's guard ring (a substrate tap ring for NMOS, an
-  n-tap ring in its own n-well for PMOS), so each block meets the tap rules locally.
-- Devices stand in one row, gates contacted at the top. Above the row runs a channel
-  of horizontal metal-3 tracks, one per net. Each terminal rises on its own vertical
-  stub (metal 2 from a source, drain or ring, metal 1 from a gate) to its net's track.
-- MIM capacitors sit above the channel and reach it on metal 4.
-- Blocks bring their port nets out as tracks on one side; the switch network stacks
-  blocks in rows between a vp bus (metal 4, left) and a vn bus (right), the halves to
-  vp and to vn mirror images about the vertical centre line, which carries the
-  flip-capacitor straps.
-
-Usage: python3 layout/draw.py [OUTDIR] [--plot PNG]   (default build/layout)
-With --plot it also renders both drawn cells, read back from their GDS, into PNG.
+Usage: python3 layout/draw.py [OUTDIR] [--plot PNG]
 """
 
 import os
@@ -25,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-ARGS = [a for a in sys.argv[1:]]
+ARGS = list(sys.argv[1:])
 PLOT = ARGS[ARGS.index("--plot") + 1] if "--plot" in ARGS else None
 if PLOT:
     del ARGS[ARGS.index("--plot"):ARGS.index("--plot") + 2]
@@ -37,7 +22,6 @@ LAYERS = {
     "diff": (65, 20), "poly": (66, 20), "li": (67, 20), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "m1.lbl": (68, 5), "m2.lbl": (69, 5), "m3.lbl": (70, 5), "m4.lbl": (71, 5),
-    "capm": (89, 44), "bound": (235, 4),
 }
 
 # Devices: name -> (generator, w per finger, l, fingers). Sizes are the schematics'.
@@ -112,11 +96,15 @@ BOOST = [
 ]
 BOOST_CAPS = [("xcb", "mim30", "bt", "bb"), ("xcg", "mim12", "bb", "vss")]  # top, bottom
 BOOST_TRACKS = ["c", "t", "g", "q", "gm", "on", "off", "vhv", "vdd", "vss", "bt", "bb"]
-WIDE = {"c": 1.6, "t": 1.6, "vp": 1.6, "vn": 1.6}
+WIDE = {"c": 1.6, "t": 1.6}
 
 
 def generate():
-    """Runs the kit's generators in Magic: one GDS per device variant."""
+    """Runs the kit's generators in Magic: one GDS per device variant.
+
+    Every device keeps the generator's guard ring, a substrate tap for NMOS and an n-tap in
+    the device's own well for PMOS, so that each block meets the tap rules by itself.
+    """
     dev = OUT / "dev"
     dev.mkdir(parents=True, exist_ok=True)
     lines = []
@@ -126,9 +114,9 @@ def generate():
         if gen == MIM:
             lines.append(f"magic::gencell sky130::{gen} d_{name} w {w} l {l}")
         else:
-            body = "viagl 100" if True else ""
+            # guard ring with metal 1 on its left side, gates contacted at the top only
             lines.append(f"magic::gencell sky130::{gen} d_{name} w {w} l {l} nf {nf} "
-                         f"guard 1 topc 1 botc 0 {body} full_metal 1")
+                         f"guard 1 topc 1 botc 0 viagl 100 full_metal 1")
         lines.append(f"gds write dev_{name}.gds")
     lines.append("quit -noprompt")
     script = dev / "generate.tcl"
@@ -209,11 +197,11 @@ class Drawing:
         return {"stripes": stripes, "gates": gates, "ring": ring[0], "outline": outline}
 
 
-def stubs_of(d, geo, source, gate, drain, body):
-    """Where each terminal of one device leaves for the channel: (x, y0, net, kind, start).
+def stubs_of(geo, source, gate, drain, body):
+    """Where each terminal of one device leaves for the channel: (x, net, kind, start).
 
-    kind m2: a via 1 at start (x, y) on the stripe or ring, a metal-2 jog to x, then up.
-    kind g: the gate bar's metal 1 rising at x from y0.
+    A stub of kind m2 starts with a via 1 on the stripe or ring and jogs on metal 2 to x.
+    A gate stub rises on metal 1 from the gate bar.
     """
     stripes, gates, ring = geo["stripes"], geo["gates"], geo["ring"]
     out = []
@@ -223,53 +211,50 @@ def stubs_of(d, geo, source, gate, drain, body):
         xs = min(stripes[0].center().x, xg - STUB_PITCH)
         xd = max(stripes[1].center().x, xg + STUB_PITCH)
         mid = (stripes[0].bottom + stripes[0].top) / 2
-        out.append((xs, net(source), "m2", (stripes[0].center().x, mid)))
-        out.append((xg, net(gate), "g", (xg, gy)))
-        out.append((xd, net(drain), "m2", (stripes[1].center().x, mid)))
+        out.append((xs, source, "m2", (stripes[0].center().x, mid)))
+        out.append((xg, gate, "g", (xg, gy)))
+        out.append((xd, drain, "m2", (stripes[1].center().x, mid)))
         first = xs
     else:
         for i, s in enumerate(stripes):
             mid = (s.bottom + s.top) / 2
-            out.append((s.center().x, net(drain if i % 2 else source), "m2", (s.center().x, mid)))
+            out.append((s.center().x, drain if i % 2 else source, "m2", (s.center().x, mid)))
         xg = stripes[-1].center().x + STUB_PITCH
-        out.append((xg, net(gate), "g", (xg, gy)))
+        out.append((xg, gate, "g", (xg, gy)))
         first = stripes[0].center().x
     rx = min(ring.center().x, first - STUB_PITCH)
-    out.append((rx, net(body), "m2", (ring.center().x, ring.top - 0.25)))
+    out.append((rx, body, "m2", (ring.center().x, ring.top - 0.25)))
     return out
 
 
-def net(name):
-    return name
-
-
 def channel_block(dr, name, devices, tracks, left, right, caps=(), gap=MODULE_GAP):
-    """One row of devices under a channel of tracks; returns the cell and track places.
+    """One row of devices under a channel of metal-3 tracks, one track a net.
 
-    left, right: nets whose tracks run to the block's left or right edge.
+    Every terminal rises on its own stub to its net's track, and the MIM capacitors above
+    the channel reach down to it on metal 4. The tracks of the nets in left and right run
+    out to that edge of the block. Returns the cell, the tracks and the block's outline.
     """
     cell = dr.ly.create_cell(name)
     x = 0.0
     stubs = []
-    bottom = 0.0
     tops = []
     placed = []
-    for inst, variant, source, gate, drain, body in devices:
+    for _, variant, source, gate, drain, body in devices:
         geo = dr.mos(variant)
-        local = stubs_of(inst, geo, source, gate, drain, body)
+        local = stubs_of(geo, source, gate, drain, body)
         lo = min(geo["outline"].left, min(s[0] for s in local) - 0.4)
         hi = max(geo["outline"].right, max(s[0] for s in local) + 0.4)
         dx = x - lo
-        dy = bottom - geo["outline"].bottom
+        dy = -geo["outline"].bottom
         cell.insert(db.DCellInstArray(dr.dev[variant].cell_index(), db.DTrans(db.DVector(dx, dy))))
-        placed.append((inst, variant, dx, dy))
+        placed.append((variant, dx, dy))
         tops.append(geo["outline"].top + dy)
         for sx, n, kind, (px, py) in local:
             stubs.append((sx + dx, n, kind, (px + dx, py + dy)))
         x = hi + dx + gap
     width = x - gap
     # gate bars of multi-finger devices, and their run to the gate stub
-    for inst, variant, dx, dy in placed:
+    for variant, dx, dy in placed:
         geo = dr.mos(variant)
         gates = geo["gates"]
         if len(gates) > 1:
@@ -288,7 +273,7 @@ def channel_block(dr, name, devices, tracks, left, right, caps=(), gap=MODULE_GA
     cap_stubs = []
     cx = 0.0
     cap_bottom = channel_top + 2.0
-    for inst, variant, top_net, bottom_net in caps:
+    for _, variant, top_net, bottom_net in caps:
         c = dr.dev[variant]
         box = c.dbbox()
         dx, dy = cx - box.left, cap_bottom - box.bottom
@@ -322,7 +307,7 @@ def channel_block(dr, name, devices, tracks, left, right, caps=(), gap=MODULE_GA
         lo = min(xs) - 0.3 if xs else 0.0
         hi = max(xs) + 0.3 if xs else 2.0
         if n in left:
-            lo = 0.0 - 1.0
+            lo = -1.0
         if n in right:
             hi = width + 1.0
         yt, w = ty[n]
@@ -387,6 +372,8 @@ class Half:
 
 
 def draw_switch_network(dr):
+    # The switches to vn mirror those to vp about the centre line, which carries the
+    # flip-capacitor straps, so both flip directions see the same wiring.
     blocks = {
         "boost_switch": channel_block(dr, "boost_switch", BOOST, BOOST_TRACKS,
                                       ["t", "on", "off", "vhv", "vdd", "vss"], ["c"], BOOST_CAPS),
