@@ -7,7 +7,7 @@ CTRL_PORTS := clk rst_n cmp done sel cal ratio start trim_4 trim_3 trim_2 trim_1
 PYTHON ?= python3
 CORNER ?= tt
 VRECT ?= 3.3
-LAYOUT_PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_DIR := build/layout
 LAYOUT_PLOT ?= doc/layout.png
 
@@ -40,7 +40,7 @@ harvest: logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	signoff run signoff/cessa.toml
 
 test: logic pytest signoff

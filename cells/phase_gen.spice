@@ -60,6 +60,22 @@ xbp b selb out vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 .ends phase_gen_mux
 
 
+* Top-plate enable of a d phase, behind its bottom plate
+* Between flips each flip capacitor's bottom plate follows the low terminal, so in a d phase
+* the bottom plate is closed first and the top plate after it. Closed the other way round, the
+* top plate's offset lifts the floating harvester and drives the low terminal below ground.
+* The delay is an RC, since the bias mirrors are still settling when d1 begins.
+.subckt phase_gen_lag phase phaseb out vdd vss
+xres phase slow vss sky130_fd_pr__res_high_po_0p35 l=300 $ about 330 kOhm
+xcap slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, crosses mid-rail about 0.2 us after the phase starts
+xrst slow phaseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ends the enable with its phase
+xrp slowb slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar current on the slow node
+xrn slowb slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as xrp
+xop out slowb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two enables through their muxes, hvt for leakage
+xon out slowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+.ends phase_gen_lag
+
+
 .subckt phase_gen start sel iphase e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn
 + esa esb done vdd vss
 
@@ -94,10 +110,13 @@ xs7 late6 lateb6 earlyb7 lateb7 done nb pb vdd vss phase_gen_stage size=16.7 $ a
 * which stays low while start is low because every ramp is then held at vdd.
 xd1n start earlyb1 d1b vdd vss phase_gen_nand
 xd1 d1b d1 vdd vss phase_gen_inv
+xd1t d1 d1b d1t vdd vss phase_gen_lag
 xd2n late1 earlyb2 d2b vdd vss phase_gen_nand
 xd2 d2b d2 vdd vss phase_gen_inv
+xd2t d2 d2b d2t vdd vss phase_gen_lag
 xd3n late2 earlyb3 d3b vdd vss phase_gen_nand
 xd3 d3b d3 vdd vss phase_gen_inv
+xd3t d3 d3b d3t vdd vss phase_gen_lag
 xshn late3 earlyb4 shb vdd vss phase_gen_nand
 xsha shb esa vdd vss phase_gen_inv
 xshb shb esb vdd vss phase_gen_inv
@@ -108,18 +127,18 @@ xc2 c2b c2 vdd vss phase_gen_inv
 xc1n late6 earlyb7 c1b vdd vss phase_gen_nand
 xc1 c1b c1 vdd vss phase_gen_inv
 
-* switch decoding: sel = 0 takes dN to tp and bn, cN to tn and bp
-xe1tp d1 c1 sel selb e1tp vdd vss phase_gen_mux
+* switch decoding: sel = 0 takes dN to tp and bn, cN to tn and bp, the top plates of dN late
+xe1tp d1t c1 sel selb e1tp vdd vss phase_gen_mux
 xe1bn d1 c1 sel selb e1bn vdd vss phase_gen_mux
-xe1tn c1 d1 sel selb e1tn vdd vss phase_gen_mux
+xe1tn c1 d1t sel selb e1tn vdd vss phase_gen_mux
 xe1bp c1 d1 sel selb e1bp vdd vss phase_gen_mux
-xe2tp d2 c2 sel selb e2tp vdd vss phase_gen_mux
+xe2tp d2t c2 sel selb e2tp vdd vss phase_gen_mux
 xe2bn d2 c2 sel selb e2bn vdd vss phase_gen_mux
-xe2tn c2 d2 sel selb e2tn vdd vss phase_gen_mux
+xe2tn c2 d2t sel selb e2tn vdd vss phase_gen_mux
 xe2bp c2 d2 sel selb e2bp vdd vss phase_gen_mux
-xe3tp d3 c3 sel selb e3tp vdd vss phase_gen_mux
+xe3tp d3t c3 sel selb e3tp vdd vss phase_gen_mux
 xe3bn d3 c3 sel selb e3bn vdd vss phase_gen_mux
-xe3tn c3 d3 sel selb e3tn vdd vss phase_gen_mux
+xe3tn c3 d3t sel selb e3tn vdd vss phase_gen_mux
 xe3bp c3 d3 sel selb e3bp vdd vss phase_gen_mux
 
 .ends phase_gen

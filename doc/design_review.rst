@@ -129,3 +129,58 @@ Second review
        in a row without arming, the polarity slips once.
      - ``tests/logic/tb_cessa_ctrl.sv`` (restart keeps the selection, one slip in five). An
        unarmed half cycle at vrect 5 V on transistors is still to come.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read as a design review reads it (every cell, the logic, the
+whole-circuit and power benches, the open items) and run from a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the logic as kit cells under the 0.1 pC charge tolerance of the clocked runs,
+       cal_done rose near cycle 32 and flips ran back to back, so the power row was never
+       measured.
+     - blocker
+     - The power bench runs its kit-cell logic under a tolerance that resolves the flip-flops
+       and checks calibration at cycle 53 and the count of flips before it prints a figure.
+     - power (``power_nw`` by rail, idle power and energy per flip)
+   * - L2
+     - 5.64 V across the gate of the top-plate switch to vn at vrect 5 V, at all three corners.
+       Between flips the off bottom-plate NMOS switches leak while their terminal sits a diode
+       drop below ground, so each flip capacitor's bottom plate follows the low terminal. In d1
+       the top plate closed first, lifting the whole floating harvester by the plate's 1.4 V
+       offset through the plates' parasitics, and the low terminal dipped to -0.62 V.
+     - serious
+     - See the gate-oxide entry of ``doc/failures.md``.
+     - gate_oxide (own row, vrect 5 V, every corner)
+   * - L3
+     - ``sel`` was decoded from the state while every other output came from a flip-flop, so a
+       restart from the probe could glitch it into the phase decode as d1 began.
+     - serious
+     - ``sel`` is a flip-flop output.
+     - ``tests/logic/tb_cessa_ctrl.sv`` (sel settled before start and held through the flip),
+       power (kit-cell logic)
+   * - L4
+     - Whole-circuit runs took 5 to 14 core-minutes and CI 26 to 45 minutes on 8 cores, with
+       the drawn core, the model and the flow still to come.
+     - serious
+     - The clock's kit buffer moved into the kit-cell view as the clock tree's root (the cosim
+       view read it only through its input bridge), and the harvest run covers three zero
+       crossings from reset, its drift gate scaled to what five flips would show.
+     - CPU time of each bench in the closing runs
+   * - L5
+     - Reset released while the rectifier does not conduct, flip capacitors charged: restart
+       flips at a fixed interval land at unrelated phases of the source and drain the flip
+       capacitors, and no armed flip follows.
+     - blocker
+     - Not fixed yet. It stands in ``signoff/pending`` (restart_on_transistors).
+     - Still to come: logic bench rows around the model and a transistor run.

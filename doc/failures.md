@@ -9,6 +9,9 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **5.52 V on the kick device at turn-on (ff_hot, vrect 5 V).** The floating bottom plate dipped a diode drop below ground while the boost capacitor charged the gate. A small MIM capacitor from the bottom plate to vss holds it up.
 - **5.9 to 6.4 V at turn-off.** With that capacitor at 1 pF the top plate stayed high while the gate was pulled to 0 V. It was cut to 0.3 pF, the bottom-plate pull-down was made stronger and the gate pull-down slower, so the top plate leads the gate down.
 - **Slow power-up bench.** A 1 ms ramp took 331 CPU-seconds because a 20 ns print step capped the time step. The step now follows the ramp length.
+- **Low terminal below ground at d1 (5.64 V on a top-plate switch at vrect 5 V).** Between flips the off bottom-plate NMOS switches leak while their terminal sits a diode drop below ground (about 3 nA at Vgs = 0.24 V), and a flip capacitor's common mode has only its plates' few picofarads to ground, so within a millisecond every bottom plate follows the low terminal and each top plate sits 1.4 V below the high terminal. The top plate closed a few nanoseconds before the bottom plate, so d1 lifted the plate's offset onto the floating harvester and pulled the low terminal to -0.62 V. The bottom plate of a d phase now closes first (the phase generator starts the top plate's enable 0.05 to 1.6 us later), so the plate that moves is the one already at its terminal.
+- **Gate resistance on the top-plate switches.** A 190 kOhm poly resistor in each top-plate gate delayed the top plate by only a few nanoseconds at ff (5.63 V), and with 0.8 pF added the c phases closed bottom plate first too, which lifted the top plates to 5.8 V, a forward-biased drain-well junction. The order is needed in the d phases only, so it moved into the phase generator's decode.
+- **Level-shifter nodes kicked below ground.** An input edge couples through the 4 um pull-down's gate overlap into na or nb, which dipped to -0.6 V at ff with 0.3 ns edges and put 5.56 V across the latch's gates at vrect 5 V. A 35 fF MIM capacitor on each node holds the dip near 0.2 V.
 
 ## Layout
 
