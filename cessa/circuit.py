@@ -14,7 +14,10 @@ START = "xdut.xcontrol.start"
 DONE = "xdut.xcontrol.done"
 PINS = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", "0", "clk", "rst_n", "cal_done"]
 SAVED = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", START, DONE, "cal_done"]
-START_PHASE = 100.0
+# Both runs start 45 degrees before a zero crossing of the source current. At ff_hot and vrect 5 V
+# the harvester's own Rp ends conduction about 2.6 ms (21 degrees) before the crossing, which
+# still leaves the logic 1.4 ms after its search to arm in.
+START_PHASE = 135.0
 
 DECK = """* whole circuit, {name}
 .include "{header}"
@@ -147,17 +150,14 @@ def first_load(vrect, coefficient=0.68):
 
 
 IDEAL_FRACTIONS = (0.712, 0.475, 0.237)
-PRESET_PHASE = 125.0
+PRESET_PHASE = START_PHASE
 
 
 def steady_preset(folder, vrect, level):
     """Flip-capacitor preset near steady state, and the load that holds vrect there.
 
     One flip from the ideal preset, then the fixed point of the three capacitors
-    together through the lossless flip's map. The preset run starts later in the
-    cycle than a measured run. At vrect 5 V the harvester's own Rp ends conduction
-    about 8 degrees before the zero crossing, so the start leaves the logic 40
-    degrees of conduction after its search to arm in.
+    together through the lossless flip's map.
     """
     height = vrect + 2 * bench.DIODE_DROP
     presets = [fraction * height for fraction in IDEAL_FRACTIONS]
