@@ -150,6 +150,9 @@ def first_load(vrect, coefficient=0.68):
 
 
 IDEAL_FRACTIONS = (0.712, 0.475, 0.237)
+
+# At ss_cold and vrect 2 V the comparator fires 1.3 ms after the zero crossing and a flip takes 0.7 ms.
+AFTER_LAST_CROSSING = 2.5e-3
 PRESET_PHASE = START_PHASE
 
 
@@ -163,7 +166,7 @@ def steady_preset(folder, vrect, level):
     presets = [fraction * height for fraction in IDEAL_FRACTIONS]
     load = first_load(vrect)
     early = flipping.source_zero_crossings(PRESET_PHASE, bench.FREQUENCY, 1.0)
-    record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[0] + 2e-3, phase=PRESET_PHASE))
+    record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[0] + AFTER_LAST_CROSSING, phase=PRESET_PHASE))
     found = flipping.find_flips(record, level, START, DONE)
     if len(found) != 1:
         raise waves.WaveError(f"the preset run made {len(found)} flips, and one is needed")

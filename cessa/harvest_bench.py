@@ -11,7 +11,7 @@ from . import oxide, waves
 from .report import figure
 
 # The steady-state gate holds the capacitor drift to 0.5% as five flips from the preset would show it.
-CROSSINGS = 3
+CROSSINGS = 2
 HELD_PERCENT = 0.5
 HELD_FLIPS = 5
 
@@ -26,7 +26,7 @@ def main():
 
     # Zero crossings from reset, with the gate-oxide stress of every 5 V device
     crossings = flipping.source_zero_crossings(circuit.START_PHASE, bench.FREQUENCY, 1.0)
-    stop = crossings[CROSSINGS - 1] + 2.5e-3
+    stop = crossings[CROSSINGS - 1] + circuit.AFTER_LAST_CROSSING
     lines, names, nodes = oxide.measures(circuit.stressed_devices())
     record = circuit.simulate(folder, "harvest", circuit.deck("harvest", vrect, presets, load, stop, measures=lines, extra=nodes))
     stress, device = oxide.worst(circuit.measured(folder, "harvest"), names)
