@@ -39,5 +39,10 @@ test: logic pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Shortest bench of each block at the crossings of the ranges, outside CI
+.PHONY: crossings
+crossings: logic
+	$(PYTHON) -m cessa.crossings
+
 clean:
 	rm -rf build
