@@ -16,7 +16,7 @@ xphase lp lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 vphase lp iphase 0
 
 xdut vp vn sel cal ratio izcd ntrim cmp vdda 0 zcd
-xdac t0 t1 t2 t3 t4 idac ntrim vdda 0 trim_dac
+xdac t0 t1 t2 t3 t4 cal idac ntrim vdda 0 trim_dac
 xload cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_1
 cw_cmp cmp 0 5f
 

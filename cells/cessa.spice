@@ -4,7 +4,7 @@
 .subckt cessa_sense vp vn sel start done iphase vdd vss clk rst_n cal_done
 xbias izcd idac iphase vdd vss bias
 xzcd vp vn sel cal ratio izcd ntrim cmp vdd vss zcd
-xdac trim0 trim1 trim2 trim3 trim4 idac ntrim vdd vss trim_dac
+xdac trim0 trim1 trim2 trim3 trim4 cal idac ntrim vdd vss trim_dac
 
 xbrst rst_n vss vss vdd vdd rst_l sky130_fd_sc_hd__buf_1
 xbcmp cmp vss vss vdd vdd cmp_l sky130_fd_sc_hd__buf_1

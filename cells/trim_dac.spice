@@ -1,6 +1,6 @@
 * Binary current trim DAC, 5 bits, zero net output at mid-code
 
-.subckt trim_dac t0 t1 t2 t3 t4 idac out vdd vss
+.subckt trim_dac t0 t1 t2 t3 t4 cal idac out vdd vss
 
 * bit inverters
 xin0 tn0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
@@ -73,7 +73,7 @@ xnr0 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 xnr1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * Each bit sources its units into out when set and sinks the same number when clear.
-* One more sink unit is always on, so the net output is (2 code - 32) units.
+* One more sink unit is always on, so the net output is (2 code - 32) units, one LSB being two units.
 * bit 0
 xsu0_0 ps0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xku0_0 ns0 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -154,6 +154,13 @@ xsn4 out tn4 ns4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 * fixed sink
 xkf nf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xsf out vdd nf vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the bit switches
+
+* Centring unit, on while cal is low. The search keeps the highest code whose trip lies above
+* 0 V, so it leaves a residual of 0 to 1 LSB. One unit (half an LSB) sourced once the cal
+* switch opens moves the trip down by half an LSB and centres the residual on zero. A unit
+* that is always on would be trimmed out by the search.
+xsuc pc idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xspc out cal pc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the bit switches
 
 * wire loads
 cw_out out vss 5f $ estimate: output to the comparator's input branch

@@ -65,9 +65,10 @@ wrdata {name}.txt v(cal_done) v(xsense.trim4) v(xsense.trim3) v(xsense.trim2) v(
 """
 
 RAMPS = """{head}
-xbias izcd idac iphase vdd 0 bias
+xbias izcd_bias idac iphase vdd 0 bias
+vmz izcd izcd_bias 0
 xzcd vp vn sel cal ratio izcd ntrim cmp vdd 0 zcd
-xdac trim0 trim1 trim2 trim3 trim4 idac ntrim vdd 0 trim_dac
+xdac trim0 trim1 trim2 trim3 trim4 cal idac ntrim vdd 0 trim_dac
 xbcmp cmp 0 0 vdd vdd cmp_l sky130_fd_sc_hd__buf_1
 ccmp cmp_l 0 2f
 xiphase iphase iphase vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,9 +85,9 @@ vhigh high 0 {{vrect}}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vp) v(vn) v(cmp)
+save v(vp) v(vn) v(cmp) i(vmz)
 tran 5u {stop} 0 20u
-wrdata {name}.txt v(vp) v(vn) v(cmp)
+wrdata {name}.txt v(vp) v(vn) v(cmp) i(vmz)
 .endc
 .end
 """
@@ -176,7 +177,16 @@ def measure(folder, tag, header, vdd, high, ramps_of):
     ramps = ramps_of(code)
     text, windows = ramps_deck(f"ramps{tag}", header, ramps, vdd, high)
     record = simulate(folder, f"ramps{tag}", text)
-    return code, [trip(record, level, "vp" if selection else "vn", window) for (_, selection, _), window in zip(ramps, windows)]
+    trips = [trip(record, level, "vp" if selection else "vn", window) for (_, selection, _), window in zip(ramps, windows)]
+    return code, trips, bias_current(record)
+
+
+def bias_current(record):
+    """Mean izcd over the ramps, in amperes."""
+    current = waves.mean(record.time, record["i(vmz)"], record.time[0], record.time[-1])
+    if current <= 0:
+        raise WaveError(f"izcd reads {current:g} A")
+    return current
 
 
 def main():
@@ -195,8 +205,8 @@ def main():
     def reference_ramps(code):
         return [(code, 0, OPERATE_RAMP), (code, 1, OPERATE_RAMP)]
 
-    code, trips = measure(folder, "", header, vdd, high, sample_ramps)
-    _, reference = measure(folder, "_nominal", str(plain), vdd, high, reference_ramps)
+    code, trips, izcd = measure(folder, "", header, vdd, high, sample_ramps)
+    _, reference, izcd_nominal = measure(folder, "_nominal", str(plain), vdd, high, reference_ramps)
 
     figure("trim_code", code)
     for value in trips[0:2]:
@@ -207,6 +217,12 @@ def main():
         figure("offset_untrimmed_mv", value * 1e3)
     for selection, value in enumerate(trips[2:4]):
         figure(f"threshold_sel{selection}_mv", value * 1e3)
+    for selection, value in enumerate(trips[0:2]):
+        figure(f"trimmed_search_sel{selection}_mv", value * 1e3)
+    for selection, (value, plain_value) in enumerate(zip(trips[2:4], reference)):
+        figure(f"trimmed_operating_sel{selection}_mv", (value - plain_value) * 1e3)
+    figure("izcd_na", izcd * 1e9)
+    figure("izcd_nominal_na", izcd_nominal * 1e9)
     return 0
 
 

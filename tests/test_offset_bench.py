@@ -48,3 +48,28 @@ def test_ramps_follow_each_other_with_their_codes(monkeypatch):
     assert len(windows) == 2 and windows[0][1] < windows[1][0]
     assert windows[1][1] - windows[1][0] == pytest.approx(0.14 / offset_bench.SLOPE, rel=1e-3)
     assert "vtrim4s trim4s 0 pwl(0 1.8" in text
+
+
+def current_record(amperes):
+    time = np.linspace(0, 10e-3, 101)
+    return Waves({"time": time, "i(vmz)": np.full_like(time, amperes) * (1 + 0.1 * np.sin(2 * np.pi * time / 10e-3))})
+
+
+def test_bias_current_is_the_mean_over_the_ramps():
+    assert offset_bench.bias_current(current_record(18e-9)) == pytest.approx(18e-9, rel=1e-3)
+    assert offset_bench.bias_current(current_record(9e-9)) == pytest.approx(9e-9, rel=1e-3)
+
+
+def test_a_reversed_or_missing_bias_meter_fails():
+    with pytest.raises(WaveError, match="izcd reads"):
+        offset_bench.bias_current(current_record(-18e-9))
+    with pytest.raises(WaveError):
+        offset_bench.bias_current(ramp_record())
+
+
+def test_the_ramps_deck_meters_izcd_and_feeds_cal_to_the_dac(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    text, _ = offset_bench.ramps_deck("ramps", "header.spice", [(16, 0, offset_bench.SEARCH_RAMP)], 1.6, 2.0)
+    assert "vmz izcd izcd_bias 0" in text
+    assert "xdac trim0 trim1 trim2 trim3 trim4 cal idac ntrim vdd 0 trim_dac" in text
+    assert "i(vmz)" in text.split("wrdata")[1]
