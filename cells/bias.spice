@@ -4,18 +4,20 @@
 
 * core PMOS mirror
 * Long devices in weak inversion at 10 nA keep the branch currents equal over the 1.6 to 1.95 V rail.
-xpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so the mirror holds at 10 nA over the rail
-xpm nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xpd
+* Every core and output device is 4 um wide: at 1 um their mismatch spread the output currents
+* by 13 to 16% (sigma), and the phase widths and the operating threshold follow that spread.
+xpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so the mirror holds over the rail, wide for matching
+xpm nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xpd
 
 * core NMOS pair, one unit against four
-xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the 1 to 4 pair
-xnk1 pb nb nr vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of four units: Vt ln 4 across the resistor
-xnk2 pb nb nr vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit
-xnk3 pb nb nr vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ third unit
-xnk4 pb nb nr vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fourth unit
+xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 1 to 4 pair
+xnk1 pb nb nr vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four units: Vt ln 4 across the resistor
+xnk2 pb nb nr vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
+xnk3 pb nb nr vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ third unit
+xnk4 pb nb nr vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fourth unit
 
 * core resistor, about 5.2 MOhm of high-resistance poly
-* About 52 mV across it sets 10 nA a branch at tt. It is split into segments as it would be drawn.
+* About 48 mV across it sets 9 nA a branch at tt. It is split into segments as it would be drawn.
 xr1 nr r1 vss sky130_fd_pr__res_high_po w=0.35 l=650 $ one of eight 650 um segments, about 0.65 MOhm each
 xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=650 $ next segment
 xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=650 $ next segment
@@ -35,10 +37,10 @@ xsc sx pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xcs sx vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, thirty times the gate of xsi
 
 * output mirrors, units of the diode xnd: izcd 2, idac 2, iphase 1
-xoz1 izcd nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the diode, 10 nA
-xoz2 izcd nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit, 20 nA in all
-xod1 idac nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the diode, 10 nA
-xod2 idac nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit, 20 nA in all
-xop1 iphase nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 10 nA
+xoz1 izcd nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the diode, 9 nA
+xoz2 izcd nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, 18 nA in all
+xod1 idac nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the diode, 9 nA
+xod2 idac nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, 18 nA in all
+xop1 iphase nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 9 nA
 
 .ends bias

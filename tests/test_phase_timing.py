@@ -151,8 +151,41 @@ def test_post_prints_figures_from_a_case():
     assert float(figures["phase_min_us"]) == pytest.approx(57, abs=0.05)
     assert float(figures["gap_min_us"]) == pytest.approx(4.2, abs=0.05)
     assert float(figures["gap_max_us"]) == pytest.approx(6, abs=0.05)
+    assert float(figures["iphase_na"]) == pytest.approx(10, abs=0.01)
+    assert float(figures["izcd_na"]) == pytest.approx(20, abs=0.01)
 
 
 def test_post_fails_on_a_missing_or_garbled_record(tmp_path):
     assert run_post(tmp_path).returncode != 0
     assert run_post(CASES / "phase_garbled").returncode != 0
+
+
+def test_mean_phase_of_a_known_flip():
+    data, _ = record([(100 * US, 0, {})])
+    assert phase_timing.measure(data)["phase_mean_us"] == pytest.approx(sum(WIDTHS) / len(WIDTHS), abs=0.01)
+
+
+def bias_record(iphase=10e-9, izcd=20e-9):
+    data, _ = record([(100 * US, 0, {})])
+    time = data.time
+    flipping = (time >= 100 * US) & (data["start"] > VDD / 2)
+    data.columns["i(vmp)"] = np.where(flipping, iphase, 1e-12)
+    data.columns["i(vmz)"] = np.full_like(time, izcd)
+    return data
+
+
+def test_bias_currents_of_a_known_record():
+    iphase, izcd = phase_timing.bias_currents(bias_record(iphase=8e-9, izcd=17e-9))
+    assert iphase == pytest.approx(8e-9, rel=1e-3)
+    assert izcd == pytest.approx(17e-9, rel=1e-3)
+
+
+def test_bias_currents_need_their_meters():
+    data, _ = record([(100 * US, 0, {})])
+    with pytest.raises(WaveError):
+        phase_timing.bias_currents(data)
+
+
+def test_a_reversed_meter_fails():
+    with pytest.raises(WaveError, match="not both positive"):
+        phase_timing.bias_currents(bias_record(iphase=-10e-9))

@@ -15,11 +15,15 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Model bins.** A 1.8 V PMOS with L = 40 um has no model in the kit, whose bins stop at 20 um. Longer devices are series stacks of 20 um instances.
 - **DAC unit drift.** With a reference at half the unit's length the unit current moved 20% over the corners (LSB 1.45 to 2.57 mV). The reference is now built from copies of the unit, and the LSB stays within 1.60 to 2.01 mV.
 - **cmp chatter.** On a slow falling ramp at ss_cold the output stages kicked ntrim back by about 6 mV as they switched. An 8 fF capacitor from cmp to ntrim gives positive feedback only while cmp moves.
+- **A fixed centring current is trimmed out.** A half-LSB current that is always on moves every code's trip by the same amount, so the search simply ends one code away and the residual stays 0 to 1 LSB above zero. The centring unit is switched on by cal going low, after the search.
+- **Operating threshold following izcd.** In 20 samples at ss_cold the trimmed operating threshold moved with izcd, whose mismatch spread was 13 to 16% (sigma) with 1 um wide bias devices. The bias devices are 4 um wide now (see the phase generator below).
 
 ## Phase generator
 
 - **Detector with hysteresis.** A latch in the ramp detector is bistable over a band of ramp voltages, and at a 1 us step ngspice settled it in the wrong state, giving early, repeated and cascading phases. The detectors have no hysteresis now, and a 0.1 us run matched the 1 us run within 0.02 us on the phases.
 - **Shared detector load.** A load switch placed at the detector node dumped the charge of an idle load onto that node and fired the next detector at once. The load is switched at its source instead.
+- **Gap spread at the crossings.** The late detector was an lvt device whose threshold moves more over process and temperature than the early one's, to hold the gap against C/I at the locked corners. At the crossings, where the passives go the other way, that doubled the spread instead: 2.90 us at ss, 0 C, low R and C, and 9.90 us at ff, 70 C, 1.6 V, high R and C (phase_timing, schematic). Both detectors are now the same device, the late one six units against one, so the gap is a near-constant share of the phase.
+- **Overlapping phases under mismatch.** Over 20 samples at ss_cold the shortest gap was -0.25 us, so two flip capacitors were connected at once, and the phases ran from 43 to 116 us. The causes were 1 um2 tails (stage against stage), 0.15 to 0.42 um2 detectors and loads (gap), and the spread of iphase itself, 16% sigma at ss_cold. Tails, detectors, loads and the phase generator's mirror were made larger, and so were the bias devices. The shortest gap over the same samples is now positive (see doc/mismatch.md).
 - **Chain latched at power-up.** A dump of the fired ramp that was not gated by the stage's own input made a second latch, which held the chain at power-up. The dump is driven by the next stage's output and gated by the stage's input.
 
 ## Logic
