@@ -123,6 +123,7 @@ def parse(text, expected):
 def run_all(cores):
     """Every call of the plan, each printout kept under build/crossings; returns (call, text) pairs and CPU seconds."""
     OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "commit.txt").write_text(commit() + "\n")
     done = []
     for call in plan():
         print(" ".join(call.command(cores)), flush=True)
@@ -131,7 +132,9 @@ def run_all(cores):
         (OUT / f"{call.name}.log").write_text(text)
         done.append((call, text))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return done, usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    (OUT / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
+    return done, cpu
 
 
 def read_logs():
@@ -142,7 +145,8 @@ def read_logs():
         if not path.is_file():
             raise CrossingError(f"{path} is missing: run the crossings first")
         done.append((call, path.read_text()))
-    return done
+    cpu = OUT / "cpu_s.txt"
+    return done, float(cpu.read_text()) if cpu.is_file() else None
 
 
 def crossing_name(call, run):
@@ -179,7 +183,7 @@ def tables(done):
         cells = []
         for column in columns:
             row = found.get(column)
-            cells.append("" if row is None else f"{row.status}: {row.text}".replace("|", "/"))
+            cells.append("" if row is None else f"{row.status}, {row.text.split(' (')[0]}".replace("|", "/"))
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
 
     for bench, (block, _) in BENCHES.items():
@@ -210,7 +214,11 @@ def write_doc(body, cpu):
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     cpu_line = "" if cpu is None else f" The whole run took {cpu / 60:.1f} CPU-minutes."
-    generated = (f"{BEGIN}\n\nRun: `make crossings` at commit {commit()}, on the schematic.{cpu_line}\n\n{body}\n\n{END}")
+    recorded = OUT / "commit.txt"
+    if not recorded.is_file():
+        raise CrossingError(f"{recorded} is missing: the run did not record its commit")
+    generated = (f"{BEGIN}\n\nRun: `make crossings` at commit {recorded.read_text().strip()}, on the schematic.{cpu_line}"
+                 f"\n\n{body}\n\n{END}")
     DOC.write_text(head + generated + tail)
 
 
@@ -221,7 +229,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.from_logs:
-            done, cpu = read_logs(), None
+            done, cpu = read_logs()
         else:
             done, cpu = run_all(args.j)
             print(f"CPU time of the crossings: {cpu:.0f} s")

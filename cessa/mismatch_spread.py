@@ -69,9 +69,12 @@ def spread(group, x_name, y_name):
         raise SpreadError(f"{len(group)} samples are too few for a fit")
     x = np.array([single(found, x_name, f"sample {number}") for number, found in sorted(group.items())])
     y = np.array([single(found, y_name, f"sample {number}") for number, found in sorted(group.items())])
-    if np.any(x <= 0) or np.any(y <= 0):
-        raise SpreadError(f"{x_name} and {y_name} must be positive for a fit in ratios")
-    slope = float(np.polyfit(np.log(x), np.log(y), 1)[0])
+    if np.any(x <= 0):
+        raise SpreadError(f"{x_name} must be positive for a fit in ratios")
+    # A figure that can be negative (a threshold) is fitted in its own unit against ln x.
+    positive = bool(np.all(y > 0))
+    slope = float(np.polyfit(np.log(x), np.log(y), 1)[0]) if positive else math.nan
+    per_tenth = float(np.polyfit(np.log(x), y, 1)[0] * math.log(1.1))
     # a figure that does not move has no correlation
     correlation = float(np.corrcoef(x, y)[0, 1]) if np.std(x) > 0 and np.std(y) > 0 else math.nan
     return {
@@ -79,8 +82,10 @@ def spread(group, x_name, y_name):
         "x_mean": float(np.mean(x)),
         "x_sigma_pct": float(100 * np.std(x, ddof=1) / np.mean(x)),
         "y_mean": float(np.mean(y)),
-        "y_sigma_pct": float(100 * np.std(y, ddof=1) / np.mean(y)),
+        "y_sigma_pct": float(100 * np.std(y, ddof=1) / abs(np.mean(y))),
+        "y_sigma": float(np.std(y, ddof=1)),
         "slope": slope,
+        "per_tenth": per_tenth,
         "correlation": correlation,
         "y_range": (float(np.min(y)), float(np.max(y))),
     }
@@ -94,17 +99,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         groups = samples(args.bench_folder)
-        print(f"| Conditions | Samples | Figure | Mean | Sigma | Slope of ln figure on ln {args.x} | Correlation | Range |")
-        print("|---|---|---|---|---|---|---|---|")
+        print(f"| Conditions | Samples | Figure | Mean | Sigma | Slope of ln figure on ln {args.x} | Change for 10% more {args.x} | Correlation | Range |")
+        print("|---|---|---|---|---|---|---|---|---|")
         for name, group in groups.items():
             for y_name in args.y:
                 result = spread(group, args.x, y_name)
                 if y_name == args.y[0]:
                     print(f"| {name} | {result['samples']} | {args.x} | {result['x_mean']:.4g} | "
-                          f"{result['x_sigma_pct']:.1f}% | | | |")
+                          f"{result['x_sigma_pct']:.1f}% | | | | |")
                 low, high = result["y_range"]
-                print(f"| {name} | {result['samples']} | {y_name} | {result['y_mean']:.4g} | {result['y_sigma_pct']:.1f}% | "
-                      f"{result['slope']:.2f} | {result['correlation']:.2f} | {low:.4g} to {high:.4g} |")
+                slope = "" if math.isnan(result["slope"]) else f"{result['slope']:.2f}"
+                print(f"| {name} | {result['samples']} | {y_name} | {result['y_mean']:.4g} | {result['y_sigma']:.3g} | "
+                      f"{slope} | {result['per_tenth']:.3g} | {result['correlation']:.2f} | {low:.4g} to {high:.4g} |")
     except (SpreadError, OSError) as error:
         sys.exit(f"mismatch_spread: {error}")
     return 0

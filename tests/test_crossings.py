@@ -41,7 +41,7 @@ def test_tables_count_faults_and_misses():
     call = Invocation("ss_cold_rc_low", 2.0, WITH_VRECT)
     body, faults, misses = crossings.tables([(call, printout())])
     assert (faults, misses) == (1, 1)
-    assert "| switch_ron | missed: 640.5 Ohm" in body
+    assert "| switch_ron | missed, 640.5 Ohm |" in body
     assert "Run failed at ss_cold_rc_low, vrect 2.0: ngspice: timestep too small" in body
     assert "| ron_worst_ohm | 640.5 |" in body
 

@@ -22,6 +22,7 @@ def test_a_width_inverse_to_the_current_gives_a_slope_of_minus_one(tmp_path):
     assert result["slope"] == pytest.approx(-1, abs=1e-6)
     assert result["correlation"] < -0.98
     assert result["samples"] == 5
+    assert result["per_tenth"] < 0
     assert result["y_range"] == pytest.approx((52.8, 82.5))
 
 
@@ -73,3 +74,17 @@ def test_a_folder_without_samples_fails(tmp_path):
     (tmp_path / "ss_cold").mkdir()
     with pytest.raises(SpreadError, match="no sample folders"):
         mismatch_spread.samples(tmp_path)
+
+
+def test_a_threshold_that_falls_with_the_current_is_fitted_in_its_unit(tmp_path):
+    write_samples(tmp_path, [(x, -150 - 20 * math.log(x / 10)) for x in CURRENTS])
+    result = mismatch_spread.spread(mismatch_spread.samples(tmp_path)["ss_cold"], "iphase_na", "phase_mean_us")
+    assert math.isnan(result["slope"])
+    assert result["per_tenth"] == pytest.approx(-20 * math.log(1.1), abs=1e-6)
+    assert result["correlation"] < -0.98
+
+
+def test_a_current_that_is_not_positive_fails(tmp_path):
+    write_samples(tmp_path, [(x - 9, 50.0 + x) for x in CURRENTS])
+    with pytest.raises(SpreadError, match="must be positive"):
+        mismatch_spread.spread(mismatch_spread.samples(tmp_path)["ss_cold"], "iphase_na", "phase_mean_us")
