@@ -40,7 +40,9 @@ harvest: logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration under signoff/, the drawn core first
 signoff: logic layout
+	signoff run signoff/cessa_core.toml
 	signoff run signoff/cessa.toml
 
 test: logic pytest signoff

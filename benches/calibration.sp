@@ -33,6 +33,7 @@ xdut vp vn cf1t cf1b cf2t cf2b cf3t cf3b vrect vhv vdd 0 clk rst_n cal_done cess
 .option klu bypass=1 chgtol=1e-13
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(rst_n) v(cal_done) v(xdut.xcontrol.xsense.trim4) v(xdut.xcontrol.xsense.trim3) v(xdut.xcontrol.xsense.trim2) v(xdut.xcontrol.xsense.trim1) v(xdut.xcontrol.xsense.trim0) v(xdut.xcontrol.start)

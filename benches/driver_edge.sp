@@ -31,6 +31,7 @@ vhigh high 0 {0.75*vrect}
 xsw top low top low top mid top high ontop offtop 0 vhv 0 vhv onbottom offbottom 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv vhv vddnet 0 switch_network
 
 .control
+set num_threads=1
 tran 5n 85u
 set wr_singlescale
 set wr_vecnames

@@ -90,6 +90,7 @@ xsw vp vn cf1t cf1b cf2t cf2b cf3t cf3b on1tp off1tp on1tn off1tn on1bp off1bp o
 .csparam tstep={(ramp_us*1u+60u)/2000}
 
 .control
+set num_threads=1
 tran $&tstep $&tstop
 set wr_singlescale
 set wr_vecnames

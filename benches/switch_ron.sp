@@ -130,6 +130,7 @@ xdsb insb onsb offsb vdd vhv 0 ls_driver
 xssh bsh ash rbshx rbshx rbshx rbshx rbshx rbshx 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv 0 vhv onsa offsa onsb offsb vhv vdd 0 switch_network
 
 .control
+set num_threads=1
 tran 0.2u 190u
 set wr_singlescale
 set wr_vecnames

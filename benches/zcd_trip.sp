@@ -61,6 +61,7 @@ rb4 t4p t4 1k
 .option method=gear
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdda vn cmp ratio cal t0 t1 t2 t3 t4 vsupz#branch

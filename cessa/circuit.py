@@ -14,10 +14,11 @@ START = "xdut.xcontrol.start"
 DONE = "xdut.xcontrol.done"
 PINS = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", "0", "clk", "rst_n", "cal_done"]
 SAVED = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", START, DONE, "cal_done"]
-# Both runs start 45 degrees before a zero crossing of the source current. At ff_hot and vrect 5 V
-# the harvester's own Rp ends conduction about 2.6 ms (21 degrees) before the crossing, which
-# still leaves the logic 1.4 ms after its search to arm in.
-START_PHASE = 135.0
+# Both runs start 60 degrees before a zero crossing of the source current. The logic then arms
+# about 13 degrees later, while the source still drives 1.5 uA, which at ff_hot and vrect 2 V takes
+# the low terminal past the operating threshold. At ff_hot and vrect 5 V the harvester's own Rp ends
+# conduction about 2.6 ms (21 degrees) before the crossing, 3.3 ms after the search.
+START_PHASE = 120.0
 
 DECK = """* whole circuit, {name}
 .include "{header}"
@@ -55,6 +56,7 @@ xdut {pins} cessa
 .ic v(vp)={vp} v(vn)={vn} v(vrect)={vrect} {capacitor_ic}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saved} i(vdds) i(vhvm) {extra}

@@ -55,6 +55,7 @@ csel sel 0 20f
 cstart start 0 5f
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(cal_done) v(xsense.trim4) v(xsense.trim3) v(xsense.trim2) v(xsense.trim1) v(xsense.trim0)
@@ -83,6 +84,7 @@ cp vp 0 10n
 vhigh high 0 {{vrect}}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vp) v(vn) v(cmp) i(vmz)

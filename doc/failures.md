@@ -45,7 +45,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 
 - **Kit-cell logic under a loose charge tolerance.** The power bench runs the logic as kit cells on transistors in the same deck as the analog blocks, with the charge tolerance of 0.1 pC that makes the clocked runs affordable. At that tolerance the flip-flops' internal nodes (a few fC) are not resolved: cal_done rose at about cycle 32 and flips started back to back. The power row stays open until the kit-cell run gets its own, tighter tolerance.
 - **Trapezoidal ringing on floating nodes.** With the trapezoidal rule and long steps, the floating nodes of the bootstrapped switches rang to 10 to 20 V in whole-circuit runs, which the gate-oxide measure reported. The whole-circuit runs use Gear integration, which gave the same flipping coefficient to 1e-5.
-- **Preset run too late at vrect 5 V.** Starting the preset run at 150 degrees, conduction at ff_hot and 5 V ended (Rp takes the source current about 8 degrees before it reverses) before the logic had finished its search, so the first zero crossing went unflipped. Both runs now start at 135 degrees, which leaves the logic 1.4 ms after its search at ff_hot and 5 V, where conduction ends 2.6 ms before the crossing.
+- **Preset run too late at vrect 5 V.** Starting the preset run at 150 degrees, conduction at ff_hot and 5 V ended (Rp takes the source current about 8 degrees before it reverses) before the logic had finished its search, so the first zero crossing went unflipped. A later start at 135 degrees, tried to shorten the runs, left the source current at about 1.1 uA when the logic armed, and at ff_hot with vrect 2 V the low terminal never reached the operating threshold, so nothing armed. Both runs now start at 120 degrees.
 - **Preset extrapolated capacitor by capacitor.** The first preset search took each capacitor's own ratio of successive steps. The capacitors are coupled through the harvester (the lossless map's modes relax by 0.88, 0.67 and 0.53 a flip), so capacitor 2's step grew from one flip to the next and its extrapolated preset came out at 1.27 V against about 1.63 V. The search now fits the fixed point of all three together, with the lossless flip's own map, and the two steps of the first run agree within 1 mV.
 
 - **CPU time of a whole-circuit run.** The plan's estimate of under 6 core-minutes for a whole-circuit run does not hold. Every edge of the 32.768 kHz clock costs about 35 time points, because ngspice cuts its step at the edge and grows it back by doubling, and each time point evaluates all of the circuit's devices. A first cut took about 49 s of CPU for each millisecond simulated (about 80 minutes for a harvest run). A charge tolerance of 0.1 pC (`chgtol=1e-13`), KLU and device bypass brought this to about 27 s a millisecond.
