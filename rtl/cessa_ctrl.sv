@@ -57,6 +57,8 @@ module cessa_ctrl #(
   wire        searching = !calibrated;
   wire        probe_sel = held_sel ^ timer[3];
   wire        probe_end = timer[2:0] == 3'(DWELL_CYCLES - 1);
+  wire [10:0] timer_after = 11'(timer) + 11'd1;
+  wire        timeout_next = timer_after >= limit || timer_after == 11'h3ff;
 
   // Events
   wire armed_fire = state == ABOVE && cmp_high;
@@ -65,6 +67,12 @@ module cessa_ctrl #(
   wire fire_now   = armed_fire || restart;
   wire flip_ended = state == RELEASE && !done_high;
   wire flip_done  = state == FIRE && done_high;
+  wire watch_arm  = state == WATCH && !cmp_high && timer >= 10'd32;
+  wire stay_probe = state == PROBE && !fire_now && !probe_arm;
+
+  // The phase generator decodes d1 with sel as soon as start rises, so sel settles a cycle before
+  // start. A restart that slips the polarity therefore turns the selection over one cycle early.
+  wire slip_early = state == WATCH && !timeout && timeout_next && !watch_arm && restarts == 2'(SLIP_AFTER);
 
   // Calibration search
   // The free-running timer counts the cycles of the search too.
@@ -119,7 +127,7 @@ module cessa_ctrl #(
             end
           PROBE:   if (probe_arm) state <= ARMED;
           // The old terminal's comparator state may linger for a few samples after the flip.
-          WATCH:   if (!cmp_high && timer >= 10'd32) state <= ARMED;
+          WATCH:   if (watch_arm) state <= ARMED;
           ARMED:   if (cmp_high) state <= ABOVE;
           ABOVE:   state <= ARMED;
           FIRE:    if (done_high) state <= RELEASE;
@@ -130,20 +138,37 @@ module cessa_ctrl #(
     end
   end
 
-  // Selection, measured half period and restart count
+  // Selection
+  logic held_next;
+  always_comb begin
+    held_next = held_sel;
+    if (flip_ended) held_next = !held_sel;
+    else if (probe_arm) held_next = probe_sel;
+    else if (slip_early) held_next = !held_sel;
+    else if (restart) held_next = sel;
+  end
+
+  // sel is the decode's next value held in a flip-flop. Decoded from the state, it glitched on a
+  // restart from the probe, where the state, held_sel and the timer all change on one edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      held_sel   <= 1'b0;
+      held_sel <= 1'b0;
+      sel      <= 1'b0;
+    end else begin
+      held_sel <= held_next;
+      sel      <= stay_probe ? held_sel ^ timer_after[3] : held_next;
+    end
+  end
+
+  // Measured half period and restart count
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       period     <= 10'(DEFAULT_HALF);
       restarts   <= '0;
       last_armed <= 1'b0;
       firing     <= 1'b0;
     end else if (flip_done) begin
       firing <= 1'b0;
-    end else if (flip_ended) begin
-      held_sel <= !held_sel;
-    end else if (probe_arm) begin
-      held_sel <= probe_sel;
     end else if (fire_now) begin
       firing     <= 1'b1;
       last_armed <= armed_fire;
@@ -152,17 +177,14 @@ module cessa_ctrl #(
         // A conduction window far shorter than the source's half period is not a period.
         if (last_armed && timer > 10'(DEFAULT_HALF / 2)) period <= timer;
       end else if (restarts == 2'(SLIP_AFTER)) begin
-        // Several restarts in a row without conduction: slip the polarity once.
+        // Several restarts in a row without conduction: the polarity slipped a cycle ago.
         restarts <= '0;
-        held_sel <= !sel;
       end else begin
         restarts <= restarts + 2'd1;
-        held_sel <= sel;
       end
     end
   end
 
-  assign sel      = state == PROBE ? probe_sel : held_sel;
   assign cal      = !calibrated;
   assign ratio    = calibrated;
   assign cal_done = calibrated;

@@ -43,6 +43,22 @@ module tb_cessa_ctrl;
     vp_mv = conducting == 1 ? -300.0 : 1200.0;
   end
 
+  // sel reaches the phase generator's decode, which starts d1 as start rises: it settles a
+  // cycle before start, holds until done falls, and changes at most once in a time step.
+  realtime sel_changed = -1.0e12;
+  always @(sel) begin
+    if (rst_n === 1'b1) begin
+      check($realtime != sel_changed, $sformatf("sel changes once at %0.6f ms", $realtime / 1e6));
+      check(start !== 1'b1 && done !== 1'b1, "sel holds while start or done is high");
+    end
+    sel_changed = $realtime;
+  end
+  always @(posedge start) begin
+    realtime rose;
+    rose = $realtime;
+    #1 check(rose - sel_changed > CLOCK_NS - 1.0, $sformatf("sel settled %0.1f us before start rose", (rose - sel_changed) / 1e3));
+  end
+
   int fires = 0;
   bit verbose = 0;
   logic last_sel;
