@@ -1,4 +1,25 @@
-"""Power bench: the whole circuit with the logic as its kit-cell netlist, from reset through one flip."""
+"""Power bench: the whole circuit on transistors with the logic as its kit-cell netlist, from reset through one flip.
+
+One run covers the reset, the trim search, idle time, the flip at the first zero
+crossing and idle time after it, so the logic's own clocking is in the idle
+power and the flip is fired by the kit cells. The bench fails unless cal_done
+rises once, at cycle 53 from the reset release, and the one zero crossing gets
+exactly one complete flip that starts after it.
+
+The run keeps the clocked runs' charge tolerance of 0.1 pC but drives the clock
+with 0.1 ns edges and keeps every breakpoint (minbreak of 1 ps). With the
+bench's 20 ns edges the kit cells' clock root switched in the middle of a step
+of a few nanoseconds, and with edges under ngspice's default minimum breakpoint
+spacing (5e-5 of the longest step, 1 ns here) an edge was sometimes stepped over
+in one step of 0.9 us. Either way a flip-flop caught its data after it had
+changed, and the timer skipped or lost counts.
+
+The flip capacitors start from the lossless flip's ideal preset and no preset
+run is made. A flip moves charge between the harvester and the capacitors, not
+from the rails, and ngspice spends about 5 CPU minutes expanding the kit-cell
+netlist before the first step, which leaves no room for a preset run in the
+bench's budget.
+"""
 
 import os
 import sys
@@ -10,39 +31,76 @@ from . import flips as flipping
 from . import power, waves
 from .report import figure
 
-POWER_AFTER = 15.0
+CAL_CYCLES = 53
+LONGEST_DELAY = 0.5e-3
+FAST_EDGE = 0.1e-9
+OPTIONS = ".option klu bypass=1 chgtol=1e-13 method=gear minbreak=1e-12"
+FAST_CLOCK = (f"vclk clks 0 pulse(0 {{vdd}} 10u {FAST_EDGE:.3g} {FAST_EDGE:.3g} "
+              f"{bench.CLOCK_PERIOD / 2 - FAST_EDGE:.6g} {bench.CLOCK_PERIOD:.9g})")
+
+# The logic calibrates at 1.69 ms and arms by about 2 ms, and the source current crosses zero at 2.53 ms.
+PHASE = 160.0
+AFTER_CROSSING = 1.3e-3
+SETTLE = 200e-6
+
+
+def power_deck(vrect, stop):
+    height = vrect + 2 * bench.DIODE_DROP
+    presets = [fraction * height for fraction in circuit.IDEAL_FRACTIONS]
+    text = circuit.deck("power", vrect, presets, circuit.first_load(vrect), stop, "logic.spice", phase=PHASE, smooth=False,
+                        options=OPTIONS, extra=["clk"], measures=["wrdata power_clock.txt v(clk)"])
+    if text.count(bench.PULSE_CLOCK) != 1:
+        raise ValueError("the whole-circuit deck no longer holds the pulse clock that this bench sharpens")
+    return text.replace(bench.PULSE_CLOCK, FAST_CLOCK)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vrect = float(os.environ["SIGNOFF_VRECT"])
     level = float(os.environ["SIGNOFF_VDD"]) / 2
-    circuit.link_logic(folder)
-    presets, load = circuit.steady_preset(folder, vrect, level)
 
-    # The logic as kit cells, from reset through one flip with idle time on both sides of it
     logic = Path("build/logic/cessa_ctrl.spice").resolve()
     if not logic.is_file():
         raise FileNotFoundError(f"{logic} is not built; run make logic")
     (folder / "logic.spice").write_text(f'.include "{logic}"\n')
-    early = flipping.source_zero_crossings(circuit.PRESET_PHASE, bench.FREQUENCY, 1.0)
-    stop = early[0] + POWER_AFTER / 360 / bench.FREQUENCY
-    record = circuit.simulate(folder, "power", circuit.deck("power", vrect, presets, load, stop, "logic.spice", phase=circuit.PRESET_PHASE, smooth=False))
+    crossings = flipping.source_zero_crossings(PHASE, bench.FREQUENCY, 1.0)
+    stop = crossings[0] + AFTER_CROSSING
+    crossings = [crossing for crossing in crossings if crossing <= stop]
+    record = circuit.simulate(folder, "power", power_deck(vrect, stop))
+    clock = waves.read(folder / "power_clock.txt")
+
+    # Calibration at cycle 53
+    rises = waves.crossings(record.time, record["cal_done"], level, +1)
+    falls = waves.crossings(record.time, record["cal_done"], level, -1)
+    if len(rises) != 1 or falls:
+        raise waves.WaveError(f"cal_done rose {len(rises)} times and fell {len(falls)} times, and it must rise once")
+    cycles = power.cycles_until(clock.time, clock["clk"], level, bench.RESET_RELEASE + bench.EDGE, rises[0])
+    print(f"cal_done at cycle {cycles}, {rises[0] * 1e3:.4f} ms")
+    if cycles != CAL_CYCLES:
+        raise waves.WaveError(f"cal_done rose at cycle {cycles}, not at cycle {CAL_CYCLES}")
+
+    # Exactly one flip, after its zero crossing
+    starts = waves.crossings(record.time, record[circuit.START], level, +1)
     found = flipping.find_flips(record, level, circuit.START, circuit.DONE)
-    calibrated = waves.crossings(record.time, record["cal_done"], level, +1)
-    if len(found) != 1 or not calibrated:
-        raise waves.WaveError(f"the power run made {len(found)} flips and {len(calibrated)} calibrations, and one of each is needed")
-    idle, window = power.windows_around(found[0].start, found[0].end, calibrated[0], record.time[-1])
+    delays = power.check_flips(crossings, starts, found, LONGEST_DELAY)
+    for flip, delay in zip(found, delays):
+        print(f"flip at {flip.start * 1e3:.4f} ms, {delay * 1e6:.1f} us after its zero crossing, "
+              f"{flip.before:.4f} V to {flip.after:.4f} V")
+
+    # Mean over a source period, from the idle power and one flip's energy
+    idle, window = power.windows_around(found[0].start, found[0].end, rises[0], record.time[-1], settle=SETTLE,
+                                        period=bench.CLOCK_PERIOD)
+    print("idle windows " + ", ".join(f"{start * 1e3:.4f} to {end * 1e3:.4f} ms" for start, end in idle)
+          + f", flip window {window[0] * 1e3:.4f} to {window[1] * 1e3:.4f} ms")
     figures = {}
     for rail, values in zip(("vdd", "vhv"), power.drawn(record)):
         figures[rail] = power.period_power(record.time, values, idle, window, 1 / bench.FREQUENCY)
-    mean = sum(value[0] for value in figures.values())
-    power.check_finite(mean)
+    power.check_finite(*(value for values in figures.values() for value in values))
     figure("power_vdd_nw", figures["vdd"][0] * 1e9)
     figure("power_vhv_nw", figures["vhv"][0] * 1e9)
-    figure("idle_power_nw", sum(value[1] for value in figures.values()) * 1e9)
-    figure("flip_energy_nj", sum(value[2] for value in figures.values()) * 1e9)
-    figure("power_nw", mean * 1e9)
+    figure("idle_power_nw", sum(values[1] for values in figures.values()) * 1e9)
+    figure("flip_energy_nj", sum(values[2] for values in figures.values()) * 1e9)
+    figure("power_nw", sum(values[0] for values in figures.values()) * 1e9)
     return 0
 
 

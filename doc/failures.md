@@ -27,11 +27,13 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Reset never seen in d_cosim.** With `rst_n` low from time zero, Icarus saw no falling edge and the asynchronous reset never acted, so the state machine left reset in an unknown state. Every bench holds `rst_n` low across the first clock edges, so that the reset acts at a clock edge too.
 - **Decode glitches on the logic's outputs.** `start`, `cal`, `ratio` and `cal_done` were decoded from the state register. On the kit-cell netlist a state change of three bits (ARMED to ABOVE) passed through other codes for a few hundred picoseconds, so `cal` closed the cal switch, `start` started a flip and the search clock gate opened; the power run then made seven flips and recalibrated. These outputs now come straight from flip-flops (`calibrated` and `firing`).
 - **Gated clock domains racing the state register.** The search, flip and event registers ran on latch-based gated clocks, and their inputs came from the state register on the free clock. On transistors the gated edge came a latch and a gate later than the free one, so those registers caught the new state instead of the old one: the kit-cell netlist calibrated but never fired. Every register now runs on the one clock with enables, so all 38 flip-flops are clocked after calibration. Gating comes back once the logic's flow builds a clock tree and repairs hold.
+- **sel changing with start.** sel was decoded from the state, and on a restart that slipped the polarity it changed on the same clock edge where start rose, so the phase generator's decode saw the new selection just as d1 began. On the kit-cell netlist a restart from the probe could also glitch it, since the state, `held_sel` and the timer change on that edge. The logic bench's check that sel settles a cycle before start found the slip. sel is now a flip-flop that takes the decode's next value, and a slipping restart turns the selection over one cycle before it fires.
 - **A short conduction window taken as the period.** A conduction window of 2 ms right after a flip was measured as the half period, and the restart timer then fired every 2 ms. The period is now only taken from an interval longer than half the default one.
 
 ## Whole-circuit runs
 
-- **Kit-cell logic under a loose charge tolerance.** The power bench runs the logic as kit cells on transistors in the same deck as the analog blocks, with the charge tolerance of 0.1 pC that makes the clocked runs affordable. At that tolerance the flip-flops' internal nodes (a few fC) are not resolved: cal_done rose at about cycle 32 and flips started back to back. The power row stays open until the kit-cell run gets its own, tighter tolerance.
+- **Kit-cell logic miscounting.** In the power run with the logic as kit cells the search ended at about cycle 32 under the clocked runs' charge tolerance of 0.1 pC, and had not ended by 2 ms under ngspice's default of 10 fC: the timer skipped and lost counts. With the bench's 20 ns clock edge the clock root switched inside a step of a few nanoseconds, so a flip-flop could take its data after that data had changed. Edges of 0.2 ns alone did not cure it. Their two breakpoints lay closer than ngspice's minimum breakpoint spacing (5e-5 of the longest step, 1 ns here), and where one was dropped a single step of 0.87 us crossed the whole edge. The power run now drives the clock with 0.1 ns edges and sets `minbreak=1e-12`, so every edge starts from a step of a few picoseconds, and at 0.1 pC the search ends at cycle 53. A run at 1 fC (`chgtol=1e-15`) had used more than 10 CPU minutes for the first 2 ms when it was stopped.
+- **Setup cost of the kit-cell netlist.** ngspice spends about 300 s of CPU expanding the kit-cell netlist before the first step, since each kit transistor is a subcircuit holding every bin of its model, and the run holds 2.9 GB. Two such runs were killed for memory while other runs filled the machine. The power bench therefore makes one run and no preset run.
 - **Trapezoidal ringing on floating nodes.** With the trapezoidal rule and long steps, the floating nodes of the bootstrapped switches rang to 10 to 20 V in whole-circuit runs, which the gate-oxide measure reported. The whole-circuit runs use Gear integration, which gave the same flipping coefficient to 1e-5.
 - **Preset run too late at vrect 5 V.** Starting the preset run at 150 degrees, conduction at ff_hot and 5 V ended (Rp takes the source current about 8 degrees before it reverses) before the logic had finished its search, so the first zero crossing went unflipped. The preset run starts at 125 degrees.
 - **Preset extrapolated capacitor by capacitor.** The first preset search took each capacitor's own ratio of successive steps. The capacitors are coupled through the harvester (the lossless map's modes relax by 0.88, 0.67 and 0.53 a flip), so capacitor 2's step grew from one flip to the next and its extrapolated preset came out at 1.27 V against about 1.63 V. The search now fits the fixed point of all three together, with the lossless flip's own map, and the two steps of the first run agree within 1 mV.
