@@ -14,6 +14,12 @@ spacing (5e-5 of the longest step, 1 ns here) an edge was sometimes stepped over
 in one step of 0.9 us. Either way a flip-flop caught its data after it had
 changed, and the timer skipped or lost counts.
 
+The idle power is lower after the flip, while the harvester swings towards the
+other rail and neither terminal conducts, than before it, while the rectifier
+conducts. The windows weight the two by their lengths, about two to one. At
+typical the harvester conducts for a little over half of each half period, so
+the mean errs high by a few nW.
+
 The flip capacitors start from the lossless flip's ideal preset and no preset
 run is made. A flip moves charge between the harvester and the capacitors, not
 from the rails, and ngspice spends about 5 CPU minutes expanding the kit-cell
@@ -40,7 +46,7 @@ FAST_CLOCK = (f"vclk clks 0 pulse(0 {{vdd}} 10u {FAST_EDGE:.3g} {FAST_EDGE:.3g} 
 
 # The logic calibrates at 1.69 ms and arms by about 2 ms, and the source current crosses zero at 2.53 ms.
 PHASE = 160.0
-AFTER_CROSSING = 1.3e-3
+AFTER_CROSSING = 1.6e-3
 SETTLE = 200e-6
 
 
@@ -96,6 +102,11 @@ def main():
     for rail, values in zip(("vdd", "vhv"), power.drawn(record)):
         figures[rail] = power.period_power(record.time, values, idle, window, 1 / bench.FREQUENCY)
     power.check_finite(*(value for values in figures.values() for value in values))
+    for rail, (_, idle_power, extra) in figures.items():
+        print(f"{rail}: idle {idle_power * 1e9:.3f} nW, {extra * 1e12:.2f} pJ a flip")
+    for start, end in idle:
+        drawn = sum(power.idle_power(record.time, values, [(start, end)]) for values in power.drawn(record))
+        print(f"idle {start * 1e3:.4f} to {end * 1e3:.4f} ms: {drawn * 1e9:.3f} nW")
     figure("power_vdd_nw", figures["vdd"][0] * 1e9)
     figure("power_vhv_nw", figures["vhv"][0] * 1e9)
     figure("idle_power_nw", sum(values[1] for values in figures.values()) * 1e9)
