@@ -67,9 +67,10 @@ wrdata {name}.txt {saved} i(vdds) i(vhvm)
 .end
 """
 
-# A charge tolerance of 0.1 pC keeps the step from collapsing at every clock edge, far below the nC that a flip moves.
 # Gear integration, since the trapezoidal rule rings on the floating nodes of the bootstrapped switches.
-CLOCKED_OPTIONS = ".option klu bypass=1 chgtol=1e-13 method=gear"
+# The charge tolerance stays at its default. At 0.1 pC, a level shifter's or a boost loop's few
+# femtofarads went uncontrolled, and three of nine runs left a bottom-plate switch half on in c1.
+CLOCKED_OPTIONS = ".option klu bypass=1 method=gear"
 
 
 def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measures=(), extra=(), phase=START_PHASE,

@@ -160,8 +160,10 @@ whole-circuit and power benches, the open items) and run from a clean clone.
        the top plate closed first, lifting the whole floating harvester by the plate's 1.4 V
        offset through the plates' parasitics, and the low terminal dipped to -0.62 V.
      - serious
-     - See the gate-oxide entry of ``doc/failures.md``.
-     - gate_oxide (own row, vrect 5 V, every corner)
+     - Not met yet. The phase generator closes the top plate of each d phase after its bottom
+       plate, which took the worst figure to 5.61 V. Four attempts are recorded in
+       ``doc/failures.md`` and the row stands in ``signoff/pending``.
+     - gate_oxide (own row, vrect 5 V, every corner, extracted core)
    * - L3
      - ``sel`` was decoded from the state while every other output came from a flip-flop, so a
        restart from the probe could glitch it into the phase decode as d1 began.

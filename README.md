@@ -76,18 +76,29 @@ The comparator fires 0.08 to 0.11 ms after the source zero crossing at typical w
 |---|---|---|
 | rectifier | cells/rectifier.spice | Cross-coupled 5 V PMOS pair to vrect, native 5 V NMOS diodes from vss |
 | zcd | cells/zcd.spice | Common-gate comparator on the low terminal, with select, cal switch and the switched operating ratio |
-| trim_dac | cells/trim_dac.spice | 5-bit binary current DAC into the comparator's input branch, zero at code 16 |
+| trim_dac | cells/trim_dac.spice | 5-bit binary current DAC into the comparator's input branch, zero at code 16 during the search, with a half-LSB unit added once the cal switch opens |
 | bias | cells/bias.spice | Beta-multiplier nanoamp reference with start-up, sinking izcd, idac and iphase |
-| phase_gen | cells/phase_gen.spice | Current-starved delays giving the seven non-overlapping flip phases, decoded with sel into 14 enables |
-| ls_driver | cells/ls_driver.spice | Level shifter from vdd to vhv with tapered outputs and a power-on clamp, one per switch |
-| switch_network | cells/switch_network.spice | Twelve flip-capacitor switches and two short switches |
+| phase_gen | cells/phase_gen.spice | Current-starved delays giving the seven non-overlapping flip phases, decoded with sel into 14 enables, the top plate of each d phase closed after its bottom plate |
+| ls_driver | cells/ls_driver.spice, drawn by layout/draw.py | Level shifter from vdd to vhv with tapered outputs and a power-on clamp, one cell for all fourteen switches |
+| switch_network | cells/switch_network.spice, drawn by layout/draw.py | Six top-plate and two short PMOS switches, and one bootstrapped bottom-plate switch (`boost_switch`) placed six times |
 | cessa_ctrl | rtl/cessa_ctrl.sv | Reset, trim search, probe, arming, firing and restart, all on one clock |
 
-The top level `cells/cessa.spice` holds the leaves, the kit buffers on every logic port and the logic (`cessa_ctrl`). Benches include it with either `cells/cessa_ctrl_cosim.spice` (the RTL in Icarus through ngspice's d_cosim) or `build/logic/cessa_ctrl.spice` (the synthesised kit-cell netlist on transistors).
+The top level `cells/cessa.spice` holds the leaves, the kit buffers on the logic's ports and the logic (`cessa_ctrl`). Benches include it with either `cells/cessa_ctrl_cosim.spice` (the RTL in Icarus through ngspice's d_cosim) or `build/logic/cessa_ctrl.spice` (the synthesised kit-cell netlist on transistors). Every output that reaches an analog block passes a kit buffer. The clock's buffer is the root of the logic's clock tree and sits in the kit-cell view, since in the d_cosim view only the input bridge reads the clock.
+
+## Layout
+
+The switch network and the driver are drawn by `layout/draw.py`, which places the kit's own device generators (Magic's sky130 generators) and draws its wires with klayout.db. `boost_switch` is drawn once and placed six times, and the half of the network that serves sel = 1 is the mirror image of the half that serves sel = 0 about the vp–vn centre line, so both flip directions see the same resistance and strays. One driver cell serves all fourteen switches. `signoff/cessa_core.toml` holds both cells (kind analog): DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and one row on each block alone. Every bench of `signoff/cessa.toml` simulates their extracted netlists.
+
+| Cell | Size | Devices | Extracted wiring |
+|---|---|---|---|
+| switch_network | 167.9 × 315.3 um | 86 | vp and vn 331.8 fF each, top plates 56.9 fF, bottom plates 81.9 fF |
+| ls_driver | 122.5 × 19.7 um | 22 | 169.6 fF in all |
+
+![Layout of the switch network and the driver](doc/layout.png)
 
 ## Control sequence
 
-After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then searches the trim code MSB first at 8 cycles a bit, reading the comparator through a two-stage synchroniser. A high comparator with the input grounded means the code is too high, so that bit is cleared. At cycle 53 it opens the cal switch, sets `ratio` (the operating threshold near −150 mV) and raises `cal_done`. It then probes the two terminals in turn until one reads below threshold, arms on conduction, and fires `start` when the terminal reads above threshold on two samples in a row. `done` from the phase generator toggles `sel`. If nothing arms within the measured half period plus a sixteenth (745 cycles before the first measurement), a restart flip is fired with the present selection, and after four restarts in a row the polarity slips once. The outputs that reach the analog blocks come straight from flip-flops. All 38 flip-flops run on the one clock with enables, since gated domains raced the state register on transistors (see `doc/failures.md`).
+After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then searches the trim code MSB first at 8 cycles a bit, reading the comparator through a two-stage synchroniser. A high comparator with the input grounded means the code is too high, so that bit is cleared. At cycle 53 it opens the cal switch, sets `ratio` (the operating threshold near −150 mV) and raises `cal_done`. It then probes the two terminals in turn until one reads below threshold, arms on conduction, and fires `start` when the terminal reads above threshold on two samples in a row. `done` from the phase generator toggles `sel`. If nothing arms within the measured half period plus a sixteenth (745 cycles before the first measurement), a restart flip is fired with the present selection, and after four restarts in a row the polarity slips once. Every output that reaches the analog blocks, `sel` included, comes straight from a flip-flop. All 39 flip-flops run on the one clock with enables, since gated domains raced the state register on transistors (see `doc/failures.md`).
 
 | Signal | Level | Meaning |
 |---|---|---|
@@ -98,9 +109,11 @@ After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then se
 
 ## Using it
 
-The project needs the `signoff` command, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and Icarus, Yosys with `read_slang`, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`.
+The project needs the `signoff` command, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and Icarus, Yosys with `read_slang`, Magic and the klayout Python module (`$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`.
 
 - `make harvest` runs the whole circuit at one corner and one vrect (`CORNER=tt VRECT=3.3` by default), prints its figures and writes `doc/flip.png`.
-- `make test` runs the Python and logic tests, then `signoff run signoff/cessa.toml`, then prints `signoff/pending`.
+- `make layout` draws the switch network and the driver into `build/layout/` and writes `doc/layout.png`.
+- `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the tables of `doc/crossings.md` (outside CI, about 11 CPU-minutes).
+- `make test` runs the Python and logic tests, then `signoff run` on `signoff/cessa_core.toml` (the drawn core) and `signoff/cessa.toml` (everything else), then prints `signoff/pending`.
 
 `.ci/run` installs what the project uses and calls `make test`. What is not met yet stands in `signoff/pending` with its reason.
