@@ -14,11 +14,11 @@ START = "xdut.xcontrol.start"
 DONE = "xdut.xcontrol.done"
 PINS = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", "0", "clk", "rst_n", "cal_done"]
 SAVED = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", START, DONE, "cal_done"]
-# Both runs start 60 degrees before a zero crossing of the source current. The logic then arms
-# about 13 degrees later, while the source still drives 1.5 uA, which at ff_hot and vrect 2 V takes
-# the low terminal past the operating threshold. At ff_hot and vrect 5 V the harvester's own Rp ends
-# conduction about 2.6 ms (21 degrees) before the crossing, 3.3 ms after the search.
-START_PHASE = 120.0
+# Both runs start 80 degrees before a zero crossing of the source current, so the logic arms
+# near the source's peak. On the extracted core at ff_hot and vrect 2 V the low terminal sits
+# only about 80 mV below ground for a millisecond after the search, and with a later start the
+# source current had fallen too far by then for it to reach the operating threshold.
+START_PHASE = 100.0
 
 DECK = """* whole circuit, {name}
 .include "{header}"

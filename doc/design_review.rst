@@ -175,9 +175,11 @@ whole-circuit and power benches, the open items) and run from a clean clone.
      - Whole-circuit runs took 5 to 14 core-minutes and CI 26 to 45 minutes on 8 cores, with
        the drawn core, the model and the flow still to come.
      - serious
-     - The clock's kit buffer moved into the kit-cell view as the clock tree's root (the cosim
-       view read it only through its input bridge), and the harvest run covers three zero
-       crossings from reset, its drift gate scaled to what five flips would show.
+     - The clock's kit buffer moved into the kit-cell view as the clock tree's root (in the
+       d_cosim view it drove only the input bridge), and the harvest run covers two zero
+       crossings from reset, its drift gate scaled to what five flips would show. The charge
+       tolerance went back to its default, since at 0.1 pC the solver left a bottom-plate
+       switch half on in three of nine runs, so a run costs about a third more than that cut.
      - CPU time of each bench in the closing runs
    * - L5
      - Reset released while the rectifier does not conduct, flip capacitors charged: restart
@@ -186,3 +188,42 @@ whole-circuit and power benches, the open items) and run from a clean clone.
      - blocker
      - Not fixed yet. It stands in ``signoff/pending`` (restart_on_transistors).
      - Still to come: logic bench rows around the model and a transistor run.
+   * - L6
+     - The README said that the logic gates its clock and that ``make harvest`` runs three
+       values of vrect. Neither was true.
+     - minor
+     - Both corrected.
+     - README
+   * - L7
+     - The bootstrapped bottom-plate switch was written out six times in the switch network,
+       and the bench conditions that several benches share lived in the harvest bench.
+     - minor
+     - One ``boost_switch`` subcircuit placed six times, as the layout draws it, and
+       ``cessa/conditions.py`` for the clock, reset release and bench harvester.
+     - cessa_core (LVS of the drawn ``boost_switch``), pytest
+   * - L8
+     - Over 20 mismatch samples at ss_cold the shortest gap between phases was -0.25 us, so two
+       flip capacitors were connected at once.
+     - serious
+     - Larger tails, detectors, loads and mirror in the phase generator, and 4 um bias devices.
+       The shortest gap is now 3.07 us, but three rows still miss in some samples.
+     - phase_*_mismatch (own rows, 20 samples at ss_cold and ff_hot), ``doc/mismatch.md``
+   * - L9
+     - The search leaves a one-sided residual of up to one LSB, so the trimmed offset had 6%
+       margin (2.81 of 3 mV).
+     - minor
+     - The trim DAC adds half an LSB once the cal switch opens.
+     - offset (``offset_trimmed_mv``), ``doc/mismatch.md``
+   * - L10
+     - At the crossings of the ranges (ss at 1.6 V and 0 C with low resistance and
+       capacitance, ff at 1.6 V and 70 C with high), the gap between phases reached 2.90 and
+       9.90 us against 3 to 8 us.
+     - serious
+     - Both detectors of a stage are the same device, six units against one.
+     - ``make crossings``, ``doc/crossings.md``
+   * - L11
+     - The boosted gate's drive at the end of the longest phase at ff_hot and 70 C was not
+       shown by any bench.
+     - minor
+     - None needed: 99.9% of the drive remains after 100 us.
+     - boost_margin (own row, ff_hot, vrect 2 and 5 V)

@@ -23,38 +23,36 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/cessa.toml` in a clean-clone run of `.ci/run` at commit 7b17697, whose circuits, logic and benches are those of this revision. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "extracted core" column comes from `signoff sim signoff/cessa.toml harvest --corner tt,ss_cold,ff_hot` at commit f3ea974 (runs starting 60 degrees before a zero crossing), the drawn cells' own rows from `signoff run signoff/cessa_core.toml` at commit 4d7355c, and the power row from `signoff sim signoff/cessa.toml power --corner tt` at commit 448004e. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
 
-| Row | Limit | Typical (tt, 1.8 V, 25 C) | Worst over the corners |
+| Row | Limit | Schematic, 7b17697 | Extracted core, worst over the corners |
 |---|---|---|---|
-| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.713 (vrect 3.3 V) | 0.710 (ff_hot, vrect 2, 3.3 and 5 V) |
-| Flipping coefficient at typical (stretch) | at least 0.65 | 0.713 | |
-| Zero crossings without a flip, from reset | 0 | 0 | 0 at all nine points |
-| Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | | 2.81 mV (ss_cold, 70 C) |
-| Comparator offset before trim (reported) | | | −1.28 to 3.58 mV |
+| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.710 to 0.714 | 0.710 (ff_hot, vrect 3.3 and 5 V) at eight points; at ff_hot with vrect 2 V the logic armed late or not at all (see `signoff/pending`) |
+| Flipping coefficient at typical (stretch) | at least 0.65 | 0.713 | 0.712 |
+| Zero crossings without a flip, from reset | 0 | 0 at all nine points | 0 at eight points |
+| Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV | 2.00 mV (schematic, commit cbb7dbf, with the half-LSB centring) |
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
-| Mean power from vdd and vhv | at most 400 nW | not measured (see `signoff/pending`) | |
-| Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 24.7 us | 29.5 us (ss_cold, 1 us ramp) |
-| Harvest gain, model agreement | at least 4, within 0.03 | not built | |
-| Logic bench, reset test, flow | | not built | |
+| Mean power from vdd and vhv | at most 400 nW | not measured | 208.7 nW (205.9 nW from vdd, 2.8 nW from vhv; idle 204.6 nW, 94 pJ a flip) |
+| Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 62.2 us (schematic, commit cbb7dbf, the 4 um bias) |
+| Harvest gain, model agreement | at least 4, within 0.03 | not built | not built |
+| Logic bench, reset test, flow | | not built | not built |
 
 The project's own rows:
 
-| Row | Limit | Typical | Worst over the corners |
+| Row | Limit | Schematic, 7b17697 | Extracted core |
 |---|---|---|---|
-| Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 95.8 Ohm | 314 Ohm (ss_cold, vrect 2 V) |
-| Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V | 5.64 V (missed) |
-| Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 0 V | 4.2 uV (ss_cold, 1 us ramp) |
-| Rectifier diode drop at 2 uA | at most 350 mV | 266 mV | 292 mV (ss_cold) |
-| Flip phases | 40 to 100 us | 66.1 to 67.0 us | 50.2 us (ff_hot) to 80.3 us (ss_cold) |
-| Gap between phases | 3 to 8 us | 5.35 to 5.59 us | 5.12 to 5.80 us |
+| Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 314 Ohm | 309 Ohm (ss_cold, vrect 2 V) |
+| Driver output edge | at most 1 us | | 2.3 ns (ss_cold) |
+| Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.59 to 5.63 V (missed) |
+| Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 4.2 uV | 24 mV (tt, 1 us ramp) |
+| Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.999 (schematic, commit 205e201) |
+| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 46.5 to 80.8 us, 3.87 to 6.87 us (schematic, commit cbb7dbf) |
 
 ![Harvester voltage over a harvest run and one flip close up](doc/flip.png)
 
-The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`) is the harvest bench at tt with vrect 3.3 V, on the schematic: five flips from reset, and the last one with the three flip-capacitor voltages through its seven phases.
+The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`) is the harvest bench at tt with vrect 3.3 V of commit 7b17697, on the schematic: five flips from reset, and the last one with the three flip-capacitor voltages through its seven phases.
 
-The comparator fires 0.08 to 0.11 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.6 ms before it at ff_hot with vrect 5 V (Rp ends conduction about 8 degrees before the current reverses). A whole-circuit harvest run takes 10 to 15 minutes of one core. What is not met stands in `signoff/pending` with its reason.
-
+On the extracted core the comparator fires 0.07 to 0.08 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.6 ms before it at ff_hot with vrect 5 V (Rp ends conduction before the current reverses). A whole-circuit harvest run takes 7 to 10 minutes of one core on a loaded machine. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
 
 ## Ports
 

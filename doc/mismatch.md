@@ -17,7 +17,7 @@ A negative gap between two phases connects two flip capacitors at once, so the p
 
 "Before" is the run `signoff sim signoff/cessa.toml phase_timing --corner ss_cold,ff_hot --samples 20` on the phase generator and bias of commit 8b7da1a (with the bench's new meters), and "after" is the same command at commit cbb7dbf.
 
-Before, the phases within one sample differed by up to a factor of 2, since each stage's tail was a 1 um2 device in weak inversion, and the gap came from 0.15 to 0.42 um2 detectors and loads, whose mismatch could exceed the 100 mV between the taps. The tails, detectors, loads and the phase generator's own mirror are now 2 to 12 um2, and the gap no longer changes sign. What is left follows iphase: over the samples the mean phase goes as iphase to the power −0.94 at ss_cold and −0.92 at ff_hot (correlation −0.69 and −0.67), and the gaps, being a share of the phase, follow it too. iphase itself spread by 13 to 16% (sigma) with the bias's 1 um wide devices. At 4 um it spreads by 7 to 8%, and the rest of the width's spread comes from the phase generator's mirror and tails. The four rows still miss in 1 to 12 of the 20 samples (the longest gap at ss_cold the most often) and stand in `signoff/pending`. Closing them needs about half the present spread of iphase and of the mirror, which means still larger devices on nodes that float between flips and must settle within the first microseconds of stage 1.
+Before, the phases within one sample differed by up to a factor of 2, since each stage's tail was a 1 um2 device in weak inversion, and the gap came from 0.15 to 0.42 um2 detectors and loads, whose mismatch could exceed the 100 mV between the taps. The tails, detectors, loads and the phase generator's own mirror are now 2 to 12 um2, and the gap no longer changes sign. What is left follows iphase: over the samples the mean phase goes as iphase to the power −0.94 at ss_cold and −0.92 at ff_hot (correlation −0.69 and −0.67), and the gaps, being a share of the phase, follow it too. iphase itself spread by 13 to 16% (sigma) with the bias's 1 um wide devices. At 4 um it spreads by 7 to 8%, and the rest of the width's spread comes from the phase generator's mirror and tails. With the top plate of each d phase closed after its bottom plate as well, `signoff sim signoff/cessa.toml phase_timing --corner ss_cold,ff_hot --samples 20` at commit f3ea974 gives a shortest gap of 3.07 us, so phase_gap_mismatch holds, while the other three rows still miss in 1 to 12 of the 20 samples (shortest phase 37.3 us, longest 104.5 us, longest gap 9.76 us at ss_cold) and stand in `signoff/pending`. Closing them needs about half the present spread of iphase and of the mirror, which means still larger devices on nodes that float between flips and must settle within the first microseconds of stage 1.
 
 ## Operating threshold
 
