@@ -10,7 +10,7 @@ WITH_VRECT = ["rectifier_drop", "zcd_trip", "switch_ron", "driver_edge", "power_
 
 
 def printout():
-    return (CASES / "crossings_vrect.log").read_text()
+    return (CASES / "crossings_vrect.txt").read_text()
 
 
 def test_figures_of_each_run_are_read():
@@ -48,7 +48,7 @@ def test_tables_count_faults_and_misses():
 
 def test_a_garbled_figure_fails():
     with pytest.raises(CrossingError, match="not a number"):
-        crossings.parse((CASES / "crossings_garbled.log").read_text(), ["rectifier_drop"])
+        crossings.parse((CASES / "crossings_garbled.txt").read_text(), ["rectifier_drop"])
 
 
 def test_a_bench_that_printed_nothing_fails():
