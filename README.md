@@ -23,36 +23,36 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
 
 ## Results
 
-The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "extracted core" column comes from `signoff sim signoff/cessa.toml harvest --corner tt,ss_cold,ff_hot` at commit f3ea974 (runs starting 60 degrees before a zero crossing), the drawn cells' own rows from `signoff run signoff/cessa_core.toml` at commit 4d7355c, and the power row from `signoff sim signoff/cessa.toml power --corner tt` at commit 448004e, before the drawn core and the reworked phase generator and bias were merged. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 61284ee, whose circuits, logic and benches are those of this revision; the rows of the phase generator, the bias, the offset and the rectifier are on schematics there, as marked. The power row comes from `signoff sim signoff/cessa.toml power --corner tt` at commit 448004e, before the drawn core and the reworked phase generator and bias were merged. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
 
-| Row | Limit | Schematic, 7b17697 | Extracted core, worst over the corners |
+| Row | Limit | Schematic, 7b17697 | Now, worst over the corners |
 |---|---|---|---|
-| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.710 to 0.714 | 0.710 (ff_hot, vrect 3.3 and 5 V) at eight points; at ff_hot with vrect 2 V the logic armed late or not at all (see `signoff/pending`) |
-| Flipping coefficient at typical (stretch) | at least 0.65 | 0.713 | 0.712 |
+| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.710 to 0.714 | 0.710 (extracted core, ff_hot, vrect 3.3 and 5 V) at eight points; at ff_hot with vrect 2 V the logic armed late or not at all (see `signoff/pending`) |
+| Flipping coefficient at typical (stretch) | at least 0.65 | 0.713 | 0.712 (extracted core) |
 | Zero crossings without a flip, from reset | 0 | 0 at all nine points | 0 at eight points |
-| Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV | 2.00 mV (schematic, commit cbb7dbf, with the half-LSB centring) |
+| Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV (−1.28 to 3.58 mV before trim) | 2.00 mV (schematic, with the half-LSB centring) |
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
 | Mean power from vdd and vhv | at most 400 nW | not measured | 208.7 nW at commit 448004e, schematic core (205.9 nW from vdd, 2.8 nW from vhv; idle 204.6 nW, 94 pJ a flip); on the merged circuit the bench found no whole flip (see `signoff/pending`) |
-| Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 62.2 us (schematic, commit cbb7dbf, the 4 um bias) |
+| Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 62.2 us (schematic, the 4 um bias) |
 | Harvest gain, model agreement | at least 4, within 0.03 | not built | not built |
 | Logic bench, reset test, flow | | not built | not built |
 
 The project's own rows:
 
-| Row | Limit | Schematic, 7b17697 | Extracted core |
+| Row | Limit | Schematic, 7b17697 | Now |
 |---|---|---|---|
-| Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 314 Ohm | 309 Ohm (ss_cold, vrect 2 V) |
-| Driver output edge | at most 1 us | | 2.3 ns (ss_cold) |
-| Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.59 to 5.63 V (missed) |
-| Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 4.2 uV | 24 mV (tt, 1 us ramp) |
-| Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.999 (schematic, commit 205e201) |
-| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 46.5 to 80.8 us, 3.87 to 6.87 us (schematic, commit cbb7dbf) |
+| Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 314 Ohm | 309 Ohm (extracted, ss_cold, vrect 2 V) |
+| Driver output edge | at most 1 us | | 2.3 ns (extracted, ss_cold) |
+| Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.60 to 5.64 V (extracted core, missed) |
+| Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 4.2 uV | 24 mV (extracted, tt, 1 us ramp) |
+| Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.999 (extracted) |
+| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 46.4 to 80.9 us, 3.98 to 6.98 us (schematic); over 20 samples the shortest gap is 3.07 us |
 
 ![Harvester voltage over a harvest run and one flip close up](doc/flip.png)
 
 The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`) is the harvest bench at tt with vrect 3.3 V of commit 7b17697, on the schematic: five flips from reset, and the last one with the three flip-capacitor voltages through its seven phases.
 
-On the extracted core the comparator fires 0.07 to 0.08 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.6 ms before it at ff_hot with vrect 5 V (Rp ends conduction before the current reverses). A whole-circuit harvest run takes 7 to 10 minutes of one core on a loaded machine. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
+On the extracted core the comparator fires 0.08 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.6 ms before it at ff_hot with vrect 5 V (Rp ends conduction before the current reverses). A whole-circuit harvest run takes 7 to 10 minutes of one core with the other runs of CI beside it. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
 
 ## Ports
 
