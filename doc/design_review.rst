@@ -161,7 +161,7 @@ whole-circuit and power benches, the open items) and run from a clean clone.
        offset through the plates' parasitics, and the low terminal dipped to -0.62 V.
      - serious
      - Not met yet. The phase generator closes the top plate of each d phase after its bottom
-       plate, which took the worst figure to 5.61 V. Four attempts are recorded in
+       plate, which took the worst figure from 5.64 to 5.60 V at ff_hot, while tt stays at 5.64 V. Four attempts are recorded in
        ``doc/failures.md`` and the row stands in ``signoff/pending``.
      - gate_oxide (own row, vrect 5 V, every corner, extracted core)
    * - L3
