@@ -15,9 +15,8 @@ DONE = "xdut.xcontrol.done"
 PINS = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", "0", "clk", "rst_n", "cal_done"]
 SAVED = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", START, DONE, "cal_done"]
 # Both runs start 80 degrees before a zero crossing of the source current, so the logic arms
-# near the source's peak. On the extracted core at ff_hot and vrect 2 V the low terminal sits
-# only about 80 mV below ground for a millisecond after the search, and with a later start the
-# source current had fallen too far by then for it to reach the operating threshold.
+# near the source's peak. Later starts left too little source current at ff_hot and vrect 2 V
+# for the low terminal to reach the operating threshold before the crossing.
 START_PHASE = 100.0
 
 DECK = """* whole circuit, {name}
