@@ -53,3 +53,4 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **CPU time of a whole-circuit run.** The plan's estimate of under 6 core-minutes for a whole-circuit run does not hold. Every edge of the 32.768 kHz clock costs about 35 time points, because ngspice cuts its step at the edge and grows it back by doubling, and each time point evaluates all of the circuit's devices. A first cut took about 49 s of CPU for each millisecond simulated (about 80 minutes for a harvest run). A charge tolerance of 0.1 pC (`chgtol=1e-13`), KLU and device bypass brought this to about 27 s a millisecond. Later the clock's kit buffer left the d_cosim view (it drove only the input bridge), which cut the harvest run at tt by about a quarter, and the run was cut to two zero crossings from reset.
 - **A bottom-plate switch left half on in c1.** In three of nine harvest runs on the merged circuit one flip stopped short in c1: the bottom-plate switch of capacitor 1 conducted at about 16 kOhm instead of a few hundred ohms, and the capacitors drifted 4 to 10% from their preset. The same deck passed with reltol 1e-4, with the default charge tolerance, or when it merely stopped 1.5 ms earlier, so it was the solver and not the switch. Under the 0.1 pC charge tolerance the level shifters' and boost loops' few femtofarads had no error control, and a latch could be resolved wrongly in one long step. The whole-circuit runs now keep the default tolerance, at about a third more CPU time.
 - **Nondeterministic whole-circuit runs.** Before every deck set `num_threads=1`, the same deck gave different flips from run to run, since ngspice's model evaluation ran on several threads in a varying order.
+- **Power run at the default charge tolerance.** To rule out the c1 hazard in the power run, it was run once with the default charge tolerance in place of 0.1 pC (clock edges of 0.1 ns, minbreak kept). The kit-cell logic then raised cal_done at cycle 83 instead of 53, which the bench caught, after about 20 CPU-minutes. The bench keeps 0.1 pC, and its missing flip on the merged circuit is still open.
