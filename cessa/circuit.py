@@ -1,5 +1,6 @@
 """Whole-circuit runs: the deck around cells/cessa.spice, and running ngspice on it."""
 
+import dataclasses
 import math
 import os
 import re
@@ -53,6 +54,7 @@ xdut {pins} cessa
 
 {options}
 .ic v(vp)={vp} v(vn)={vn} v(vrect)={vrect} {capacitor_ic}
+.ic {boost_gates}
 
 .control
 set num_threads=1
@@ -66,6 +68,11 @@ wrdata {name}.txt {saved} i(vdds) i(vhvm)
 .end
 """
 
+# Every bottom-plate switch starts off, as the power-up bench leaves it. With both rails up at the
+# operating point the boost loop also has a half-on solution (g near 0.6 V, its pass device on),
+# which held a switch on from time zero at ff_hot and vrect 2 V.
+BOOST_GATES = [f"xdut.xsw.g{capacitor}b{side}" for capacitor in flipping.CAPACITORS for side in "pn"]
+
 # Gear integration, since the trapezoidal rule rings on the floating nodes of the bootstrapped switches.
 # The charge tolerance stays at its default. At 0.1 pC, a level shifter's or a boost loop's few
 # femtofarads went uncontrolled, and three of nine runs left a bottom-plate switch half on in c1.
@@ -73,8 +80,9 @@ CLOCKED_OPTIONS = ".option klu bypass=1 method=gear"
 
 
 def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measures=(), extra=(), phase=START_PHASE,
-         smooth=True, options=CLOCKED_OPTIONS, max_step=None):
+         smooth=True, options=CLOCKED_OPTIONS, max_step=None, reverse=False):
     high = vrect + 0.05
+    terminals = (-bench.DIODE_DROP, high) if reverse else (high, -bench.DIODE_DROP)
     capacitor_ic = " ".join(
         f"v(cf{n}t)={high:.6g} v(cf{n}b)={high - value:.6g}" for n, value in zip(flipping.CAPACITORS, presets)
     )
@@ -86,9 +94,10 @@ def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measu
         amplitude=bench.SOURCE_AMPLITUDE, frequency=bench.FREQUENCY, phase=phase, cp=bench.HARVESTER_CAPACITANCE,
         rp=bench.HARVESTER_RESISTANCE, cf=bench.FLIP_CAPACITANCE, rf=bench.FLIP_RESISTANCE, storage=bench.STORAGE_CAPACITANCE,
         load=f"{load:.6g}", clock=bench.clock_and_reset(smooth), options=options, max_step=f"{max_step:.3g}",
-        vp=f"{high:.6g}", vn=f"{-bench.DIODE_DROP:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
+        vp=f"{terminals[0]:.6g}", vn=f"{terminals[1]:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
         saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
         measures="\n".join(measures), extra=" ".join(f"v({node})" for node in extra),
+        boost_gates=" ".join(f"v({node})=0" for node in BOOST_GATES),
     )
 
 
@@ -158,17 +167,26 @@ AFTER_LAST_CROSSING = 2.5e-3
 PRESET_PHASE = START_PHASE
 
 
-def steady_preset(folder, vrect, level):
-    """Flip-capacitor preset near steady state, and the load that holds vrect there.
+@dataclasses.dataclass
+class Preset:
+    capacitors: list
+    load: float
+    crossings: list
+    flips: list
 
-    One flip from the ideal preset, then the fixed point of the three capacitors
-    together through the lossless flip's map.
+
+def steady_preset(folder, vrect, level, measures=(), extra=()):
+    """Flip-capacitor preset near steady state, the load that holds vrect there, and the run's own flip.
+
+    One zero crossing from reset with the ideal preset, then the fixed point of the three
+    capacitors together through the lossless flip's map.
     """
     height = vrect + 2 * bench.DIODE_DROP
     presets = [fraction * height for fraction in IDEAL_FRACTIONS]
     load = first_load(vrect)
-    early = flipping.source_zero_crossings(PRESET_PHASE, bench.FREQUENCY, 1.0)
-    record = simulate(folder, "preset", deck("preset", vrect, presets, load, early[0] + AFTER_LAST_CROSSING, phase=PRESET_PHASE))
+    crossings = flipping.source_zero_crossings(PRESET_PHASE, bench.FREQUENCY, 1.0)[:1]
+    record = simulate(folder, "preset", deck("preset", vrect, presets, load, crossings[0] + AFTER_LAST_CROSSING,
+                                             phase=PRESET_PHASE, measures=measures, extra=extra))
     found = flipping.find_flips(record, level, START, DONE)
     if len(found) != 1:
         raise waves.WaveError(f"the preset run made {len(found)} flips, and one is needed")
@@ -176,4 +194,4 @@ def steady_preset(folder, vrect, level):
     presets = list(flipping.coupled_fixed_point([presets, found[0].capacitors], jacobian))
     load = first_load(vrect, found[0].coefficient)
     print(f"preset from the first run: {', '.join(f'{value:.4f} V' for value in presets)}, load {load / 1e6:.3f} MOhm")
-    return presets, load
+    return Preset(presets, load, crossings, found)
