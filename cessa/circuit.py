@@ -15,10 +15,10 @@ START = "xdut.xcontrol.start"
 DONE = "xdut.xcontrol.done"
 PINS = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", "0", "clk", "rst_n", "cal_done"]
 SAVED = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", START, DONE, "cal_done"]
-# Both runs start 80 degrees before a zero crossing of the source current, so the logic arms
-# near the source's peak. Later starts left too little source current at ff_hot and vrect 2 V
-# for the low terminal to reach the operating threshold before the crossing.
-START_PHASE = 100.0
+# Both runs start 60 degrees before a zero crossing of the source current. At ff_hot the
+# rectifier stops conducting about 20 degrees before it, and the logic needs about 16 degrees
+# from reset to calibrate and arm.
+START_PHASE = 120.0
 
 DECK = """* whole circuit, {name}
 .include "{header}"

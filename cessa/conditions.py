@@ -24,11 +24,12 @@ EDGE_SHARPNESS = 2.2 / (EDGE * 2 * math.pi / CLOCK_PERIOD)
 
 # The smooth clock sets no breakpoint. After a breakpoint ngspice restarts at a nanosecond step and
 # doubles it back, which costs about 70 Newton iterations a clock edge, against about 20 when the
-# edge falls inside one step. The logic in d_cosim gets this clock with the longest step under half
-# of a half period, so that every half period is sampled twice and an edge is seen at most 7 us late.
-# The logic as kit cells needs its clock edges resolved, so it gets the plain pulse.
+# edge falls inside one step. The logic in d_cosim gets this clock with a longest step of 12 us, under
+# the 15.26 us half period, so that every half period is sampled at least once and an edge is seen
+# at most 12 us late, which is 0.1 degree of the source. The logic as kit cells needs its clock edges
+# resolved, so it gets the plain pulse.
 SMOOTH_CLOCK = f"bclk clks 0 v = {{vdd}} / 2 * (1 + tanh({EDGE_SHARPNESS:.4g} * sin(2 * pi * {1 / CLOCK_PERIOD:.9g} * (time - 10u))))"
-SMOOTH_CLOCK_STEP = 7e-6
+SMOOTH_CLOCK_STEP = 12e-6
 PULSE_CLOCK = f"vclk clks 0 pulse(0 {{vdd}} 10u {EDGE:.3g} {EDGE:.3g} {CLOCK_PERIOD / 2 - EDGE:.6g} {CLOCK_PERIOD:.9g})"
 
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -1,4 +1,4 @@
-"""Whole-circuit harvest bench: finds its own steady-state preset, then runs zero crossings from reset."""
+"""Whole-circuit harvest bench: a preset run and a measured run, one zero crossing of each polarity from reset."""
 
 import os
 import sys
@@ -11,9 +11,12 @@ from . import oxide, waves
 from .report import figure
 
 # The steady-state gate holds the capacitor drift to 0.5% as five flips from the preset would show it.
-CROSSINGS = 2
 HELD_PERCENT = 0.5
 HELD_FLIPS = 5
+
+# The measured run starts half a source period after the preset run, so its zero crossing has the
+# other polarity and the two runs together flip through both halves of the switch network.
+MEASURED_PHASE = circuit.START_PHASE + 180.0
 
 
 def main():
@@ -22,34 +25,35 @@ def main():
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     circuit.link_logic(folder)
     half = 0.5 / bench.FREQUENCY
-    presets, load = circuit.steady_preset(folder, vrect, level)
-
-    # Zero crossings from reset, with the gate-oxide stress of every 5 V device
-    crossings = flipping.source_zero_crossings(circuit.START_PHASE, bench.FREQUENCY, 1.0)
-    stop = crossings[CROSSINGS - 1] + circuit.AFTER_LAST_CROSSING
     lines, names, nodes = oxide.measures(circuit.stressed_devices())
-    record = circuit.simulate(folder, "harvest", circuit.deck("harvest", vrect, presets, load, stop, measures=lines, extra=nodes))
-    stress, device = oxide.worst(circuit.measured(folder, "harvest"), names)
+    preset = circuit.steady_preset(folder, vrect, level, measures=lines, extra=nodes)
+
+    # Measured run, with the gate-oxide stress of every 5 V device in both runs
+    crossings = flipping.source_zero_crossings(MEASURED_PHASE, bench.FREQUENCY, 1.0)[:1]
+    stop = crossings[0] + circuit.AFTER_LAST_CROSSING
+    record = circuit.simulate(folder, "harvest", circuit.deck("harvest", vrect, preset.capacitors, preset.load, stop,
+                                                              measures=lines, extra=nodes, phase=MEASURED_PHASE, reverse=True))
+    stress, device = max(oxide.worst(circuit.measured(folder, run), names) for run in ("preset", "harvest"))
     print(f"largest gate-oxide voltage {stress:.3f} V on {device}")
     found = flipping.find_flips(record, level, circuit.START, circuit.DONE)
-    crossings = [crossing for crossing in crossings if crossing <= stop]
-    for flip in found:
+    for flip in preset.flips + found:
         print(f"flip at {flip.start * 1e3:.3f} ms: {flip.before:.4f} V to {flip.after:.4f} V, coefficient {flip.coefficient:.4f}")
-    figure("missed_flips", flipping.missed(crossings, found, half))
-    delays = flipping.fire_delays(crossings, found, half)
+    missed = flipping.missed(preset.crossings, preset.flips, half) + flipping.missed(crossings, found, half)
+    figure("missed_flips", missed)
+    delays = flipping.fire_delays(preset.crossings, preset.flips, half) + flipping.fire_delays(crossings, found, half)
     if delays:
         figure("fire_delay_max_us", max(delays) * 1e6)
         figure("fire_delay_min_us", min(delays) * 1e6)
     figure("vrect_end", waves.at(record.time, record["vrect"], record.time[-1]))
     figure("gate_oxide_v", stress)
-    if len(found) >= 2:
-        drift = flipping.drift(presets, found[-1].capacitors)
+    if found:
+        drift = flipping.drift(preset.capacitors, found[-1].capacitors)
         mode = flipping.slowest_mode(flipping.flip_jacobian(bench.HARVESTER_CAPACITANCE, bench.FLIP_CAPACITANCE))
         held = flipping.drift_after(drift, len(found), HELD_FLIPS, mode)
         figure("capacitor_drift_pct", drift)
         figure("steady_drift_pct", held)
         if held <= HELD_PERCENT:
-            for flip in found[-2:]:
+            for flip in found:
                 figure("flip_coefficient", flip.coefficient)
         else:
             print(f"no flip_coefficient: a capacitor drifted {drift:.3f}% from its preset in {len(found)} flips, "

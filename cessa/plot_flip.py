@@ -45,7 +45,7 @@ def main(argv):
     if not runs:
         raise waves.WaveError(f"no harvest.txt under {folder}")
     vdd = float(argv[3]) if len(argv) > 3 else 1.8
-    plot(waves.read(runs[0]), vdd / 2, output, f"harvest bench, schematic, {runs[0].parent.name}")
+    plot(waves.read(runs[0]), vdd / 2, output, f"harvest bench, measured run, extracted switch network and drivers, {runs[0].parent.name}")
     print(f"wrote {output}")
     return 0
 
