@@ -227,3 +227,14 @@ whole-circuit and power benches, the open items) and run from a clean clone.
      - minor
      - None needed: 99.9% of the drive remains after 100 us.
      - boost_margin (own row, ff_hot, vrect 2 and 5 V)
+   * - L12
+     - With both rails up and ``off`` asserted, the boost loop of a bottom-plate switch also
+       rests half on (gate near 0.6 V, mtg on). The initial operating point of the
+       whole-circuit run at ff_hot and vrect 2 V found that state for one switch, which held
+       the low terminal near ground, so the logic armed late and missed its flips.
+     - serious
+     - The whole-circuit runs start from the power-up state, every bottom-plate gate at 0 V.
+       The static pull-down of the gate is still weaker than the loop at vrect 2 V, so the
+       off state rests on power-up and on each turn-off. This stands in ``signoff/pending``
+       (boost_off_state).
+     - power_up (own row, now at vrect 2 and 5 V), harvest at ff_hot and vrect 2 V

@@ -12,6 +12,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Low terminal below ground at d1 (5.64 V on a top-plate switch at vrect 5 V).** Between flips the off bottom-plate NMOS switches leak while their terminal sits a diode drop below ground (about 3 nA at Vgs = 0.24 V), and a flip capacitor's common mode has only its plates' few picofarads to ground, so within a millisecond every bottom plate follows the low terminal and each top plate sits 1.4 V below the high terminal. The top plate closed a few nanoseconds before the bottom plate, so d1 lifted the plate's offset onto the floating harvester and pulled the low terminal to -0.62 V. The bottom plate of a d phase now closes first (the phase generator starts the top plate's enable 0.05 to 1.6 us later), so the plate that moves is the one already at its terminal.
 - **Gate resistance on the top-plate switches.** A 190 kOhm poly resistor in each top-plate gate delayed the top plate by only a few nanoseconds at ff (5.63 V), and with 0.8 pF added the c phases closed bottom plate first too, which lifted the top plates to 5.8 V, a forward-biased drain-well junction. The order is needed in the d phases only, so it moved into the phase generator's decode.
 - **Level-shifter nodes kicked below ground.** An input edge couples through the 4 um pull-down's gate overlap into na or nb, which dipped to -0.6 V at ff with 0.3 ns edges and put 5.56 V across the latch's gates at vrect 5 V. A 35 fF MIM capacitor on each node holds the dip near 0.2 V.
+- **A bottom-plate switch held on from time zero (ff_hot, vrect 2 V, extracted core).** With both rails up, the boost loop of a bottom-plate switch has a second operating point while `off` is asserted: the gate near 0.6 V, q low and mtg on, so the switch conducts and mbs ties its terminal to bb, which mbl holds at ground. ngspice's initial operating point found it for switch 1bn, the low terminal stayed within 0.1 V of ground, and the logic armed late or not at all. The current it carried also held the time step near 2 us while the rectifier conducted (480 points a millisecond against 143). The power-up bench, which ramps vdd with vhv up, leaves every gate below 25 mV at vrect 2 and 5 V, so the whole-circuit runs now start with the six gates at 0 V. With that start the point flips at 0.710 (`signoff sim signoff/cessa.toml harvest --corner ff_hot --at vrect=2.0`, extracted core). The gate's static pull-down (mgc and mgd, gated from vhv) is weaker than mtg at vrect 2 V, so the off state rests on power-up and on each turn-off, and this stands in `signoff/pending`.
 
 ## Layout
 
@@ -47,10 +48,11 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Kit-cell logic miscounting.** In the power run with the logic as kit cells the search ended at about cycle 32 under the clocked runs' charge tolerance of 0.1 pC, and had not ended by 2 ms under ngspice's default of 10 fC: the timer skipped and lost counts. With the bench's 20 ns clock edge the clock root switched inside a step of a few nanoseconds, so a flip-flop could take its data after that data had changed. Edges of 0.2 ns alone did not cure it. Their two breakpoints lay closer than ngspice's minimum breakpoint spacing (5e-5 of the longest step, 1 ns here), and where one was dropped a single step of 0.87 us crossed the whole edge. The power run now drives the clock with 0.1 ns edges and sets `minbreak=1e-12`, so every edge starts from a step of a few picoseconds, and at 0.1 pC the search ends at cycle 53. A run at 1 fC (`chgtol=1e-15`) had used more than 10 CPU minutes for the first 2 ms when it was stopped.
 - **Setup cost of the kit-cell netlist.** ngspice spends about 300 s of CPU expanding the kit-cell netlist before the first step, since each kit transistor is a subcircuit holding every bin of its model, and the run holds 2.9 GB. Two such runs were killed for memory while other runs filled the machine. The power bench therefore makes one run and no preset run.
 - **Trapezoidal ringing on floating nodes.** With the trapezoidal rule and long steps, the floating nodes of the bootstrapped switches rang to 10 to 20 V in whole-circuit runs, which the gate-oxide measure reported. The whole-circuit runs use Gear integration, which gave the same flipping coefficient to 1e-5.
-- **Preset run too late at vrect 5 V.** Starting the preset run at 150 degrees, conduction at ff_hot and 5 V ended (Rp takes the source current about 8 degrees before it reverses) before the logic had finished its search, so the first zero crossing went unflipped. Later starts at 135 and then 120 degrees, tried to shorten the runs, left too little source current when the logic was ready to arm, and on the extracted core at ff_hot with vrect 2 V the low terminal never reached the operating threshold (it got to -151 mV), so nothing armed. Both runs now start at 100 degrees again. On the extracted core that point still arms late and misses its flips, for a reason not yet found, and it stands in `signoff/pending`.
+- **Preset run too late at vrect 5 V.** Starting the preset run at 150 degrees, conduction at ff_hot and 5 V ended (Rp takes the source current about 8 degrees before it reverses) before the logic had finished its search, so the first zero crossing went unflipped. Later starts at 135 and then 120 degrees, tried to shorten the runs, left too little source current when the logic was ready to arm, and on the extracted core at ff_hot with vrect 2 V the low terminal never reached the operating threshold (it got to -151 mV), so nothing armed. Both runs went back to 100 degrees, and that point still armed late. The cause was a bottom-plate switch held half on from time zero (see the switch network above); with it fixed the runs start at 120 degrees.
 - **Preset extrapolated capacitor by capacitor.** The first preset search took each capacitor's own ratio of successive steps. The capacitors are coupled through the harvester (the lossless map's modes relax by 0.88, 0.67 and 0.53 a flip), so capacitor 2's step grew from one flip to the next and its extrapolated preset came out at 1.27 V against about 1.63 V. The search now fits the fixed point of all three together, with the lossless flip's own map, and the two steps of the first run agree within 1 mV.
 
 - **CPU time of a whole-circuit run.** The plan's estimate of under 6 core-minutes for a whole-circuit run does not hold. Every edge of the 32.768 kHz clock costs about 35 time points, because ngspice cuts its step at the edge and grows it back by doubling, and each time point evaluates all of the circuit's devices. A first cut took about 49 s of CPU for each millisecond simulated (about 80 minutes for a harvest run). A charge tolerance of 0.1 pC (`chgtol=1e-13`), KLU and device bypass brought this to about 27 s a millisecond. Later the clock's kit buffer left the d_cosim view (it drove only the input bridge), which cut the harvest run at tt by about a quarter, and the run was cut to two zero crossings from reset.
+- **CPU time of a harvest point, again.** With two zero crossings in the measured run a harvest point (preset run and measured run) took 9.4 to 13.1 core-minutes. The measured run now covers one zero crossing, of the other polarity from the preset run's, and the preset run's flip counts towards the missed flips, so both halves of the switch network still flip from reset at every point. The steady-state gate scales the drift of one flip to five by the slowest mode, as before. Starting at 120 degrees and a longest step of 12 us cut the time points by 18% but hardly the CPU time: `rusage` on the preset run at tt and 3.3 V gave 47 s for subcircuit expansion and parsing (every kit transistor carries its own copy of about 50 model bins), 37 s for the 6.9 ms before the flip and about 100 s for the flip itself, whose fourteen switching events take 150 to 220 steps each. A point now takes about 7 to 7.4 core-minutes, against the plan's 6.
 - **A bottom-plate switch left half on in c1.** In three of nine harvest runs on the merged circuit one flip stopped short in c1: the bottom-plate switch of capacitor 1 conducted at about 16 kOhm instead of a few hundred ohms, and the capacitors drifted 4 to 10% from their preset. The same deck passed with reltol 1e-4, with the default charge tolerance, or when it merely stopped 1.5 ms earlier, so it was the solver and not the switch. Under the 0.1 pC charge tolerance the level shifters' and boost loops' few femtofarads had no error control, and a latch could be resolved wrongly in one long step. The whole-circuit runs now keep the default tolerance, at about a third more CPU time.
 - **Nondeterministic whole-circuit runs.** Before every deck set `num_threads=1`, the same deck gave different flips from run to run, since ngspice's model evaluation ran on several threads in a varying order.
 - **Power run at the default charge tolerance.** To rule out the c1 hazard in the power run, it was run once with the default charge tolerance in place of 0.1 pC (clock edges of 0.1 ns, minbreak kept). The kit-cell logic then raised cal_done at cycle 83 instead of 53, which the bench caught, after about 20 CPU-minutes. The bench keeps 0.1 pC, and its missing flip on the merged circuit is still open.
