@@ -6,13 +6,17 @@ power and the flip is fired by the kit cells. The bench fails unless cal_done
 rises once, at cycle 53 from the reset release, and the one zero crossing gets
 exactly one complete flip that starts after it.
 
-The run keeps the clocked runs' charge tolerance of 0.1 pC but drives the clock
-with 0.1 ns edges and keeps every breakpoint (minbreak of 1 ps). With the
-bench's 20 ns edges the kit cells' clock root switched in the middle of a step
-of a few nanoseconds, and with edges under ngspice's default minimum breakpoint
-spacing (5e-5 of the longest step, 1 ns here) an edge was sometimes stepped over
-in one step of 0.9 us. Either way a flip-flop caught its data after it had
-changed, and the timer skipped or lost counts.
+The run keeps the harvest runs' tolerances, the default charge tolerance and
+reltol 1e-3, for the analog blocks and the kit cells alike. At 0.1 pC a kit
+flip-flop was mis-solved as the analog latches had been: the done synchroniser
+took a 1 with its input at 0 V and no clock edge, so the logic ended the flip
+in c1 and done never rose.
+
+The clock is a PWL source with a corner at each end of every 0.1 ns edge, and
+every breakpoint is kept (minbreak of 1 ps). ngspice 45 drops the breakpoint at
+the start of some periods of a pulse source with sub-nanosecond edges, and a
+single step of a few hundred nanoseconds then crossed a rising edge, so a
+flip-flop took its data after that data had changed and the timer lost counts.
 
 The idle power is lower after the flip, while the harvester swings towards the
 other rail and neither terminal conducts, than before it, while the rectifier
@@ -22,9 +26,9 @@ the mean errs high by a few nW.
 
 The flip capacitors start from the lossless flip's ideal preset and no preset
 run is made. A flip moves charge between the harvester and the capacitors, not
-from the rails, and ngspice spends about 5 CPU minutes expanding the kit-cell
-netlist before the first step, which leaves no room for a preset run in the
-bench's budget.
+from the rails. ngspice spends about 5 CPU minutes expanding the kit-cell netlist
+before the first step and the run takes about 18 in all, which leaves no room
+for a preset run in the bench's budget of 20.
 """
 
 import os
@@ -40,9 +44,19 @@ from .report import figure
 CAL_CYCLES = 53
 LONGEST_DELAY = 0.5e-3
 FAST_EDGE = 0.1e-9
-OPTIONS = ".option klu bypass=1 chgtol=1e-13 method=gear minbreak=1e-12"
-FAST_CLOCK = (f"vclk clks 0 pulse(0 {{vdd}} 10u {FAST_EDGE:.3g} {FAST_EDGE:.3g} "
-              f"{bench.CLOCK_PERIOD / 2 - FAST_EDGE:.6g} {bench.CLOCK_PERIOD:.9g})")
+OPTIONS = ".option klu bypass=1 method=gear minbreak=1e-12"
+
+
+def corner_clock(stop):
+    """The clock as a PWL source with a corner at each end of every edge, up to stop."""
+    corners = ["0 0"]
+    start = 10e-6
+    while start < stop:
+        high = start + bench.CLOCK_PERIOD / 2
+        corners += [f"{start:.12g} 0", f"{start + FAST_EDGE:.12g} {{vdd}}", f"{high:.12g} {{vdd}}", f"{high + FAST_EDGE:.12g} 0"]
+        start += bench.CLOCK_PERIOD
+    return "vclk clks 0 pwl(" + " ".join(corners) + ")"
+
 
 # The logic calibrates at 1.69 ms and arms by about 2 ms, and the source current crosses zero at 2.53 ms.
 PHASE = 160.0
@@ -56,8 +70,8 @@ def power_deck(vrect, stop):
     text = circuit.deck("power", vrect, presets, circuit.first_load(vrect), stop, "logic.spice", phase=PHASE, smooth=False,
                         options=OPTIONS, extra=["clk"], measures=["wrdata power_clock.txt v(clk)"])
     if text.count(bench.PULSE_CLOCK) != 1:
-        raise ValueError("the whole-circuit deck no longer holds the pulse clock that this bench sharpens")
-    return text.replace(bench.PULSE_CLOCK, FAST_CLOCK)
+        raise ValueError("the whole-circuit deck no longer holds the pulse clock that this bench replaces")
+    return text.replace(bench.PULSE_CLOCK, corner_clock(stop))
 
 
 def main():

@@ -96,15 +96,23 @@ def test_windows_of_whole_clock_periods_take_the_clock_energy_exactly():
         power.whole_cycles(1e-3, 1e-3 + period / 2, period)
 
 
-def test_power_deck_sharpens_the_clock(monkeypatch):
+def test_power_deck_keeps_the_default_charge_tolerance(monkeypatch):
     from cessa import conditions, power_bench
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     text = power_bench.power_deck(3.3, 3.8e-3)
-    assert power_bench.FAST_CLOCK in text and conditions.PULSE_CLOCK not in text
-    assert "pulse(0 {vdd} 10u 1e-10 1e-10 " in text
-    assert "minbreak=1e-12" in text and "chgtol=1e-13" in text
+    assert power_bench.corner_clock(3.8e-3) in text and conditions.PULSE_CLOCK not in text and "pulse(" not in text
+    assert "minbreak=1e-12" in text and "chgtol" not in text
     assert "wrdata power_clock.txt v(clk)" in text and "v(clk)" in text.split("save", 1)[1].split("\n", 1)[0]
     monkeypatch.setattr(conditions, "clock_and_reset", lambda smooth=True: conditions.SMOOTH_CLOCK)
     with pytest.raises(ValueError):
         power_bench.power_deck(3.3, 3.8e-3)
+
+
+def test_clock_has_a_corner_at_each_end_of_every_edge():
+    from cessa import conditions, power_bench
+    words = power_bench.corner_clock(1e-3).split("pwl(", 1)[1].rstrip(")").split()
+    times = [float(word) for word in words[::2]]
+    assert len(times) == 1 + 4 * 33 and times == sorted(times)
+    assert times[2] - times[1] == pytest.approx(power_bench.FAST_EDGE)
+    assert times[5] - times[1] == pytest.approx(conditions.CLOCK_PERIOD)
