@@ -150,8 +150,10 @@ whole-circuit and power benches, the open items) and run from a clean clone.
        cal_done rose near cycle 32 and flips ran back to back, so the power row was never
        measured.
      - blocker
-     - The power bench runs its kit-cell logic under a tolerance that resolves the flip-flops
-       and checks calibration at cycle 53 and the count of flips before it prints a figure.
+     - The power bench runs its kit-cell logic at the default charge tolerance with a PWL clock
+       that keeps a breakpoint at each end of every edge, and checks calibration at cycle 53
+       and the count of flips before it prints a figure. On the extracted core at tt it reads
+       196.3 nW (commit bb90423).
      - power (``power_nw`` by rail, idle power and energy per flip)
    * - L2
      - 5.64 V across the gate of the top-plate switch to vn at vrect 5 V, at all three corners.

@@ -23,7 +23,7 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
 
 ## Results
 
-The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 61284ee, whose circuits, logic and benches are those of this revision; the rows of the phase generator, the bias, the offset and the rectifier are on schematics there, as marked. The power row comes from `signoff sim signoff/cessa.toml power --corner tt` at commit 448004e, before the drawn core and the reworked phase generator and bias were merged. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 61284ee, whose circuits, logic and benches are those of this revision; the rows of the phase generator, the bias, the offset and the rectifier are on schematics there, as marked. The power row comes from `signoff sim signoff/cessa.toml power --corner tt` at commit bb90423, on the extracted core with the reworked phase generator and bias. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
 
 | Row | Limit | Schematic, 7b17697 | Now, worst over the corners |
 |---|---|---|---|
@@ -32,7 +32,7 @@ The switch network and its drivers are drawn, and every bench of `signoff/cessa.
 | Zero crossings without a flip, from reset | 0 | 0 at all nine points | 0 at eight points |
 | Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV (−1.28 to 3.58 mV before trim) | 2.00 mV (schematic, with the half-LSB centring) |
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
-| Mean power from vdd and vhv | at most 400 nW | not measured | 208.7 nW at commit 448004e, schematic core (205.9 nW from vdd, 2.8 nW from vhv; idle 204.6 nW, 94 pJ a flip); on the merged circuit the bench found no whole flip (see `signoff/pending`) |
+| Mean power from vdd and vhv | at most 400 nW | not measured | 196.3 nW (extracted core, commit bb90423): 191.7 nW from vdd, 4.6 nW from vhv; idle 191.9 nW, 99.7 pJ a flip. The schematic core read 208.7 nW at commit 448004e |
 | Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 62.2 us (schematic, the 4 um bias) |
 | Harvest gain, model agreement | at least 4, within 0.03 | not built | not built |
 | Logic bench, reset test, flow | | not built | not built |

@@ -53,4 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **CPU time of a whole-circuit run.** The plan's estimate of under 6 core-minutes for a whole-circuit run does not hold. Every edge of the 32.768 kHz clock costs about 35 time points, because ngspice cuts its step at the edge and grows it back by doubling, and each time point evaluates all of the circuit's devices. A first cut took about 49 s of CPU for each millisecond simulated (about 80 minutes for a harvest run). A charge tolerance of 0.1 pC (`chgtol=1e-13`), KLU and device bypass brought this to about 27 s a millisecond. Later the clock's kit buffer left the d_cosim view (it drove only the input bridge), which cut the harvest run at tt by about a quarter, and the run was cut to two zero crossings from reset.
 - **A bottom-plate switch left half on in c1.** In three of nine harvest runs on the merged circuit one flip stopped short in c1: the bottom-plate switch of capacitor 1 conducted at about 16 kOhm instead of a few hundred ohms, and the capacitors drifted 4 to 10% from their preset. The same deck passed with reltol 1e-4, with the default charge tolerance, or when it merely stopped 1.5 ms earlier, so it was the solver and not the switch. Under the 0.1 pC charge tolerance the level shifters' and boost loops' few femtofarads had no error control, and a latch could be resolved wrongly in one long step. The whole-circuit runs now keep the default tolerance, at about a third more CPU time.
 - **Nondeterministic whole-circuit runs.** Before every deck set `num_threads=1`, the same deck gave different flips from run to run, since ngspice's model evaluation ran on several threads in a varying order.
-- **Power run at the default charge tolerance.** To rule out the c1 hazard in the power run, it was run once with the default charge tolerance in place of 0.1 pC (clock edges of 0.1 ns, minbreak kept). The kit-cell logic then raised cal_done at cycle 83 instead of 53, which the bench caught, after about 20 CPU-minutes. The bench keeps 0.1 pC, and its missing flip on the merged circuit is still open.
+- **Power run at the default charge tolerance.** To rule out the c1 hazard in the power run, it was run once with the default charge tolerance in place of 0.1 pC (clock edges of 0.1 ns, minbreak kept). The kit-cell logic then raised cal_done at cycle 83 instead of 53, which the bench caught, after about 20 CPU-minutes. The bench kept 0.1 pC until the two entries below found the causes.
+- **No whole flip in the power run on the merged circuit.** On the extracted core with the reworked phase generator, the power run at 0.1 pC calibrated at cycle 53 and started a flip at 2.848 ms, and start fell 488 us later while done stayed at 0 V. With the phase generator's nodes saved, d1 to c2 ran in turn for 65 to 67 us each, and c1 began at 3.277 ms. At 3.2770 ms, 1.6 us after a rising clock edge and with no edge in between, the kit-cell done synchroniser (`done_sync_0`) went from 0 to 1.8 V in one step of 0.1 us while its input `done_l` sat at 0 V. The logic took that as done, so start fell at 3.3364 ms, 59 us into c1, and stage 7's ramp (down to 0.45 V) never reached its taps. The phase generator and its done path were right; the flip-flop was mis-solved under 0.1 pC, as the analog latches had been. The power run now keeps the default charge tolerance.
+- **Pulse clock losing edges.** The miscount at the default charge tolerance came from the clock, not from the tolerance. In a deck of the pulse source and an RC alone, under the power run's options, ngspice 45 stepped over 6 of 138 rising edges of 0.1 ns in 4.2 ms, each in one step of about 370 ns, and 7 to 9 with edges of 0.2, 0.5 and 2 ns (none with 1 ns), while every falling edge kept its breakpoints. The breakpoint lost is the one at the start of a period. The 0.1 pC run above had stepped over 8 of 112 rising edges too (steps up to 0.81 us) and reached cycle 53 only by chance. The kit-cell logic alone at the default tolerance with the pulse clock calibrated at cycle 67, and with device bypass off it had not calibrated by 1.8 ms, its timer held between 4 and 7 for twelve edges. A PWL source with a corner at each end of every edge kept all edges in the same RC deck, so the power run now drives the clock that way.
+- **Power run at the default tolerance with the PWL clock.** The kit-cell logic calibrated at cycle 53, the zero crossing got one complete flip (3.433 V to -2.708 V) and the power row read 196.3 nW at tt, in 18.3 CPU minutes against the bench's budget of 20. As a cross-check the same sequence was split in two runs at the same tolerances, the whole circuit with the logic in d_cosim and then the kit-cell logic alone, fed the first run's comparator output and done. The logic alone calibrated at cycle 53 as well, and the two gave 196.27 nW (22.4 nW of it the logic's) in 14.1 CPU minutes. The bench keeps the single run, which needs no replay.
