@@ -45,7 +45,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 
 ## Whole-circuit runs
 
-- **Kit-cell logic miscounting.** In the power run with the logic as kit cells the search ended at about cycle 32 under the clocked runs' charge tolerance of 0.1 pC, and had not ended by 2 ms under ngspice's default of 10 fC: the timer skipped and lost counts. With the bench's 20 ns clock edge the clock root switched inside a step of a few nanoseconds, so a flip-flop could take its data after that data had changed. Edges of 0.2 ns alone did not cure it. Their two breakpoints lay closer than ngspice's minimum breakpoint spacing (5e-5 of the longest step, 1 ns here), and where one was dropped a single step of 0.87 us crossed the whole edge. The power run now drives the clock with 0.1 ns edges and sets `minbreak=1e-12`, so every edge starts from a step of a few picoseconds, and at 0.1 pC the search ends at cycle 53. A run at 1 fC (`chgtol=1e-15`) had used more than 10 CPU minutes for the first 2 ms when it was stopped.
+- **Kit-cell logic miscounting.** In the power run with the logic as kit cells the search ended at about cycle 32 under the clocked runs' charge tolerance of 0.1 pC, and had not ended by 2 ms under ngspice's default of 10 fC: the timer skipped and lost counts. With the bench's 20 ns clock edge the clock root switched inside a step of a few nanoseconds, so a flip-flop could take its data after that data had changed. Edges of 0.2 ns alone did not cure it. Their two breakpoints lay closer than ngspice's minimum breakpoint spacing (5e-5 of the longest step, 1 ns here), and where one was dropped a single step of 0.87 us crossed the whole edge. The power run then drove the clock with 0.1 ns edges and set `minbreak=1e-12`, and at 0.1 pC the search ended at cycle 53, but only by chance, since the pulse source still lost rising edges (see "Pulse clock losing edges" below). A run at 1 fC (`chgtol=1e-15`) had used more than 10 CPU minutes for the first 2 ms when it was stopped.
 - **Setup cost of the kit-cell netlist.** ngspice spends about 300 s of CPU expanding the kit-cell netlist before the first step, since each kit transistor is a subcircuit holding every bin of its model, and the run holds 2.9 GB. Two such runs were killed for memory while other runs filled the machine. The power bench therefore makes one run and no preset run.
 - **Trapezoidal ringing on floating nodes.** With the trapezoidal rule and long steps, the floating nodes of the bootstrapped switches rang to 10 to 20 V in whole-circuit runs, which the gate-oxide measure reported. The whole-circuit runs use Gear integration, which gave the same flipping coefficient to 1e-5.
 - **Preset run too late at vrect 5 V.** Starting the preset run at 150 degrees, conduction at ff_hot and 5 V ended (Rp takes the source current about 8 degrees before it reverses) before the logic had finished its search, so the first zero crossing went unflipped. Later starts at 135 and then 120 degrees, tried to shorten the runs, left too little source current when the logic was ready to arm, and on the extracted core at ff_hot with vrect 2 V the low terminal never reached the operating threshold (it got to -151 mV), so nothing armed. Both runs went back to 100 degrees, and that point still armed late. The cause was a bottom-plate switch held half on from time zero (see the switch network above); with it fixed the runs start at 120 degrees.
