@@ -14,6 +14,14 @@ xnb nb inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xpa na nb vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak latch, long to lose the fight
 xpb nb na vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as xpa
 
+* latch node hold-down
+* A sub-nanosecond input edge leaves the low latch node floating while the opposite node
+* falls through the on latch PMOS and the input couples through the pull-down's overlap, which
+* kicked it 0.6 V below ground, 5.6 V across the latch PMOS gates at vrect 5 V. A capacitor on
+* each node to vss holds the kick to about 0.2 V.
+xcna na vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, about twice the node's own, kick under 0.25 V at every corner
+xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ same as xcna
+
 * power-on clamp on vhv
 * hold is high while vdd is below the threshold of the xnd stack. Without vdd
 * nothing else defines it, so the leaker xpl, which leaks far more than the long

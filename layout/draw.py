@@ -37,7 +37,7 @@ VARIANTS = {
     "p_w0p42_l1": (P5, 0.42, 1, 1), "p_w1": (P5, 1, 0.5, 1), "p_w4": (P5, 4, 0.5, 1),
     "p_w0p42": (P5, 0.42, 0.5, 1), "p_w60": (P5, 10, 0.5, 6), "p_w100": (P5, 10, 0.5, 10),
     "p_w80": (P5, 10, 0.5, 8),
-    "mim30": (MIM, 30, 30, 0), "mim12": (MIM, 12, 12, 0),
+    "mim30": (MIM, 30, 30, 0), "mim12": (MIM, 12, 12, 0), "mim4": (MIM, 4, 4, 0),
 }
 
 # Drawing rules used here (um): pads around cuts, track width and spacing
@@ -76,6 +76,7 @@ DRIVER = [
     ("xpf", "p_w0p42_l8", "vhv", "holdb", "hold", "vhv"),
     ("xpl", "p_w2", "vhv", "vhv", "hold", "vhv"),
 ]
+DRIVER_CAPS = [("xcna", "mim4", "na", "vss"), ("xcnb", "mim4", "nb", "vss")]  # top, bottom
 DRIVER_TRACKS = ["in", "inb", "na", "nb", "hold", "holdb", "stack", "on1", "off1", "on", "off",
                  "vdd", "vhv", "vss"]
 DRIVER_PORTS = ["in", "on", "off", "vdd", "vhv", "vss"]
@@ -317,7 +318,7 @@ def channel_block(dr, name, devices, tracks, left, right, caps=(), gap=MODULE_GA
 
 
 def draw_driver(dr):
-    cell, places, box = channel_block(dr, "ls_driver", DRIVER, DRIVER_TRACKS, DRIVER_PORTS, [])
+    cell, places, box = channel_block(dr, "ls_driver", DRIVER, DRIVER_TRACKS, DRIVER_PORTS, [], DRIVER_CAPS)
     for n in DRIVER_PORTS:
         yt, w, lo, hi = places[n]
         dr.label(cell, "m3", n, lo + 0.3, yt)
