@@ -14,4 +14,12 @@ xpn vrect vp vn vrect sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 xdp vss vss vp vss sky130_fd_pr__nfet_05v0_nvt w=2 l=4 ad=1 as=1 pd=5 ps=5 $ 0.29 V at 2 uA at ss, leakage kept low at vrect
 xdn vss vss vn vss sky130_fd_pr__nfet_05v0_nvt w=2 l=4 ad=1 as=1 pd=5 ps=5 $ mirror of xdp
 
+* terminal capacitors
+* During a flip the harvester and the flip capacitors float, with only a few picofarads of
+* wiring and junctions to ground, so the gate charge of each switch edge moved both terminals
+* by 0.5 V and drove the high one into the drain-well junctions above vrect. A capacitor from
+* each terminal to vss takes up that charge.
+xcp vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pF, a switch edge then moves the terminals by tens of millivolts
+xcn vn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ mirror of xcp
+
 .ends rectifier

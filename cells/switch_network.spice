@@ -31,12 +31,17 @@ xmgd gm off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 
 .subckt switch_network vp vn cf1t cf1b cf2t cf2b cf3t cf3b on1tp off1tp on1tn off1tn on1bp off1bp on1bn off1bn on2tp off2tp on2tn off2tn on2bp off2bp on2bn off2bn on3tp off3tp on3tn off3tn on3bp off3bp on3bn off3bn onsa offsa onsb offsb vhv vdd vss
 
 * top-plate switches, PMOS with wells on vhv
-xmt1tp cf1t off1tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 600 Ohm with margin at 0.8 vrect, vrect 2 V, ss, 0 C
-xmt1tn cf1t off1tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 600 Ohm with margin at 0.8 vrect, vrect 2 V, ss, 0 C
-xmt2tp cf2t off2tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 600 Ohm with margin at 0.8 vrect, vrect 2 V, ss, 0 C
-xmt2tn cf2t off2tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 600 Ohm with margin at 0.8 vrect, vrect 2 V, ss, 0 C
-xmt3tp cf3t off3tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 600 Ohm with margin at 0.8 vrect, vrect 2 V, ss, 0 C
-xmt3tn cf3t off3tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 600 Ohm with margin at 0.8 vrect, vrect 2 V, ss, 0 C
+* In a c phase the flip capacitor discharges into the harvester, whose high terminal the
+* rectifier holds at vrect, so the top plate rises above vrect by the drop across its switch
+* while that switch's gate is at 0 V. At 100 um the switch took 40% of the loop's drop, and the
+* plate reached 5.53 V at vrect 5 V. At 150 um it takes about a third, and the 600 Ohm needed at
+* 0.8 vrect, vrect 2 V, ss, 0 C is met with more margin.
+xmt1tp cf1t off1tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
+xmt1tn cf1t off1tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
+xmt2tp cf2t off2tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
+xmt2tn cf2t off2tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
+xmt3tp cf3t off3tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
+xmt3tn cf3t off3tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
 
 * short switches, two mirrored halves
 xmsa vp offsa vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pair below 600 Ohm down to 0.7 vrect at vrect 2 V, ss, 0 C

@@ -35,7 +35,7 @@ VARIANTS = {
     "n_w0p42": (N5, 0.42, 0.5, 1), "n_w60": (N5, 10, 0.5, 6),
     "p_w0p42_l2": (P5, 0.42, 2, 1), "p_w2": (P5, 2, 0.5, 1), "p_w0p42_l8": (P5, 0.42, 8, 1),
     "p_w0p42_l1": (P5, 0.42, 1, 1), "p_w1": (P5, 1, 0.5, 1), "p_w4": (P5, 4, 0.5, 1),
-    "p_w0p42": (P5, 0.42, 0.5, 1), "p_w60": (P5, 10, 0.5, 6), "p_w100": (P5, 10, 0.5, 10),
+    "p_w0p42": (P5, 0.42, 0.5, 1), "p_w60": (P5, 10, 0.5, 6), "p_w150": (P5, 10, 0.5, 15),
     "p_w80": (P5, 10, 0.5, 8),
     "mim30": (MIM, 30, 30, 0), "mim12": (MIM, 12, 12, 0), "mim4": (MIM, 4, 4, 0),
 }
@@ -378,7 +378,7 @@ def draw_switch_network(dr):
     blocks = {
         "boost_switch": channel_block(dr, "boost_switch", BOOST, BOOST_TRACKS,
                                       ["t", "on", "off", "vhv", "vdd", "vss"], ["c"], BOOST_CAPS),
-        "top_switch": channel_block(dr, "top_switch", [("xm", "p_w100", "t", "off", "c", "vhv")],
+        "top_switch": channel_block(dr, "top_switch", [("xm", "p_w150", "t", "off", "c", "vhv")],
                                     ["c", "t", "off", "on", "vhv"], ["t", "off", "on", "vhv"], ["c"]),
         "short_switch": channel_block(dr, "short_switch", [("xm", "p_w80", "t", "off", "c", "vhv")],
                                       ["c", "t", "off", "on", "vhv"], ["t", "off", "on", "vhv"], ["c"]),
