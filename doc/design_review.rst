@@ -160,9 +160,16 @@ whole-circuit and power benches, the open items) and run from a clean clone.
        the top plate closed first, lifting the whole floating harvester by the plate's 1.4 V
        offset through the plates' parasitics, and the low terminal dipped to -0.62 V.
      - serious
-     - Not met yet. The phase generator closes the top plate of each d phase after its bottom
-       plate, which took the worst figure from 5.64 to 5.60 V at ff_hot, while tt stays at 5.64 V. Four attempts are recorded in
-       ``doc/failures.md`` and the row stands in ``signoff/pending``.
+     - The phase generator closes the top plate of each d phase after its bottom plate, which
+       took the low terminal's dip from -0.62 to -0.48 V. The worst figure then sat in the level
+       shifter, whose latch-node capacitors had not reached the cell (5.637 V at tt); they are now
+       in the cell and the drawn driver. The next limit was the top plate in the c phases, which
+       rises above the terminal that the rectifier holds at vrect by the drop across its switch,
+       while switch edges kick the floating harvester upwards. The top-plate switches are now
+       150 um and each terminal has 11 pF to vss. ``signoff sim signoff/cessa.toml harvest
+       --at vrect=5.0`` at commit 426eb04, extracted core, gives 5.409 V at tt, 5.350 V at
+       ss_cold and 5.441 V at ff_hot, with the flipping coefficient at 0.710 to 0.712 and no
+       missed crossing. The attempts are in ``doc/failures.md``.
      - gate_oxide (own row, vrect 5 V, every corner, extracted core)
    * - L3
      - ``sel`` was decoded from the state while every other output came from a flip-flop, so a
