@@ -41,10 +41,10 @@ The project's own rows:
 
 | Row | Limit | Schematic, 7b17697 | Now |
 |---|---|---|---|
-| Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 314 Ohm | 309 Ohm (extracted, ss_cold, vrect 2 V) |
-| Driver output edge | at most 1 us | | 2.3 ns (extracted, ss_cold) |
+| Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 314 Ohm | 309 Ohm (extracted, ss_cold, vrect 2 V; `signoff run signoff/cessa_core.toml` at commit 426eb04) |
+| Driver output edge | at most 1 us | | 3.5 ns (extracted, ss_cold; `signoff run signoff/cessa_core.toml` at commit 426eb04) |
 | Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.441 V (extracted core, ff_hot; `signoff sim` at commit 426eb04) |
-| Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 4.2 uV | 24 mV (extracted, tt, 1 us ramp) |
+| Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 4.2 uV | 20 mV (extracted, tt, 1 us ramp; `signoff sim` at commit 4487eac) |
 | Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.999 (extracted) |
 | Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 46.4 to 80.9 us, 3.98 to 6.98 us (schematic); over 20 samples the shortest gap is 3.07 us |
 
