@@ -72,12 +72,12 @@ On the extracted core the comparator fires 0.08 ms after the source zero crossin
 
 | Block | File | What it does |
 |---|---|---|
-| rectifier | cells/rectifier.spice | Cross-coupled 5 V PMOS pair to vrect, native 5 V NMOS diodes from vss |
+| rectifier | cells/rectifier.spice | Cross-coupled 5 V PMOS pair to vrect, native 5 V NMOS diodes from vss, 11 pF from each terminal to vss |
 | zcd | cells/zcd.spice | Common-gate comparator on the low terminal, with select, cal switch and the switched operating ratio |
 | trim_dac | cells/trim_dac.spice | 5-bit binary current DAC into the comparator's input branch, zero at code 16 during the search, with a half-LSB unit added once the cal switch opens |
 | bias | cells/bias.spice | Beta-multiplier nanoamp reference with start-up, sinking izcd, idac and iphase |
 | phase_gen | cells/phase_gen.spice | Current-starved delays giving the seven non-overlapping flip phases, decoded with sel into 14 enables, the top plate of each d phase closed after its bottom plate |
-| ls_driver | cells/ls_driver.spice, drawn by layout/draw.py | Level shifter from vdd to vhv with tapered outputs and a power-on clamp, one cell for all fourteen switches |
+| ls_driver | cells/ls_driver.spice, drawn by layout/draw.py | Level shifter from vdd to vhv with tapered outputs, a capacitor on each latch node and a power-on clamp, one cell for all fourteen switches |
 | switch_network | cells/switch_network.spice, drawn by layout/draw.py | Six top-plate and two short PMOS switches, and one bootstrapped bottom-plate switch (`boost_switch`) placed six times |
 | cessa_ctrl | rtl/cessa_ctrl.sv | Reset, trim search, probe, arming, firing and restart, all on one clock |
 
@@ -89,8 +89,8 @@ The switch network and the driver are drawn by `layout/draw.py`, which places th
 
 | Cell | Size | Devices | Extracted wiring |
 |---|---|---|---|
-| switch_network | 167.9 × 315.3 um | 86 | vp and vn 331.8 fF each, top plates 56.9 fF, bottom plates 81.9 fF |
-| ls_driver | 122.5 × 19.7 um | 22 | 169.6 fF in all |
+| switch_network | 167.9 × 315.3 um | 86 | vp and vn 359.6 fF each, top plates 80.0 fF, bottom plates 81.9 fF |
+| ls_driver | 122.5 × 26.1 um | 24 | 178.8 fF in all |
 
 ![Layout of the switch network and the driver](doc/layout.png)
 
