@@ -12,8 +12,8 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Low terminal below ground at d1 (5.64 V on a top-plate switch at vrect 5 V).** Between flips the off bottom-plate NMOS switches leak while their terminal sits a diode drop below ground (about 3 nA at Vgs = 0.24 V), and a flip capacitor's common mode has only its plates' few picofarads to ground, so within a millisecond every bottom plate follows the low terminal and each top plate sits 1.4 V below the high terminal. The top plate closed a few nanoseconds before the bottom plate, so d1 lifted the plate's offset onto the floating harvester and pulled the low terminal to -0.62 V. The bottom plate of a d phase now closes first (the phase generator starts the top plate's enable 0.05 to 1.6 us later), so the plate that moves is the one already at its terminal.
 - **Gate resistance on the top-plate switches.** A 190 kOhm poly resistor in each top-plate gate delayed the top plate by only a few nanoseconds at ff (5.63 V), and with 0.8 pF added the c phases closed bottom plate first too, which lifted the top plates to 5.8 V, a forward-biased drain-well junction. The order is needed in the d phases only, so it moved into the phase generator's decode.
 - **Level-shifter nodes kicked below ground.** An input edge couples through the 4 um pull-down's gate overlap into na or nb, which dipped to -0.6 V at ff with 0.3 ns edges and put 5.56 V across the latch's gates at vrect 5 V. A 35 fF MIM capacitor on each node holds the dip near 0.2 V.
-- **Level-shifter capacitors left out of the cell (5.64 V on the extracted core).** The capacitors of the entry above never reached `cells/ls_driver.spice` or the drawn driver. The harvest run at tt and vrect 5 V on the extracted core (commit 761674a) put 5.637 V on the latch PMOS xpb and the first off-stage PMOS xp1f of a top-plate driver, whose gates sit on na. A driver alone, fed through an inverter and a transmission gate like the phase generator's mux, showed na at -0.64 V at tt and at ff_hot. When the input falls, na is left floating low while nb falls through the latch PMOS that is still on and over the drawn na-nb wire (2.8 fF), and the input edge couples through the pull-down's overlap. With 20 ns input edges the dip was only 0.11 V. Both capacitors are now in the cell and drawn above the driver's channel. The dip is 0.20 to 0.24 V over the corners on the extracted driver, and the next harvest run at tt (commit 7f98177) put its worst figure, 5.561 V, on a top-plate switch.
-- **Top plate above vrect in the c phases (5.56 V on a top-plate switch at vrect 5 V).** With the driver fixed, the harvest run at tt found 5.561 V across the top-plate switch of capacitor 2 to vn at the start of c2, and 5.54 V across the rectifier's native diode xdn at the end of c3. The rectifier's PMOS holds the high terminal at vrect through most of a flip, and two effects lift nodes above it. The harvester and flip capacitors float with only a few picofarads to ground, so the gate charge of a switch edge moved the whole group by about 0.5 V, and a turn-off drove vn to 5.54 V. In a c phase the flip capacitor also discharges into the held terminal, so its top plate rises above vrect by the drop across its top switch, whose gate is at 0 V; at 100 um that switch took about 40% of the loop's 1.35 V. In runs of the first flip only (tt, extracted core), 10 pF from each terminal to vss gave 5.528 V, top switches about 1.4 times wider gave 5.592 V (their larger edges kicked vn to 5.59 V), 30 pF gave 5.568 V, and 10 pF with the wider switches 5.425 V. The rectifier now has 11 pF from each terminal to vss and the top-plate switches are 150 um, drawn as 15 fingers. The harvest run at commit 426eb04 gave 5.409 V at tt, 5.350 V at ss_cold and 5.441 V at ff_hot (extracted core), with the flipping coefficient unchanged at 0.710 to 0.712 and no missed crossing.
+- **Level-shifter capacitors left out of the cell (5.64 V on the extracted core).** The capacitors of the entry above never reached `cells/ls_driver.spice` or the drawn driver. `signoff sim signoff/cessa.toml harvest --corner tt --at vrect=5.0` on the extracted core at commit 761674a put 5.637 V on the latch PMOS xpb and the first off-stage PMOS xp1f of a top-plate driver, whose gates sit on na. A scratch deck of the extracted driver alone, fed through an inverter and a transmission gate like the phase generator's mux, showed na at -0.64 V at tt and at ff_hot. When the input falls, na is left floating low while nb falls through the latch PMOS that is still on and over the drawn na-nb wire (2.8 fF), and the input edge couples through the pull-down's overlap. With 20 ns input edges the dip was only 0.11 V. Both capacitors are now in the cell and drawn above the driver's channel. In the same deck the dip is 0.20 to 0.24 V over the corners, and the same harvest run at commit 7f98177 put its worst figure, 5.561 V, on a top-plate switch.
+- **Top plate above vrect in the c phases (5.56 V on a top-plate switch at vrect 5 V).** With the driver fixed, the harvest run at tt found 5.561 V across the top-plate switch of capacitor 2 to vn at the start of c2, and 5.54 V across the rectifier's native diode xdn at the end of c3. The rectifier's PMOS holds the high terminal at vrect through most of a flip, and two effects lift nodes above it. The harvester and flip capacitors float with only a few picofarads to ground, so the gate charge of a switch edge moved the whole group by about 0.5 V, and a turn-off drove vn to 5.54 V. In a c phase the flip capacitor also discharges into the held terminal, so its top plate rises above vrect by the drop across its top switch, whose gate is at 0 V. At 100 um that switch took about 40% of the loop's 1.35 V. In scratch copies of the harvest deck cut after the first flip (tt, extracted core), 10 pF from each terminal to vss gave 5.528 V, top switches about 1.4 times wider gave 5.592 V (their larger edges kicked vn to 5.59 V), 30 pF gave 5.568 V, and 10 pF with the wider switches 5.425 V. The rectifier now has 11 pF from each terminal to vss and the top-plate switches are 150 um, drawn as 15 fingers. `signoff sim signoff/cessa.toml harvest --at vrect=5.0` at commit 426eb04 gave 5.409 V at tt, 5.350 V at ss_cold and 5.441 V at ff_hot (extracted core), with the flipping coefficient unchanged at 0.710 to 0.712 and no missed crossing.
 
 ## Layout
 
