@@ -16,13 +16,11 @@ csupply vdd 0 100p
 * phase_gen's own supply pin, through an ammeter
 vmeas vdd vdd_pg 0
 
-* bias, with the other consumers' inputs and ammeters on izcd and iphase
-xbias izcd idac iphase vdd 0 bias
+* bias, with the other consumers' inputs and an ammeter on izcd
+xbias izcd idac nb pb vdd 0 bias
 vmz lz izcd 0
 xlz lz lz vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vmp iphase_pg iphase 0
-cwp iphase 0 50f
 
 * start and sel from the control logic: 1 kOhm, 20 ns edges, kit buffers
 * start stays high past done at every corner. The logic lowers it a clock after done, so the
@@ -36,7 +34,7 @@ vsel sel_src 0 pwl(0 0 {t_sel} 0 {t_sel + t_edge} {vdd})
 rsel sel_src sel_in 1k
 xbsel sel_in 0 0 vdd vdd sel sky130_fd_sc_hd__buf_1
 
-xdut start sel iphase_pg e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb done
+xdut start sel nb pb e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb done
 + vdd_pg 0 phase_gen
 
 * ls_driver inputs, 5 fF each (estimate until that block exists)
@@ -60,7 +58,7 @@ cdone done 0 5f
 .option method=gear
 * A 1 us step is safe because the delay detectors have no hysteresis.
 .tran 1u {t_end}
-.save v(vdd) v(start) v(sel) v(done) i(vmeas) i(vmz) i(vmp) v(e1tp) v(e1tn) v(e1bp) v(e1bn) v(e2tp) v(e2tn)
+.save v(vdd) v(start) v(sel) v(done) i(vmeas) i(vmz) v(e1tp) v(e1tn) v(e1bp) v(e1bn) v(e2tp) v(e2tn)
 + v(e2bp) v(e2bn) v(e3tp) v(e3tn) v(e3bp) v(e3bn) v(esa) v(esb)
 
 .control
@@ -68,7 +66,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata phase_timing.txt v(vdd) v(start) v(sel) v(done) i(vmeas) i(vmz) i(vmp) v(e1tp) v(e1tn) v(e1bp) v(e1bn)
+wrdata phase_timing.txt v(vdd) v(start) v(sel) v(done) i(vmeas) i(vmz) v(e1tp) v(e1tn) v(e1bp) v(e1bn)
 + v(e2tp) v(e2tn) v(e2bp) v(e2bn) v(e3tp) v(e3tn) v(e3bp) v(e3bn) v(esa) v(esb)
 rusage time
 .endc

@@ -11,9 +11,7 @@ vsup vdd 0 {vdd}
 vsupz vdda 0 {vdd}
 vhv vhv 0 {vrect}
 
-xbias izcd idac iphase vdd 0 bias
-xphase lp lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vphase lp iphase 0
+xbias izcd idac nb pb vdd 0 bias
 
 xdut vp vn sel cal ratio izcd ntrim cmp vdda 0 zcd
 xdac t0 t1 t2 t3 t4 cal idac ntrim vdda 0 trim_dac

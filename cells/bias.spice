@@ -1,11 +1,12 @@
 * Beta-multiplier nanoamp reference with start-up and sink mirrors
 
-.subckt bias izcd idac iphase vdd vss
+.subckt bias izcd idac nb pb vdd vss
 
 * core PMOS mirror
 * Long devices in weak inversion at 10 nA keep the branch currents equal over the 1.6 to 1.95 V rail.
 * Every core and output device is 4 um wide: at 1 um their mismatch spread the output currents
 * by 13 to 16% (sigma), and the phase widths and the operating threshold follow that spread.
+* At 8 by 16 um the core and its loads settled too slowly for the phase generator's tails.
 xpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so the mirror holds over the rail, wide for matching
 xpm nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xpd
 
@@ -36,11 +37,11 @@ xsi nb sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=
 xsc sx pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core copy that charges cs and ends the kick
 xcs sx vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, thirty times the gate of xsi
 
-* output mirrors, units of the diode xnd: izcd 2, idac 2, iphase 1
+* output mirrors, units of the diode xnd: izcd 2, idac 2
+* The phase generator's tails and loads hang on nb and pb themselves, so its currents need no
+* mirror of their own that would float between flips and settle at the start of each one.
 xoz1 izcd nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the diode, 9 nA
 xoz2 izcd nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, 18 nA in all
 xod1 idac nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the diode, 9 nA
 xod2 idac nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, 18 nA in all
-xop1 iphase nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 9 nA
-
 .ends bias

@@ -1,8 +1,8 @@
 * Cessa top level
 
 * Reference, comparator, trim and the logic behind kit buffers
-.subckt cessa_sense vp vn sel start done iphase vdd vss clk rst_n cal_done
-xbias izcd idac iphase vdd vss bias
+.subckt cessa_sense vp vn sel start done nb pb vdd vss clk rst_n cal_done
+xbias izcd idac nb pb vdd vss bias
 xzcd vp vn sel cal ratio izcd ntrim cmp vdd vss zcd
 xdac trim0 trim1 trim2 trim3 trim4 cal idac ntrim vdd vss trim_dac
 
@@ -26,8 +26,8 @@ xbcd cal_done_l vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_1
 
 * The above with the phase generator
 .subckt cessa_control vp vn e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb vdd vss clk rst_n cal_done
-xsense vp vn sel start done iphase vdd vss clk rst_n cal_done cessa_sense
-xphase start sel iphase e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb done vdd vss phase_gen
+xsense vp vn sel start done nb pb vdd vss clk rst_n cal_done cessa_sense
+xphase start sel nb pb e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb done vdd vss phase_gen
 .ends cessa_control
 
 .subckt cessa vp vn cf1t cf1b cf2t cf2b cf3t cf3b vrect vhv vdd vss clk rst_n cal_done

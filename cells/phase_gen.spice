@@ -2,37 +2,45 @@
 
 * One stage of the chain. The ramp is held at vdd while go is low and falls at its own
 * tail current once go rises. Two detectors of the same device read it against equal loads
-* from pb. The late one is six units against the early one's one, so in weak inversion it
-* fires n Vt ln 6 (about 75 mV) lower, and the gap is a near-constant share (about 8%) of
-* the phase at every corner. An lvt late detector held the gap against C/I at the locked
+* from pb. The late one is thirteen units against the early one's two, so in weak inversion
+* it fires n Vt ln 6.5 (about 80 mV) lower, and the gap is a near-constant share (about 8%)
+* of the phase at every corner. An lvt late detector held the gap against C/I at the locked
 * corners but took it from 2.9 to 9.9 us where the passives go the other way.
 * The detectors have no hysteresis: a latch here is bistable over a band of ramp
 * voltages, and a coarse time step can settle it in the wrong state.
-.subckt phase_gen_stage go gob earlyb lateb late nb pb vdd vss size=12.6
+.subckt phase_gen_stage go gob earlyb lateb late nb pb vdd vss size=9.5
 
 * ramp
 xrst ramp go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the ramp within a few ns of go falling
 xsw ramp go tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only
-xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xnd, 10 nA, 4 um2 so that the stages match within about 5%
-xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size} $ with the detector gates and the 10 nA tail sets the phase width
+xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the bias diode xnd, 9 nA, 32 um2 so that the stages match within 2% (sigma)
+xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size} $ with the detector gates, which are more than half the ramp's load, and the tail sets the phase width
 
 * detector loads, on from the start of the stage to the end of the flip
 xlen lsrc gob vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only, hvt for leakage
-xlde xe pb lsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one xpd unit, about 2.5 nA, 2 um2 for matching
-xldl xl pb lsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xlde
+xlde xe pb lsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the bias unit xpd, about 2.3 nA, 8 um2 for matching
+xldl xl pb lsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xlde
 
 * early tap
-xdete xe ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector unit, 2 um2 for matching
+xdete1 xe ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector unit, one of two, 2 um2 for matching
+xdete2 xe ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xiep earlyb xe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar current on the slow xe
 xien earlyb xe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as xiep
 
 * late tap
-xdetl1 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector unit, one of six
+xdetl1 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector unit, one of thirteen
 xdetl2 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xdetl3 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xdetl4 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xdetl5 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xdetl6 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
+xdetl7 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
+xdetl8 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
+xdetl9 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
+xdetl10 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
+xdetl11 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
+xdetl12 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
+xdetl13 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xilp lateb xl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar current on the slow xl
 xiln lateb xl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as xilp
 xlop late lateb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the next stage, hvt for leakage
@@ -70,7 +78,7 @@ xbp b selb out vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * Between flips each flip capacitor's bottom plate follows the low terminal, so in a d phase
 * the bottom plate is closed first and the top plate after it. Closed the other way round, the
 * top plate's offset lifts the floating harvester and drives the low terminal below ground.
-* The delay is an RC, since the bias mirrors are still settling when d1 begins.
+* The delay is an RC, so that it needs no bias.
 .subckt phase_gen_lag phase phaseb out vdd vss
 xres phase slow vss sky130_fd_pr__res_high_po_0p35 l=300 $ about 330 kOhm
 xcap slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, crosses mid-rail about 0.2 us after the phase starts
@@ -82,7 +90,7 @@ xon out slowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 .ends phase_gen_lag
 
 
-.subckt phase_gen start sel iphase e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn
+.subckt phase_gen start sel nb pb e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn
 + esa esb done vdd vss
 
 * start and sel inverted
@@ -91,32 +99,16 @@ xsbn startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xslp selb sel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twelve mux gates
 xsln selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* bias from iphase, on only while start is high
-* Between flips every load is switched off and every ramp is held at vdd, so pb and nb
-* are left to float. Mirror units are separate instances of one size: in weak inversion
-* a ratio of widths is not kept.
-xpsw pb start iphase vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage between flips
-xpd1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit, four for matching
-xpd2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next unit
-xpd3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next unit
-xpd4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next unit
-xpn1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xpd, 10 nA in four units into xnd
-xpn2 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next unit
-xpn3 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next unit
-xpn4 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ next unit
-xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail diode, same device as the tails
-
 * stages: phase k runs from the late tap of stage k-1 to the early tap of stage k
-* 12.6 um of MIM (0.32 pF) with the detector gates, at 10 nA, gives about 66 us a phase at tt.
-* After a long idle pb and nb start away from their operating points and stage 1's tail runs
-* low for its first few microseconds, so stage 1 has 7% less capacitor.
-xs1 start startb earlyb1 lateb1 late1 nb pb vdd vss phase_gen_stage size=12.15 $ 7% less capacitor for the slow start of the tails
-xs2 late1 lateb1 earlyb2 lateb2 late2 nb pb vdd vss phase_gen_stage size=12.6 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs3 late2 lateb2 earlyb3 lateb3 late3 nb pb vdd vss phase_gen_stage size=12.6 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs4 late3 lateb3 earlyb4 lateb4 late4 nb pb vdd vss phase_gen_stage size=12.6 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs5 late4 lateb4 earlyb5 lateb5 late5 nb pb vdd vss phase_gen_stage size=12.6 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs6 late5 lateb5 earlyb6 lateb6 late6 nb pb vdd vss phase_gen_stage size=12.6 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs7 late6 lateb6 earlyb7 lateb7 done nb pb vdd vss phase_gen_stage size=12.6 $ about 66 us a phase at tt, 40 to 100 us over the corners
+* The tails and loads read the bias core's own gate lines, which are settled before a flip starts,
+* so every stage, the first as well, runs at its full current from the start.
+xs1 start startb earlyb1 lateb1 late1 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs2 late1 lateb1 earlyb2 lateb2 late2 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs3 late2 lateb2 earlyb3 lateb3 late3 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs4 late3 lateb3 earlyb4 lateb4 late4 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs5 late4 lateb4 earlyb5 lateb5 late5 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs6 late5 lateb5 earlyb6 lateb6 late6 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs7 late6 lateb6 earlyb7 lateb7 done nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
 
 * phases d1 d2 d3 sh c3 c2 c1
 * d1 reads start directly. Every later phase needs the late tap of the stage before,

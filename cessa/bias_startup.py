@@ -71,7 +71,6 @@ def measure(record):
     else:
         settle = float(time[-1] - start)
     idac = final_value(time, record["i(vmd)"], start)
-    iphase = final_value(time, record["i(vmp)"], start)
 
     # the source's current is negative when it delivers; the outputs' currents return through the loads
     supply = -final_value(time, record["i(vsupply)"], start)
@@ -80,8 +79,7 @@ def measure(record):
         "running": running(final),
         "izcd_na": final * 1e9,
         "idac_na": idac * 1e9,
-        "iphase_na": iphase * 1e9,
-        "core_na": (supply - final - idac - iphase) * 1e9,
+        "core_na": (supply - final - idac) * 1e9,
         "window_us": (time[-1] - start) * 1e6,
     }
 
@@ -102,7 +100,6 @@ def main():
     figure("settle_us", result["settle_us"])
     figure("izcd_na", result["izcd_na"])
     figure("idac_na", result["idac_na"])
-    figure("iphase_na", result["iphase_na"])
     figure("core_na", result["core_na"])
     figure("cpu_s", analysis_seconds((folder / "run.log").read_text()))
 

@@ -48,9 +48,8 @@ cn vn 0 10n
 vdone dones 0 0
 rdone dones done 1k
 
-xsense vp vn sel start done iphase vdd 0 clk rst_n cal_done cessa_sense
+xsense vp vn sel start done nb pb vdd 0 clk rst_n cal_done cessa_sense
 * The phase generator's inputs, at rest
-xiphase iphase iphase vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 csel sel 0 20f
 cstart start 0 5f
 
@@ -66,13 +65,12 @@ wrdata {name}.txt v(cal_done) v(xsense.trim4) v(xsense.trim3) v(xsense.trim2) v(
 """
 
 RAMPS = """{head}
-xbias izcd_bias idac iphase vdd 0 bias
+xbias izcd_bias idac nb pb vdd 0 bias
 vmz izcd izcd_bias 0
 xzcd vp vn sel cal ratio izcd ntrim cmp vdd 0 zcd
 xdac trim0 trim1 trim2 trim3 trim4 cal idac ntrim vdd 0 trim_dac
 xbcmp cmp 0 0 vdd vdd cmp_l sky130_fd_sc_hd__buf_1
 ccmp cmp_l 0 2f
-xiphase iphase iphase vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 {digital}
 vns vns 0 pwl({vn_points})

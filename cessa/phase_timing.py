@@ -27,10 +27,6 @@ IDLE_MIN = 20e-6
 # the rail counts as up this long after it reaches 98% of its final value
 RAIL_SETTLE = 5e-6
 
-# iphase charges its mirror's gates for about 1 us after start rises
-BIAS_SETTLE = 5e-6
-
-
 def phase_table(sel):
     """(phase, enables) in flip order for one value of sel."""
     enables = {"sh": ("esa", "esb")}
@@ -156,19 +152,18 @@ def measure(record):
     }
 
 
-def bias_currents(record):
-    """iphase while the first flip runs, and izcd once the rail is up, both in amperes."""
+def bias_current(record):
+    """izcd while the first flip runs, in amperes; the tails are copies of the same core."""
     time = record.time
     level = float(record["vdd"][-1]) / 2
     starts = waves.crossings(time, record["start"], level, +1)
     dones = [t for t in waves.crossings(time, record["done"], level, +1) if starts and t > starts[0]]
     if not starts or not dones:
-        raise waves.WaveError("no complete flip to read iphase in")
-    iphase = waves.mean(time, record["i(vmp)"], starts[0] + BIAS_SETTLE, dones[0])
+        raise waves.WaveError("no complete flip to read izcd in")
     izcd = waves.mean(time, record["i(vmz)"], starts[0], dones[0])
-    if iphase <= 0 or izcd <= 0:
-        raise waves.WaveError(f"the bias currents read {iphase:g} and {izcd:g} A, not both positive")
-    return iphase, izcd
+    if izcd <= 0:
+        raise waves.WaveError(f"izcd reads {izcd:g} A, not positive")
+    return izcd
 
 
 def main():
@@ -176,9 +171,7 @@ def main():
     record = waves.read(folder / "phase_timing.txt")
     for name, value in measure(record).items():
         figure(name, value)
-    iphase, izcd = bias_currents(record)
-    figure("iphase_na", iphase * 1e9)
-    figure("izcd_na", izcd * 1e9)
+    figure("izcd_na", bias_current(record) * 1e9)
 
 
 if __name__ == "__main__":

@@ -22,14 +22,13 @@ TIME = np.linspace(0, 600e-6, 6001)
 def record(izcd):
     """A rail that ramps from 99 to 100 us, izcd as given, the other outputs and the core alongside."""
     supply = np.interp(TIME, [0, RAMP_END - 1e-6, RAMP_END, 1], [0, 0, 1.8, 1.8])
-    idac, iphase, core = izcd, izcd / 2, 20e-9 * (izcd > 0)
+    idac, core = izcd, 20e-9 * (izcd > 0)
     return waves.Waves({
         "time": TIME,
         "supply": supply,
-        "i(vsupply)": -(izcd + idac + iphase + core),
+        "i(vsupply)": -(izcd + idac + core),
         "i(vmz)": izcd,
         "i(vmd)": idac,
-        "i(vmp)": iphase,
     })
 
 
@@ -51,7 +50,6 @@ def test_outputs_and_core_current():
     result = bias_startup.measure(record(exponential(0.0, 20e-9)))
     assert result["izcd_na"] == pytest.approx(20, rel=1e-3)
     assert result["idac_na"] == pytest.approx(20, rel=1e-3)
-    assert result["iphase_na"] == pytest.approx(10, rel=1e-3)
     assert result["core_na"] == pytest.approx(20, rel=1e-3)
 
 

@@ -151,7 +151,6 @@ def test_post_prints_figures_from_a_case():
     assert float(figures["phase_min_us"]) == pytest.approx(57, abs=0.05)
     assert float(figures["gap_min_us"]) == pytest.approx(4.2, abs=0.05)
     assert float(figures["gap_max_us"]) == pytest.approx(6, abs=0.05)
-    assert float(figures["iphase_na"]) == pytest.approx(10, abs=0.01)
     assert float(figures["izcd_na"]) == pytest.approx(20, abs=0.01)
 
 
@@ -165,27 +164,22 @@ def test_mean_phase_of_a_known_flip():
     assert phase_timing.measure(data)["phase_mean_us"] == pytest.approx(sum(WIDTHS) / len(WIDTHS), abs=0.01)
 
 
-def bias_record(iphase=10e-9, izcd=20e-9):
+def bias_record(izcd=20e-9):
     data, _ = record([(100 * US, 0, {})])
-    time = data.time
-    flipping = (time >= 100 * US) & (data["start"] > VDD / 2)
-    data.columns["i(vmp)"] = np.where(flipping, iphase, 1e-12)
-    data.columns["i(vmz)"] = np.full_like(time, izcd)
+    data.columns["i(vmz)"] = np.full_like(data.time, izcd)
     return data
 
 
-def test_bias_currents_of_a_known_record():
-    iphase, izcd = phase_timing.bias_currents(bias_record(iphase=8e-9, izcd=17e-9))
-    assert iphase == pytest.approx(8e-9, rel=1e-3)
-    assert izcd == pytest.approx(17e-9, rel=1e-3)
+def test_bias_current_of_a_known_record():
+    assert phase_timing.bias_current(bias_record(izcd=17e-9)) == pytest.approx(17e-9, rel=1e-3)
 
 
-def test_bias_currents_need_their_meters():
+def test_bias_current_needs_its_meter():
     data, _ = record([(100 * US, 0, {})])
     with pytest.raises(WaveError):
-        phase_timing.bias_currents(data)
+        phase_timing.bias_current(data)
 
 
 def test_a_reversed_meter_fails():
-    with pytest.raises(WaveError, match="not both positive"):
-        phase_timing.bias_currents(bias_record(iphase=-10e-9))
+    with pytest.raises(WaveError, match="not positive"):
+        phase_timing.bias_current(bias_record(izcd=-10e-9))
