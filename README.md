@@ -18,7 +18,7 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
    clk, rst_n ──► cessa_ctrl (RTL, kit buffers) ────┘         │
                   sel, cal, ratio, start ◄── done ── phase_gen┘
                                                        ▲
-                     bias (beta multiplier) ───────────┴── izcd, idac, iphase
+                     bias (beta multiplier) ───────────┴── izcd, idac, nb and pb
 ```
 
 ## Results
@@ -46,7 +46,7 @@ The project's own rows:
 | Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.60 to 5.64 V (extracted core, missed) |
 | Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 4.2 uV | 24 mV (extracted, tt, 1 us ramp) |
 | Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.999 (extracted) |
-| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 46.4 to 80.9 us, 3.98 to 6.98 us (schematic); over 20 samples the shortest gap is 3.07 us |
+| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 53.2 to 71.6 us, 3.75 to 6.11 us (schematic, commit 09b1dd2); over 20 samples 47.3 to 83.4 us and 3.17 to 7.15 us (see doc/mismatch.md) |
 
 ![Harvester voltage over a harvest run and one flip close up](doc/flip.png)
 
@@ -75,7 +75,7 @@ On the extracted core the comparator fires 0.08 ms after the source zero crossin
 | rectifier | cells/rectifier.spice | Cross-coupled 5 V PMOS pair to vrect, native 5 V NMOS diodes from vss |
 | zcd | cells/zcd.spice | Common-gate comparator on the low terminal, with select, cal switch and the switched operating ratio |
 | trim_dac | cells/trim_dac.spice | 5-bit binary current DAC into the comparator's input branch, zero at code 16 during the search, with a half-LSB unit added once the cal switch opens |
-| bias | cells/bias.spice | Beta-multiplier nanoamp reference with start-up, sinking izcd, idac and iphase |
+| bias | cells/bias.spice | Beta-multiplier nanoamp reference with start-up, sinking izcd and idac, and giving its gate lines nb and pb to the phase generator's tails and loads |
 | phase_gen | cells/phase_gen.spice | Current-starved delays giving the seven non-overlapping flip phases, decoded with sel into 14 enables, the top plate of each d phase closed after its bottom plate |
 | ls_driver | cells/ls_driver.spice, drawn by layout/draw.py | Level shifter from vdd to vhv with tapered outputs and a power-on clamp, one cell for all fourteen switches |
 | switch_network | cells/switch_network.spice, drawn by layout/draw.py | Six top-plate and two short PMOS switches, and one bootstrapped bottom-plate switch (`boost_switch`) placed six times |

@@ -4,24 +4,31 @@ All figures here are from the schematic, each from 20 fixed-seed mismatch sample
 
 ## Phase widths and gaps
 
-A negative gap between two phases connects two flip capacitors at once, so the phase generator's widths and gaps are held over 20 samples at ss_cold and ff_hot by four rows of the project's own (`phase_shortest_mismatch`, `phase_longest_mismatch`, `phase_gap_mismatch`, `phase_gap_longest_mismatch`). The phase bench now meters iphase while the first flip runs, and izcd beside it.
+A negative gap between two phases connects two flip capacitors at once, so the phase generator's widths and gaps are held over 20 samples at ss_cold and ff_hot by four rows of the project's own (`phase_shortest_mismatch`, `phase_longest_mismatch`, `phase_gap_mismatch`, `phase_gap_longest_mismatch`). The phase bench meters izcd while the first flip runs, which comes from the same bias core as the tails.
 
-| Figure | Before, ss_cold | Before, ff_hot | After, ss_cold | After, ff_hot | Limit |
+Each stage's tail is a copy of the bias diode (4 by 8 um) on the bias core's own nb, and each detector load a quarter of the core's PMOS on its pb. The phase generator therefore has no mirror of its own, and nothing in it floats between flips. Before, its 2 um2 PMOS units and 4 um2 NMOS diode added about 7.5% (sigma) to the spread of iphase, its 4 um2 tails spread the stages of one sample by ±15%, and stage 1 came up with nb, which had decayed by a different amount depending on the idle time before the flip (see doc/failures.md).
+
+| Figure | Before, ss_cold | Before, ff_hot | Now, ss_cold | Now, ff_hot | Limit |
 |---|---|---|---|---|---|
-| Shortest phase | 43.2 us | 31.4 us | 54.2 us | 37.4 us | at least 40 us |
-| Longest phase | 116.2 us | 71.8 us | 104.5 us | 67.4 us | at most 100 us |
-| Shortest gap | −0.25 us | 2.86 us | 4.51 us | 2.86 us | at least 3 us |
-| Longest gap | 11.7 us | 9.32 us | 10.0 us | 6.14 us | at most 8 us |
-| iphase, sigma | 16.5% | 13.0% | 8.1% | 6.7% | |
-| Mean phase, sigma | | | 11.0% | 9.2% | |
+| Shortest phase | 53.8 us | 37.3 us | 59.6 us | 47.3 us | at least 40 us |
+| Longest phase | 104.5 us | 67.1 us | 83.4 us | 62.6 us | at most 100 us |
+| Shortest gap | 4.67 us | 3.07 us | 4.85 us | 3.17 us | at least 3 us |
+| Longest gap | 9.76 us | 5.89 us | 7.15 us | 4.59 us | at most 8 us |
+| Mean phase, sigma | 11.0% | 9.2% | 8.2% | 6.8% | |
+| izcd, sigma | 8.0% | 6.6% | 7.9% | 6.5% | |
+| Mean phase against izcd, slope and correlation | −0.91, −0.68 | −0.89, −0.65 | −0.99, −0.99 | −1.00, −0.99 | |
 
-"Before" is the run `signoff sim signoff/cessa.toml phase_timing --corner ss_cold,ff_hot --samples 20` on the phase generator and bias of commit 8b7da1a (with the bench's new meters), and "after" is the same command at commit cbb7dbf.
+"Before" is `signoff sim signoff/cessa.toml phase_timing --corner tt,ss_cold,ff_hot` at commit 761674a, which drew the same fixed-seed samples at ss_cold and ff_hot (and tt's as well), and "now" is `signoff sim signoff/cessa.toml phase_timing --corner ss_cold,ff_hot --samples 20 -j 2` at commit 09b1dd2, which took 1065 s of CPU (user and system) for the 40 samples and the two nominal runs. Without mismatch the phases run from 53.2 us (ff_hot) to 71.6 us (ss_cold) and 64.1 to 66.1 us at tt, and the gaps from 3.75 to 6.11 us (4.75 to 5.26 us at tt), from the same command and `--corner tt --samples 0`.
 
-Before, the phases within one sample differed by up to a factor of 2, since each stage's tail was a 1 um2 device in weak inversion, and the gap came from 0.15 to 0.42 um2 detectors and loads, whose mismatch could exceed the 100 mV between the taps. The tails, detectors, loads and the phase generator's own mirror are now 2 to 12 um2, and the gap no longer changes sign. What is left follows iphase: over the samples the mean phase goes as iphase to the power −0.94 at ss_cold and −0.92 at ff_hot (correlation −0.69 and −0.67), and the gaps, being a share of the phase, follow it too. iphase itself spread by 13 to 16% (sigma) with the bias's 1 um wide devices. At 4 um it spreads by 7 to 8%, and the rest of the width's spread comes from the phase generator's mirror and tails. With the top plate of each d phase closed after its bottom plate as well, `signoff sim signoff/cessa.toml phase_timing --corner ss_cold,ff_hot --samples 20` at commit f3ea974 gives a shortest gap of 3.07 us, so phase_gap_mismatch holds, while the other three rows still miss in 1 to 12 of the 20 samples (shortest phase 37.3 us, longest 104.5 us, longest gap 9.76 us at ss_cold) and stand in `signoff/pending`. Closing them needs about half the present spread of iphase and of the mirror, which means still larger devices on nodes that float between flips and must settle within the first microseconds of stage 1.
+Within one sample the phases now agree to about 3%, and the mean phase goes as izcd to the power −1.00, so nearly all of the spread left is that of the bias core's current. The gaps follow it as well. The shortest gap, 3.17 us at ff_hot, is the row with the least margin: the gap is a smaller share of the phase at ff_hot (6.9%) than at ss_cold (8.0%), since the ramp falls from the higher vdd while the detectors' n Vt ln 6.5 grows less. A smaller spread of the core's current needs larger core devices, and at 8 by 16 um the core with the tails on its gate lines settled too slowly (doc/failures.md).
+
+The phase generator's seven tails and fourteen loads now hang on the bias core's gate lines, which slows its start-up. `signoff sim signoff/cessa.toml bias_startup --corner tt,ss_cold,ff_hot -j 2` at commit 09b1dd2 gives 64.4 to 92.9 us after a 1 us ramp (worst at ss_cold) against the 200 us limit, where doc/crossings.md had 42.9 to 60.2 us. The whole circuit still flips: `signoff sim signoff/cessa.toml harvest --corner tt --at vrect=3.3 -j 2` at the same commit, on the extracted switch network and drivers with the other blocks as schematics, gives a flipping coefficient of 0.712 with no missed flips (591 s of CPU).
 
 ## Operating threshold
 
 The operating ratio lowers the comparator's gate line by about 150 mV, and that shift depends on the branch current, so the spread of izcd reaches the operating threshold that the trim does not correct. In `signoff sim signoff/cessa.toml offset --corner ss_cold --samples 20` at 70 C, 10% more izcd moved the operating threshold by −0.58 mV (correlation −0.77) with the 1 um bias devices (commit 011363b), where izcd spread by 13%. With the 4 um devices (commit cbb7dbf) izcd spreads by 6.8%, the threshold's sigma falls from 1.04 to 0.72 mV, and the fit gives −0.52 mV for 10% (correlation −0.51). At 0 C the dependence is weaker (−0.11 to −0.16 mV for 10%).
+
+Removing the bias's iphase output changes the order in which the samples' mismatch is drawn, so each sample of the offset bench is a new draw. `signoff sim signoff/cessa.toml offset --corner ss_cold --samples 20 -j 2` at commit 09b1dd2 gives a trimmed offset of −1.07 to 1.69 mV over the 40 values, with izcd spread by 8.1% (sigma) at 0 C and 6.8% at 70 C, and took 2012 s of CPU on a loaded machine. The bias core and its outputs are the same devices as at commit cbb7dbf, and the phase generator adds only gates to nb and pb, so izcd between flips is unchanged (14.49 nA at 0 C and 17.84 nA at 70 C without mismatch). While a flip runs it reads about 2.5% lower, as the tail switches kick nb at each phase, and the core recovers within about 100 us of the flip's end.
 
 ## Offset centring
 
