@@ -2,13 +2,13 @@
 
 * One stage of the chain. The ramp is held at vdd while go is low and falls at its own
 * tail current once go rises. Two detectors of the same device read it against equal loads
-* from pb. The late one is thirteen units against the early one's two, so in weak inversion
-* it fires n Vt ln 6.5 (about 80 mV) lower, and the gap is a near-constant share (about 8%)
+* from pb. The late one is fourteen units against the early one's two, so in weak inversion
+* it fires n Vt ln 7 (about 80 mV) lower, and the gap is a near-constant share (about 8%)
 * of the phase at every corner. An lvt late detector held the gap against C/I at the locked
 * corners but took it from 2.9 to 9.9 us where the passives go the other way.
 * The detectors have no hysteresis: a latch here is bistable over a band of ramp
 * voltages, and a coarse time step can settle it in the wrong state.
-.subckt phase_gen_stage go gob earlyb lateb late nb pb vdd vss size=9.5
+.subckt phase_gen_stage go gob earlyb lateb late nb pb vdd vss size=9.14
 
 * ramp
 xrst ramp go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the ramp within a few ns of go falling
@@ -28,7 +28,7 @@ xiep earlyb xe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xien earlyb xe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as xiep
 
 * late tap
-xdetl1 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector unit, one of thirteen
+xdetl1 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector unit, one of fourteen
 xdetl2 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xdetl3 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xdetl4 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
@@ -41,6 +41,7 @@ xdetl10 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xdetl11 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xdetl12 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xdetl13 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
+xdetl14 xl ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next unit
 xilp lateb xl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crowbar current on the slow xl
 xiln lateb xl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as xilp
 xlop late lateb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the next stage, hvt for leakage
@@ -102,13 +103,13 @@ xsln selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * stages: phase k runs from the late tap of stage k-1 to the early tap of stage k
 * The tails and loads read the bias core's own gate lines, which are settled before a flip starts,
 * so every stage, the first as well, runs at its full current from the start.
-xs1 start startb earlyb1 lateb1 late1 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs2 late1 lateb1 earlyb2 lateb2 late2 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs3 late2 lateb2 earlyb3 lateb3 late3 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs4 late3 lateb3 earlyb4 lateb4 late4 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs5 late4 lateb4 earlyb5 lateb5 late5 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs6 late5 lateb5 earlyb6 lateb6 late6 nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
-xs7 late6 lateb6 earlyb7 lateb7 done nb pb vdd vss phase_gen_stage size=9.5 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs1 start startb earlyb1 lateb1 late1 nb pb vdd vss phase_gen_stage size=9.14 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs2 late1 lateb1 earlyb2 lateb2 late2 nb pb vdd vss phase_gen_stage size=9.14 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs3 late2 lateb2 earlyb3 lateb3 late3 nb pb vdd vss phase_gen_stage size=9.14 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs4 late3 lateb3 earlyb4 lateb4 late4 nb pb vdd vss phase_gen_stage size=9.14 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs5 late4 lateb4 earlyb5 lateb5 late5 nb pb vdd vss phase_gen_stage size=9.14 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs6 late5 lateb5 earlyb6 lateb6 late6 nb pb vdd vss phase_gen_stage size=9.14 $ about 66 us a phase at tt, 40 to 100 us over the corners
+xs7 late6 lateb6 earlyb7 lateb7 done nb pb vdd vss phase_gen_stage size=9.14 $ about 66 us a phase at tt, 40 to 100 us over the corners
 
 * phases d1 d2 d3 sh c3 c2 c1
 * d1 reads start directly. Every later phase needs the late tap of the stage before,
