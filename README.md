@@ -46,7 +46,7 @@ The project's own rows:
 | Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.60 to 5.64 V (extracted core, missed) |
 | Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 4.2 uV | 24 mV (extracted, tt, 1 us ramp) |
 | Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.999 (extracted) |
-| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 53.2 to 71.6 us, 3.75 to 6.11 us (schematic, commit 09b1dd2); over 20 samples 47.3 to 83.4 us and 3.17 to 7.15 us (see doc/mismatch.md) |
+| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 53.6 to 71.4 us, 3.96 to 6.58 us (schematic, commit 8414948); over 20 samples 48.3 to 84.0 us and 3.42 to 7.37 us (see doc/mismatch.md) |
 
 ![Harvester voltage over a harvest run and one flip close up](doc/flip.png)
 

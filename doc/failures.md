@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Stage 1 set by the idle time before a flip.** With a mirror of its own, the phase generator's pb and nb floated between flips, and stage 1's tail came up with them. After a long idle nb started from 0 V and took about 8 us to settle, which the 7% smaller capacitor of stage 1 made up for. The bench's second flip comes only 100 us after the first, when nb still sat at 0.29 V and then overshot, so its d1 was 9% short of the other phases (59.5 against 65.7 us at tt) and set the shortest phase at every corner. Over 20 samples the phase generator's own mirror added about 7.5% (sigma) to the 8% of iphase, and the phases within one sample spread by ±15% (`signoff sim signoff/cessa.toml phase_timing --corner tt,ss_cold,ff_hot` at commit 761674a, schematic). The tails and loads now hang on the bias core itself (last entry).
 - **Larger mirror of its own, too slow to settle (attempt).** The bias devices were made 8 by 16 um, iphase four units (36 nA), the phase generator's mirror 16 um2 units, and pb and nb were pulled to the rails between flips so that every flip would start alike. pb then took 10 to 15 us to come down from vdd, and iphase overshot by 30% at the start of each flip and took about 150 us to settle, since the four output drains of the bias jump from 0 V to pb and the larger core recovers slowly. The first two phases came out 3% short to 9% long against the later ones (phase_timing deck at tt and ss_cold on these trial cells, schematic, not committed). Dropped.
 - **Larger bias core under the tails, too slow to settle (attempt).** With the tails and loads on the bias core's gate lines and the core at 8 by 16 um, izcd was still 21 nA (against 18 nA) when the first flip started 200 us after the rail, and each flip's end, where every ramp is reset to vdd while its tail switch still conducts, kicked izcd from 18.4 to 27.6 nA, still 21.8 nA at the next flip 100 us later. d1 was 12 to 15% short of the later phases (70.2 against 82.4 us at tt, `signoff sim signoff/cessa.toml phase_timing --corner tt,ss_cold,ff_hot --samples 0` on the trial cells, schematic, not committed). With the core back at 4 by 8 um it recovers within microseconds and d1 is within 2.5% of the others.
-- **Phase widths following the bias (fix).** Each tail is now a copy of the bias diode (4 by 8 um) on the bias core's nb, and each detector load a quarter of its PMOS on pb. Both lines are settled long before a flip, so the phase generator has no mirror of its own, nothing in it floats between flips, and stage 1 has the same capacitor as the others. The phases within one sample now agree to about 3%, and what is left follows izcd one for one (see doc/mismatch.md). The early detector has two units and the late one thirteen, which with 9.5 um of MIM sets the phase and the gap in the middle of their limits.
+- **Phase widths following the bias (fix).** Each tail is now a copy of the bias diode (4 by 8 um) on the bias core's nb, and each detector load a quarter of its PMOS on pb. Both lines are settled long before a flip, so the phase generator has no mirror of its own, nothing in it floats between flips, and stage 1 has the same capacitor as the others. The phases within one sample now agree to about 3%, and what is left follows izcd one for one (see doc/mismatch.md). The early detector has two units and the late one fourteen, which with 9.14 um of MIM sets the phase and the gap in the middle of their limits. With thirteen units and 9.5 um the shortest gap over the samples was 3.17 us. d1 runs about 3% short of the other phases. A 3% larger stage-1 capacitor brought it level in a nominal run, but it was not carried into the mismatch run, since the phase rows have about 18% to spare.
 
 ## Logic
 

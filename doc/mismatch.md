@@ -10,19 +10,19 @@ Each stage's tail is a copy of the bias diode (4 by 8 um) on the bias core's own
 
 | Figure | Before, ss_cold | Before, ff_hot | Now, ss_cold | Now, ff_hot | Limit |
 |---|---|---|---|---|---|
-| Shortest phase | 53.8 us | 37.3 us | 59.6 us | 47.3 us | at least 40 us |
-| Longest phase | 104.5 us | 67.1 us | 83.4 us | 62.6 us | at most 100 us |
-| Shortest gap | 4.67 us | 3.07 us | 4.85 us | 3.17 us | at least 3 us |
-| Longest gap | 9.76 us | 5.89 us | 7.15 us | 4.59 us | at most 8 us |
-| Mean phase, sigma | 11.0% | 9.2% | 8.2% | 6.8% | |
+| Shortest phase | 53.8 us | 37.3 us | 60.9 us | 48.3 us | at least 40 us |
+| Longest phase | 104.5 us | 67.1 us | 84.0 us | 63.5 us | at most 100 us |
+| Shortest gap | 4.67 us | 3.07 us | 5.01 us | 3.42 us | at least 3 us |
+| Longest gap | 9.76 us | 5.89 us | 7.37 us | 4.81 us | at most 8 us |
+| Mean phase, sigma | 11.0% | 9.2% | 8.1% | 6.7% | |
 | izcd, sigma | 8.0% | 6.6% | 7.9% | 6.5% | |
-| Mean phase against izcd, slope and correlation | −0.91, −0.68 | −0.89, −0.65 | −0.99, −0.99 | −1.00, −0.99 | |
+| Mean phase against izcd, slope and correlation | −0.91, −0.68 | −0.89, −0.65 | −0.98, −0.98 | −0.98, −0.99 | |
 
-"Before" is `signoff sim signoff/cessa.toml phase_timing --corner tt,ss_cold,ff_hot` at commit 761674a, which drew the same fixed-seed samples at ss_cold and ff_hot (and tt's as well), and "now" is `signoff sim signoff/cessa.toml phase_timing --corner ss_cold,ff_hot --samples 20 -j 2` at commit 09b1dd2, which took 1065 s of CPU (user and system) for the 40 samples and the two nominal runs. Without mismatch the phases run from 53.2 us (ff_hot) to 71.6 us (ss_cold) and 64.1 to 66.1 us at tt, and the gaps from 3.75 to 6.11 us (4.75 to 5.26 us at tt), from the same command and `--corner tt --samples 0`.
+"Before" is `signoff sim signoff/cessa.toml phase_timing --corner tt,ss_cold,ff_hot` at commit 761674a, which drew the same fixed-seed samples at ss_cold and ff_hot (and tt's as well), and "now" is `signoff sim signoff/cessa.toml phase_timing --corner ss_cold,ff_hot --samples 20 -j 2` at commit 8414948, which took 1277 s of CPU (user and system) for the 40 samples and the two nominal runs. Without mismatch the phases run from 53.6 us (ff_hot) to 71.4 us (ss_cold) and 64.1 to 66.2 us at tt, and the gaps from 3.96 to 6.58 us (5.07 to 5.34 us at tt), from the same command and `--corner tt --samples 0`. The same run at commit 09b1dd2, with thirteen units in the late detector and 9.5 um of MIM, met the four rows too, but its shortest gap was 3.17 us against a longest of 7.15 us. The late detector therefore gained a unit, which raises the gap by about 4% (ln 7 against ln 6.5), and the MIM shrank to hold the phase.
 
-Within one sample the phases now agree to about 3%, and the mean phase goes as izcd to the power −1.00, so nearly all of the spread left is that of the bias core's current. The gaps follow it as well. The shortest gap, 3.17 us at ff_hot, is the row with the least margin: the gap is a smaller share of the phase at ff_hot (6.9%) than at ss_cold (8.0%), since the ramp falls from the higher vdd while the detectors' n Vt ln 6.5 grows less. A smaller spread of the core's current needs larger core devices, and at 8 by 16 um the core with the tails on its gate lines settled too slowly (doc/failures.md).
+Within one sample the phases now agree to about 3% (d1 is the shortest), and the mean phase goes as izcd to the power −0.98, so nearly all of the spread left is that of the bias core's current. The gaps follow it as well. The longest gap, 7.37 us at ss_cold, is the row with the least margin (8.5%), and the shortest gap has 14%. The gap is a smaller share of the phase at ff_hot (7.2%) than at ss_cold (8.6%), since the ramp falls from the higher vdd while the detectors' n Vt ln 7 grows less, and that difference uses up much of the gap's room. A smaller spread of the core's current needs larger core devices, and at 8 by 16 um the core with the tails on its gate lines settled too slowly (doc/failures.md).
 
-The phase generator's seven tails and fourteen loads now hang on the bias core's gate lines, which slows its start-up. `signoff sim signoff/cessa.toml bias_startup --corner tt,ss_cold,ff_hot -j 2` at commit 09b1dd2 gives 64.4 to 92.9 us after a 1 us ramp (worst at ss_cold) against the 200 us limit, where doc/crossings.md had 42.9 to 60.2 us. The whole circuit still flips: `signoff sim signoff/cessa.toml harvest --corner tt --at vrect=3.3 -j 2` at the same commit, on the extracted switch network and drivers with the other blocks as schematics, gives a flipping coefficient of 0.712 with no missed flips (591 s of CPU).
+The phase generator's seven tails and fourteen loads now hang on the bias core's gate lines, which slows its start-up. `signoff sim signoff/cessa.toml bias_startup --corner tt,ss_cold,ff_hot -j 2` at commit 09b1dd2 gives 64.4 to 92.9 us after a 1 us ramp (worst at ss_cold) against the 200 us limit, where doc/crossings.md had 42.9 to 60.2 us. The later commit changed only the detectors and the MIM, which hang on the ramps and not on nb or pb. The whole circuit still flips: `signoff sim signoff/cessa.toml harvest --corner tt --at vrect=3.3` at commit 8414948, on the extracted switch network and drivers with the other blocks as schematics, gives a flipping coefficient of 0.712 with no missed flips and 3.84 V of largest gate-oxide voltage (675 s of CPU), as it did at commit 09b1dd2.
 
 ## Operating threshold
 
