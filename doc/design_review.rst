@@ -185,10 +185,14 @@ whole-circuit and power benches, the open items) and run from a clean clone.
        the drawn core, the model and the flow still to come.
      - serious
      - The clock's kit buffer moved into the kit-cell view as the clock tree's root (in the
-       d_cosim view it drove only the input bridge), and the harvest run covers two zero
-       crossings from reset, its drift gate scaled to what five flips would show. The charge
-       tolerance went back to its default, since at 0.1 pC the solver left a bottom-plate
-       switch half on in three of nine runs, so a run costs about a third more than that cut.
+       d_cosim view it drove only the input bridge). The harvest bench's preset run and
+       measured run each cover one zero crossing from reset, of opposite polarities, with the
+       drift gate scaled to what five flips would show, and the power run goes first in the
+       configuration. The charge tolerance went back to its default, since at 0.1 pC the
+       solver left a bottom-plate switch half on in three of nine runs. A harvest point still
+       takes about 7 core-minutes against 6: each run spends 47 s expanding the kit's device
+       subcircuits and about 100 s on its flip's fourteen switching events
+       (``doc/failures.md``).
      - CPU time of each bench in the closing runs
    * - L5
      - Reset released while the rectifier does not conduct, flip capacitors charged: restart
@@ -214,8 +218,10 @@ whole-circuit and power benches, the open items) and run from a clean clone.
      - Over 20 mismatch samples at ss_cold the shortest gap between phases was -0.25 us, so two
        flip capacitors were connected at once.
      - serious
-     - Larger tails, detectors, loads and mirror in the phase generator, and 4 um bias devices.
-       The shortest gap is now 3.07 us, but three rows still miss in some samples.
+     - 4 um bias devices, and the phase generator's tails and loads hang on the bias core's own
+       gate lines, so it has no mirror of its own and nothing in it floats between flips. Over
+       the samples the phases run from 48.3 to 84.0 us and the gaps from 3.42 to 7.37 us
+       (commit 8414948, schematic).
      - phase_*_mismatch (own rows, 20 samples at ss_cold and ff_hot), ``doc/mismatch.md``
    * - L9
      - The search leaves a one-sided residual of up to one LSB, so the trimmed offset had 6%
