@@ -217,7 +217,7 @@ def write_doc(body, cpu):
     recorded = OUT / "commit.txt"
     if not recorded.is_file():
         raise CrossingError(f"{recorded} is missing: the run did not record its commit")
-    generated = (f"{BEGIN}\n\nRun: `make crossings` at commit {recorded.read_text().strip()}, on the schematic.{cpu_line}"
+    generated = (f"{BEGIN}\n\nRun: `make crossings` at commit {recorded.read_text().strip()}, with the switch network and drivers extracted and the other blocks on the schematic.{cpu_line}"
                  f"\n\n{body}\n\n{END}")
     DOC.write_text(head + generated + tail)
 

@@ -111,7 +111,7 @@ The project needs the `signoff` command, the project's sign-off. Its last line i
 
 - `make harvest` runs the whole circuit at one corner and one vrect (`CORNER=tt VRECT=3.3` by default), prints its figures and writes `doc/flip.png`.
 - `make layout` draws the switch network and the driver into `build/layout/` and writes `doc/layout.png`.
-- `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the tables of `doc/crossings.md` (outside CI, about 11 CPU-minutes).
+- `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the tables of `doc/crossings.md` (outside CI, about 46 CPU-minutes with the drawn core extracted).
 - `make test` runs the Python and logic tests, then `signoff run` on `signoff/cessa_core.toml` (the drawn core) and `signoff/cessa.toml` (everything else), then prints `signoff/pending`.
 
 `.ci/run` installs what the project uses and calls `make test`. What is not met yet stands in `signoff/pending` with its reason.
