@@ -23,17 +23,17 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
 
 ## Results
 
-The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 61284ee, whose circuits, logic and benches are those of this revision; the rows of the phase generator, the bias, the offset and the rectifier are on schematics there, as marked. The power row comes from `signoff sim signoff/cessa.toml power --corner tt` at commit bb90423, on the extracted core with the reworked phase generator and bias. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 9036d46, whose circuits, logic and benches are those of this revision. The rows of the phase generator, the bias, the offset and the rectifier are on schematics there. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
 
 | Row | Limit | Schematic, 7b17697 | Now, worst over the corners |
 |---|---|---|---|
-| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.710 to 0.714 | 0.710 (extracted core, ff_hot, vrect 3.3 and 5 V) at eight points; at ff_hot with vrect 2 V the logic armed late or not at all (see `signoff/pending`) |
+| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.710 to 0.714 | 0.7098 (extracted core, ff_hot, vrect 3.3 V); 0.7098 to 0.7147 at the nine points |
 | Flipping coefficient at typical (stretch) | at least 0.65 | 0.713 | 0.712 (extracted core) |
-| Zero crossings without a flip, from reset | 0 | 0 at all nine points | 0 at eight points |
-| Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV (−1.28 to 3.58 mV before trim) | 2.00 mV (schematic, with the half-LSB centring) |
+| Zero crossings without a flip, from reset | 0 | 0 at all nine points | 0 at all nine points, one crossing of each polarity a point |
+| Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV (−1.28 to 3.58 mV before trim) | −1.07 to 1.69 mV (schematic; −2.51 to 2.53 mV before trim) |
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
-| Mean power from vdd and vhv | at most 400 nW | not measured | 196.3 nW (extracted core, commit bb90423): 191.7 nW from vdd, 4.6 nW from vhv; idle 191.9 nW, 99.7 pJ a flip. The schematic core read 208.7 nW at commit 448004e |
-| Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 62.2 us (schematic, the 4 um bias) |
+| Mean power from vdd and vhv | at most 400 nW | not measured | 197.3 nW (extracted core): 191.6 nW from vdd, 5.7 nW from vhv; idle 193.2 nW, 95 pJ a flip |
+| Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 92.9 us (schematic, ss_cold, 1 us ramp) |
 | Harvest gain, model agreement | at least 4, within 0.03 | not built | not built |
 | Logic bench, reset test, flow | | not built | not built |
 
@@ -41,18 +41,20 @@ The project's own rows:
 
 | Row | Limit | Schematic, 7b17697 | Now |
 |---|---|---|---|
-| Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 314 Ohm | 309 Ohm (extracted, ss_cold, vrect 2 V; `signoff run signoff/cessa_core.toml` at commit 426eb04) |
-| Driver output edge | at most 1 us | | 3.5 ns (extracted, ss_cold; `signoff run signoff/cessa_core.toml` at commit 426eb04) |
-| Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.441 V (extracted core, ff_hot; `signoff sim` at commit 426eb04) |
-| Switch drive while vdd ramps at vrect 5 V | at most 0.2 V | 4.2 uV | 20 mV (extracted, tt, 1 us ramp; `signoff sim` at commit 4487eac) |
+| Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 314 Ohm | 309 Ohm (extracted, ss_cold, vrect 2 V) |
+| Driver output edge | at most 1 us | | 3.5 ns (extracted, ss_cold) |
+| Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.479 V (extracted core, ff_hot); 5.447 V at tt, 5.353 V at ss_cold |
+| Switch drive while vdd ramps, vrect 2 and 5 V | at most 0.2 V | 4.2 uV | 20 mV (extracted, tt, 1 us ramp) |
 | Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.999 (extracted) |
-| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 53.6 to 71.4 us, 3.96 to 6.58 us (schematic, commit 8414948); over 20 samples 48.3 to 84.0 us and 3.42 to 7.37 us (see doc/mismatch.md) |
+| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 53.6 to 71.4 us, 3.96 to 6.58 us (schematic); over 20 samples 48.3 to 84.0 us and 3.42 to 7.37 us (see doc/mismatch.md) |
 
 ![Harvester voltage over a harvest run and one flip close up](doc/flip.png)
 
-The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`) is the harvest bench at tt with vrect 3.3 V of commit 7b17697, on the schematic: five flips from reset, and the last one with the three flip-capacitor voltages through its seven phases.
+The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`) is the measured run of the harvest bench at tt with vrect 3.3 V in the same clean-clone run, with the switch network and drivers extracted: one zero crossing from reset, and its flip with the three flip-capacitor voltages through its seven phases.
 
-On the extracted core the comparator fires 0.08 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.6 ms before it at ff_hot with vrect 5 V (Rp ends conduction before the current reverses). A whole-circuit harvest run takes 7 to 10 minutes of one core with the other runs of CI beside it. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
+Each harvest point makes two runs from reset. The preset run takes the flip capacitors from the lossless preset through one zero crossing and fits their fixed point, and the measured run starts half a source period later from that fixed point, so its zero crossing has the other polarity. Both count towards the missed flips, and the measured run's flip gives the coefficient only if its capacitors stay within 0.5% of the preset, as five flips would show it. Every run starts with the bottom-plate switches off, as the power-up bench leaves them.
+
+On the extracted core the comparator fires 0.07 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.0 to 2.6 ms before it at ff_hot. Rp alone would end conduction 0.4 to 0.9 ms early there, and the rest is leakage at 70 C, which was not looked into further. In the clean-clone run a harvest point took 8.2 to 9.1 core-minutes with eight runs beside it, and the power run 19.6. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
 
 ## Ports
 
