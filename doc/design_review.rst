@@ -187,8 +187,7 @@ whole-circuit and power benches, the open items) and run from a clean clone.
      - The clock's kit buffer moved into the kit-cell view as the clock tree's root (in the
        d_cosim view it drove only the input bridge). The harvest bench's preset run and
        measured run each cover one zero crossing from reset, of opposite polarities, with the
-       drift gate scaled to what five flips would show, and the power run goes first in the
-       configuration. The charge tolerance went back to its default, since at 0.1 pC the
+       drift gate scaled to what five flips would show. The charge tolerance went back to its default, since at 0.1 pC the
        solver left a bottom-plate switch half on in three of nine runs. A harvest point still
        takes about 7 core-minutes against 6: each run spends 47 s expanding the kit's device
        subcircuits and about 100 s on its flip's fourteen switching events
