@@ -19,7 +19,17 @@ xdn vss vss vn vss sky130_fd_pr__nfet_05v0_nvt w=2 l=4 ad=1 as=1 pd=5 ps=5 $ mir
 * wiring and junctions to ground, so the gate charge of each switch edge moved both terminals
 * by 0.5 V and drove the high one into the drain-well junctions above vrect. A capacitor from
 * each terminal to vss takes up that charge.
-xcp vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pF, a switch edge then moves the terminals by tens of millivolts
-xcn vn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ mirror of xcp
+xcp1 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of six, 11 pF in all, so a switch edge moves the terminals by tens of millivolts
+xcp2 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
+xcp3 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
+xcp4 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
+xcp5 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
+xcp6 vp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
+xcn1 vn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ mirror of xcp1
+xcn2 vn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
+xcn3 vn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
+xcn4 vn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
+xcn5 vn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
+xcn6 vn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ next unit
 
 .ends rectifier
