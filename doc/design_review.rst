@@ -52,8 +52,9 @@ First review
      - Through d_cosim the flip-flops draw nothing from vdd.
      - serious
      - The power bench runs the logic as its synthesised kit-cell netlist. Clock gating after
-       calibration is not in the logic yet (all 38 flip-flops stay clocked), so it stands in
-       ``signoff/pending``.
+       calibration stays out: with all 39 flip-flops clocked the power row reads 197.3 nW
+       against 400 nW (clean-clone run of 92dd050, extracted core), and a split cross-check at
+       commit bb90423 put 22.4 nW of the whole in the logic.
      - power
    * - R6
      - A kit gate reading a starved ramp or the comparator output draws microamps for tens of

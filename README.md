@@ -54,7 +54,7 @@ The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`
 
 Each harvest point makes two runs from reset. The preset run takes the flip capacitors from the lossless preset through one zero crossing and fits their fixed point, and the measured run starts half a source period later from that fixed point, so its zero crossing has the other polarity. Both count towards the missed flips, and the measured run's flip gives the coefficient only if its capacitors stay within 0.5% of the preset, as five flips would show it. Every run starts with the bottom-plate switches off, as the power-up bench leaves them.
 
-On the extracted core the comparator fires 0.07 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.0 to 2.6 ms before it at ff_hot. Rp alone would end conduction 0.4 to 0.9 ms early there, and the rest is leakage at 70 C, which was not looked into further. In the clean-clone run a harvest point took 7.0 to 8.0 core-minutes with eight runs beside it, and the power run 19.3. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
+On the extracted core the comparator fires 0.07 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.0 to 2.6 ms before it at ff_hot. Rp alone would end conduction 0.4 to 0.9 ms early there. The rest is probably leakage at 70 C, which was not looked into further. In the clean-clone run a harvest point took 7.0 to 8.0 core-minutes with eight runs beside it, and the power run 19.3. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
 
 ## Ports
 

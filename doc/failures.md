@@ -58,7 +58,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Preset extrapolated capacitor by capacitor.** The first preset search took each capacitor's own ratio of successive steps. The capacitors are coupled through the harvester (the lossless map's modes relax by 0.88, 0.67 and 0.53 a flip), so capacitor 2's step grew from one flip to the next and its extrapolated preset came out at 1.27 V against about 1.63 V. The search now fits the fixed point of all three together, with the lossless flip's own map, and the two steps of the first run agree within 1 mV.
 
 - **CPU time of a whole-circuit run.** The plan's estimate of under 6 core-minutes for a whole-circuit run does not hold. Every edge of the 32.768 kHz clock costs about 35 time points, because ngspice cuts its step at the edge and grows it back by doubling, and each time point evaluates all of the circuit's devices. A first cut took about 49 s of CPU for each millisecond simulated (about 80 minutes for a harvest run). A charge tolerance of 0.1 pC (`chgtol=1e-13`), KLU and device bypass brought this to about 27 s a millisecond. Later the clock's kit buffer left the d_cosim view (it drove only the input bridge), which cut the harvest run at tt by about a quarter, and the run was cut to two zero crossings from reset.
-- **CPU time of a harvest point, again.** With two zero crossings in the measured run a harvest point (preset run and measured run) took 9.4 to 13.1 core-minutes. The measured run now covers one zero crossing, of the other polarity from the preset run's, and the preset run's flip counts towards the missed flips, so both halves of the switch network still flip from reset at every point. The steady-state gate scales the drift of one flip to five by the slowest mode, as before. Starting at 120 degrees and a longest step of 12 us cut the time points by 18% but hardly the CPU time: `rusage` on the preset run at tt and 3.3 V gave 47 s for subcircuit expansion and parsing (every kit transistor carries its own copy of about 50 model bins), 37 s for the 6.9 ms before the flip and about 100 s for the flip itself, whose fourteen switching events take 150 to 220 steps each. A point now takes about 7 to 7.4 core-minutes, against the plan's 6.
+- **CPU time of a harvest point, again.** With two zero crossings in the measured run a harvest point (preset run and measured run) took 9.4 to 13.1 core-minutes. The measured run now covers one zero crossing, of the other polarity from the preset run's, and the preset run's flip counts towards the missed flips, so both halves of the switch network still flip from reset at every point. The steady-state gate scales the drift of one flip to five by the slowest mode, as before. Starting at 120 degrees and a longest step of 12 us cut the time points by 18% but hardly the CPU time: `rusage` on the preset run at tt and 3.3 V (commit 69bda04, extracted core) gave 47 s for subcircuit expansion and parsing (every kit transistor carries its own copy of about 50 model bins), 37 s for the 6.9 ms before the flip and about 100 s for the flip itself, whose fourteen switching events take 150 to 220 steps each. A point took 7.0 to 7.4 core-minutes run alone (`signoff sim`, commit 69bda04), and 7.0 to 8.0 core-minutes in the clean-clone `.ci/run` of 92dd050 with eight runs beside it, against the plan's 6.
 - **A bottom-plate switch left half on in c1.** In three of nine harvest runs on the merged circuit one flip stopped short in c1: the bottom-plate switch of capacitor 1 conducted at about 16 kOhm instead of a few hundred ohms, and the capacitors drifted 4 to 10% from their preset. The same deck passed with reltol 1e-4, with the default charge tolerance, or when it merely stopped 1.5 ms earlier, so it was the solver and not the switch. Under the 0.1 pC charge tolerance the level shifters' and boost loops' few femtofarads had no error control, and a latch could be resolved wrongly in one long step. The whole-circuit runs now keep the default tolerance, at about a third more CPU time.
 - **Nondeterministic whole-circuit runs.** Before every deck set `num_threads=1`, the same deck gave different flips from run to run, since ngspice's model evaluation ran on several threads in a varying order.
 - **Power run at the default charge tolerance.** To rule out the c1 hazard in the power run, it was run once with the default charge tolerance in place of 0.1 pC (clock edges of 0.1 ns, minbreak kept). The kit-cell logic then raised cal_done at cycle 83 instead of 53, which the bench caught, after about 20 CPU-minutes. The bench kept 0.1 pC until the two entries below found the causes.
