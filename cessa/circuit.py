@@ -28,7 +28,7 @@ DECK = """* whole circuit, {name}
 .include "{logic}"
 
 * Harvester
-ip vn vp sin(0 {amplitude} {frequency} 0 0 {phase})
+{source}
 cp vp vn {cp}
 rp vp vn {rp}
 
@@ -80,7 +80,8 @@ CLOCKED_OPTIONS = ".option klu bypass=1 method=gear"
 
 
 def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measures=(), extra=(), phase=START_PHASE,
-         smooth=True, options=CLOCKED_OPTIONS, max_step=None, reverse=False):
+         smooth=True, options=CLOCKED_OPTIONS, max_step=None, reverse=False, release=bench.RESET_RELEASE,
+         source=None):
     high = vrect + 0.05
     terminals = (-bench.DIODE_DROP, high) if reverse else (high, -bench.DIODE_DROP)
     capacitor_ic = " ".join(
@@ -88,17 +89,30 @@ def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measu
     )
     if max_step is None:
         max_step = bench.SMOOTH_CLOCK_STEP if smooth else 20e-6
+    if source is None:
+        source = harvester_source(phase)
     return DECK.format(
-        name=name, logic=logic, kit=os.path.expandvars(bench.KIT_CELLS), header=os.environ["SIGNOFF_HEADER"],
+        name=name, source=source, logic=logic, kit=os.path.expandvars(bench.KIT_CELLS), header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"], root=os.getcwd(),
-        amplitude=bench.SOURCE_AMPLITUDE, frequency=bench.FREQUENCY, phase=phase, cp=bench.HARVESTER_CAPACITANCE,
+        cp=bench.HARVESTER_CAPACITANCE,
         rp=bench.HARVESTER_RESISTANCE, cf=bench.FLIP_CAPACITANCE, rf=bench.FLIP_RESISTANCE, storage=bench.STORAGE_CAPACITANCE,
-        load=f"{load:.6g}", clock=bench.clock_and_reset(smooth), options=options, max_step=f"{max_step:.3g}",
+        load=f"{load:.6g}", clock=bench.clock_and_reset(smooth, release), options=options, max_step=f"{max_step:.3g}",
         vp=f"{terminals[0]:.6g}", vn=f"{terminals[1]:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
         saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
         measures="\n".join(measures), extra=" ".join(f"v({node})" for node in extra),
         boost_gates=" ".join(f"v({node})=0" for node in BOOST_GATES),
     )
+
+
+def harvester_source(phase, envelope=None):
+    """The bench harvester's current, or the same scaled by a PWL envelope [(time, factor), ...]."""
+    if envelope is None:
+        return f"ip vn vp sin(0 {bench.SOURCE_AMPLITUDE} {bench.FREQUENCY} 0 0 {phase})"
+    corners = " ".join(f"{time:.6g} {factor:.6g}" for time, factor in envelope)
+    return "\n".join([
+        f"venv envelope 0 pwl({corners})",
+        f"bip vn vp i = {bench.SOURCE_AMPLITUDE} * v(envelope) * sin(2 * pi * {bench.FREQUENCY} * time + {math.radians(phase):.9g})",
+    ])
 
 
 def stressed_devices():

@@ -35,11 +35,11 @@ PULSE_CLOCK = f"vclk clks 0 pulse(0 {{vdd}} 10u {EDGE:.3g} {EDGE:.3g} {CLOCK_PER
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def clock_and_reset(smooth=True):
+def clock_and_reset(smooth=True, release=RESET_RELEASE):
     """Clock and reset through 1 kOhm with 20 ns edges."""
     return "\n".join([
         SMOOTH_CLOCK if smooth else PULSE_CLOCK,
         "rclk clks clk 1k",
-        f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {{vdd}})",
+        f"vrst rsts 0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vdd}})",
         "rrst rsts rst_n 1k",
     ])
