@@ -11,7 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_DIR := build/layout
 LAYOUT_PLOT ?= doc/layout.png
 
-.PHONY: all logic layout harvest test pytest signoff clean
+.PHONY: all logic layout harvest flow test pytest signoff clean
 
 all: logic
 
@@ -36,6 +36,10 @@ layout:
 harvest: logic
 	signoff sim signoff/cessa.toml harvest --corner $(CORNER) --at vrect=$(VRECT)
 	$(PYTHON) -m cessa.plot_flip build/signoff/cessa.sim.harvest doc/flip.png
+
+# The logic through the kit's stock OpenROAD flow, and its routed slack at both corners
+flow:
+	$(PYTHON) -m cessa.flow_bench --work build/flow
 
 pytest:
 	$(PYTHON) -m pytest -q tests
