@@ -12,6 +12,11 @@ export VERILOG_FILES = $(CESSA_ROOT)/rtl/cessa_ctrl.sv
 export SDC_FILE = $(CESSA_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The stock synthesis re-encodes the state one-hot, seven flip-flops for three. We keep the
+# encoding of logic/synth.tcl, so that the routed block holds the 39 flip-flops of the netlist
+# that the benches run on transistors.
+export SYNTH_ARGS = -nofsm
+
 # Timing corners
 # The flow repairs at both library corners in one session: the slow one at the bottom of the
 # control rail and the fast one at its top, both at -40 C, the kit's coldest view.
