@@ -35,7 +35,7 @@ foreach line [split [read $listing] "\n"] {
 }
 close $listing
 
-# Slack, recovery and removal included
+# Slack, with the recovery checks of rst_n
 set sta_recovery_removal_checks_enabled 1
 report_checks -path_delay max -group_path_count 5 -digits 4 -format full_clock_expanded > $reports/setup_$corner.rpt
 report_checks -path_delay min -group_path_count 5 -digits 4 -format full_clock_expanded > $reports/hold_$corner.rpt
