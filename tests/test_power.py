@@ -104,7 +104,7 @@ def test_power_deck_keeps_the_default_charge_tolerance(monkeypatch):
     assert power_bench.corner_clock(3.8e-3) in text and conditions.PULSE_CLOCK not in text and "pulse(" not in text
     assert "minbreak=1e-12" in text and "chgtol" not in text
     assert "wrdata power_clock.txt v(clk)" in text and "v(clk)" in text.split("save", 1)[1].split("\n", 1)[0]
-    monkeypatch.setattr(conditions, "clock_and_reset", lambda smooth=True: conditions.SMOOTH_CLOCK)
+    monkeypatch.setattr(conditions, "clock_and_reset", lambda smooth=True, release=None: conditions.SMOOTH_CLOCK)
     with pytest.raises(ValueError):
         power_bench.power_deck(3.3, 3.8e-3)
 
