@@ -1,0 +1,76 @@
+"""Bench logic: the self-checking bench around the model, and the reset test of the RTL."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import model_run
+from .report import figure
+
+ROOT = model_run.ROOT
+VRECTS = (2.0, 3.3, 5.0)
+FREQUENCIES = (15.0, 22.0, 30.0)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic_bench"))
+
+
+def compile_image(name, sources):
+    image = folder() / f"{name}.vvp"
+    image.parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+                            capture_output=True, text=True)
+    if result.returncode:
+        raise BenchError(f"iverilog failed for {name}:\n{result.stderr}")
+    return image
+
+
+def simulate(image, args, summary):
+    """One vvp run; its output and the figure named by summary, which must be there."""
+    result = subprocess.run(["vvp", "-n", str(image), *args], capture_output=True, text=True)
+    found = re.search(rf"^{summary} = (\d+)$", result.stdout, re.M)
+    if result.returncode or "FATAL" in result.stdout or not found:
+        raise BenchError(f"{image.name} {' '.join(args[-3:])} ended without '{summary} = N' "
+                         f"(exit {result.returncode}):\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return result.stdout, int(found[1])
+
+
+def main():
+    params = model_run.read_params(os.environ.get("CESSA_MODEL_PARAMS", model_run.TYPICAL))
+    logic = compile_image("tb_logic", [*model_run.SOURCES, ROOT / "model/tb_logic.sv"])
+    reset = compile_image("tb_reset", [ROOT / "rtl/cessa_ctrl.sv", ROOT / "model/tb_reset.sv"])
+
+    runs = [model_run.plusargs(params, 3.3, calibration=1)]
+    for vrect in VRECTS:
+        preset = model_run.steady_preset(params, vrect)
+        for frequency in FREQUENCIES:
+            steady = {f"steady_{name}": preset[name] for name in ("cf1", "cf2", "cf3")}
+            runs.append(model_run.plusargs(params, vrect, calibration=0, freq=frequency, **steady))
+    with ThreadPoolExecutor(model_run.WORKERS) as pool:
+        results = list(pool.map(lambda args: simulate(logic, args, "failures"), runs))
+
+    failures = 0
+    for output, count in results:
+        for line in output.splitlines():
+            if line.startswith(("PASS ", "FAIL ")):
+                print(line)
+        failures += count
+    reset_output, unknown = simulate(reset, [], "unknown_outputs")
+    print(reset_output.strip())
+    figure("failures", failures)
+    figure("unknown_outputs", unknown)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model_run.ModelError, OSError, ValueError) as error:
+        sys.exit(f"logic: {error}")
