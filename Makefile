@@ -11,7 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_DIR := build/layout
 LAYOUT_PLOT ?= doc/layout.png
 
-.PHONY: all logic layout harvest test pytest signoff clean
+.PHONY: all logic layout harvest model logic-bench test pytest signoff clean
 
 all: logic
 
@@ -27,6 +27,18 @@ build/logic/cessa_ctrl.v: rtl/cessa_ctrl.sv logic/synth.tcl
 
 build/logic/cessa_ctrl.spice: build/logic/cessa_ctrl.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --ports "$(CTRL_PORTS)" --clock clk
+
+# Real-number model with its benches, and the logic bench around it
+MODEL_SOURCES := rtl/cessa_ctrl.sv model/cessa_model.sv
+
+model: build/model/tb_run.vvp build/model/tb_logic.vvp
+
+build/model/%.vvp: model/%.sv $(MODEL_SOURCES)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL_SOURCES) $<
+
+logic-bench:
+	$(PYTHON) -m cessa.logic_bench
 
 # The drawn switch network and driver (kit generators in Magic, wires in klayout.db), and their plot
 layout:

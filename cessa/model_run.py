@@ -1,5 +1,6 @@
 """Runs of the real-number model in Icarus: one flip, the steady preset and the harvest sweep."""
 
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +12,7 @@ from . import conditions
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl/cessa_ctrl.sv", ROOT / "model/cessa_model.sv"]
-BUILD = ROOT / "build/model"
+BUILD = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model")
 TYPICAL = ROOT / "model/typical.txt"
 
 CHIP_POWER = 400e-9
