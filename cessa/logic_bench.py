@@ -57,15 +57,20 @@ def main():
     with ThreadPoolExecutor(model_run.WORKERS) as pool:
         results = list(pool.map(lambda args: simulate(logic, args, "failures"), runs))
 
-    failures = 0
+    failures = steady_failures = 0
     for output, count in results:
         for line in output.splitlines():
             if line.startswith(("PASS ", "FAIL ")):
                 print(line)
         failures += count
+        steady = re.search(r"^steady_failures = (\d+)$", output, re.M)
+        if not steady:
+            raise BenchError(f"a run of tb_logic ended without 'steady_failures = N':\n{output[-2000:]}")
+        steady_failures += int(steady[1])
     reset_output, unknown = simulate(reset, [], "unknown_outputs")
     print(reset_output.strip())
     figure("failures", failures)
+    figure("steady_failures", steady_failures)
     figure("unknown_outputs", unknown)
 
 

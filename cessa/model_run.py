@@ -154,7 +154,9 @@ def harvest(params):
     vrect_flip, power_flip, _ = sweep(lambda vrect: harvest_power(params, vrect), 1.0, 6.0, 0.5)
     vrect_bridge, power_bridge, _ = sweep(lambda vrect: harvest_power(params, vrect, bridge=True),
                                           0.1, 1.5, 0.1)
-    power_zero = harvest_power(params, vrect_flip, fire_zero=True)
+    # The timing loss takes both runs a period later, since firing at the crossing moves the fixed point
+    power_timed = harvest_power(params, vrect_flip, settle=2)
+    power_zero = harvest_power(params, vrect_flip, fire_zero=True, settle=2)
     return {
         "harvest_gain": power_flip / power_bridge,
         "harvest_gain_net": (power_flip - CHIP_POWER * 1e9) / power_bridge,
@@ -162,5 +164,5 @@ def harvest(params):
         "vrect_opt_bridge": vrect_bridge,
         "power_flip_nw": power_flip,
         "power_bridge_nw": power_bridge,
-        "timing_loss_nw": power_zero - power_flip,
+        "timing_loss_nw": power_zero - power_timed,
     }

@@ -17,11 +17,14 @@ module tb_logic;
   endfunction
 
   real vrect, frequency, period, steady[1:3];
-  int failures = 0, cases = 0;
+  // Calibration and steady flipping apart from the restart and recovery cases
+  int failures = 0, cases = 0, steady_failures = 0;
+  bit steady_case = 1'b0;
 
   task automatic verdict(input bit ok, input string name, input string detail);
     cases++;
     if (!ok) failures++;
+    if (!ok && steady_case) steady_failures++;
     $display("%s %s: %s", ok ? "PASS" : "FAIL", name, detail);
   endtask
 
@@ -151,10 +154,12 @@ module tb_logic;
     for (int c = 1; c < 32; c++)
       if (magnitude(offset - (c - 16) * lsb) < magnitude(offset - (best - 16) * lsb)) best = c;
     code = model.trim;
+    steady_case = 1'b1;
     verdict(model.cal_done === 1'b1 && code - best <= 1 && best - code <= 1,
             $sformatf("calibration offset %+.1f mV", offset * 1e3),
             $sformatf("code %0d, best %0d, residual %+.2f mV, cal_done after %0d cycles",
                       code, best, (offset - (code - 16) * lsb) * 1e3, cycles));
+    steady_case = 1'b0;
     model.zcd_offset = 0.0;
   endtask
 
@@ -166,7 +171,9 @@ module tb_logic;
     hold_reset_until(now_s() + 3 * CLOCK_NS * 1e-9, 1'b0);
     steady_flipping(now_s(), 20, ok, detail);
     if (ok) detail = "20 crossings, 20 armed flips";
+    steady_case = 1'b1;
     verdict(ok, {"every crossing flipped, ", where(-1.0)}, detail);
+    steady_case = 1'b0;
   endtask
 
   // Reset released at a phase of the source, the capacitors charged or empty
@@ -249,6 +256,7 @@ module tb_logic;
       recovery(1'b1);
     end
     $display("cases = %0d", cases);
+    $display("steady_failures = %0d", steady_failures);
     $display("failures = %0d", failures);
     $finish;
   end
