@@ -90,8 +90,9 @@ module tb_logic;
   task automatic hold_reset_until(input real release_at, input bit flipping);
     real crossing;
     forever begin
+      // A crossing at the release itself is left to the controller
       crossing = next_crossing();
-      if (crossing >= release_at) break;
+      if (crossing >= release_at - 1e-6) break;
       wait_until(crossing);
       if (flipping) begin
         model.catch_up();
