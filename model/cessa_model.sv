@@ -97,8 +97,8 @@ module cessa_model (
     return ron[5 * which + k] + (x - k) * (ron[5 * which + k + 1] - ron[5 * which + k]);
   endfunction
 
-  // Rectifier: loop current through the PMOS and the NMOS diode for a harvester voltage magnitude.
-  // Solved on the diode voltage, where the loop equation is convex, so Newton from above converges.
+  // Loop current of the rectifier's PMOS and NMOS diode at a harvester voltage magnitude. It is
+  // solved on the diode voltage, where the loop equation is convex, so Newton from above converges.
   real diode_drop;
   function automatic real loop_current(input real magnitude);
     real excess, drop, residual, slope, n_vt;
@@ -178,7 +178,6 @@ module cessa_model (
   logic flip_sel;
   logic done = 1'b0;
   logic start_model;
-  event fire_event;
 
   task automatic run_phases(input logic selection);
     flip_sel = selection;
@@ -290,7 +289,7 @@ module cessa_model (
     place_terminals();
   endtask
 
-  // Charge drawn from one terminal (1 vp, 0 vn): vrect supplies a held terminal, Cp the others
+  // Charge drawn from a terminal (1 vp, 0 vn). vrect supplies a held terminal, and Cp the others.
   task automatic draw(input int positive, input real charge, input real cd);
     logic high_side, held;
     high_side = (v > 0.0) == (positive == 1);

@@ -34,8 +34,10 @@ The switch network and its drivers are drawn, and every bench of `signoff/cessa.
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
 | Mean power from vdd and vhv | at most 400 nW | not measured | 197.3 nW (extracted core): 191.6 nW from vdd, 5.7 nW from vhv; idle 193.2 nW, 95 pJ a flip |
 | Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 92.9 us (schematic, ss_cold, 1 us ramp) |
-| Harvest gain, model agreement | at least 4, within 0.03 | not built | not built |
-| Logic bench, reset test, flow | | not built | not built |
+| Harvest gain, model agreement | at least 4, within 0.03 | not built | 6.25 on the real-number model with estimated typical parameters at 8de801e (doc/model.md), not yet a bench; agreement not built |
+| Logic bench, failures | 0 | not built | 73 of 246 cases, all of them restart and recovery cases (`signoff sim` at 8de801e, doc/model.md) |
+| Logic reset test, unknown outputs | 0 | not built | 0 (`signoff sim` at 8de801e) |
+| Flow | | not built | not built |
 
 The project's own rows:
 
@@ -112,6 +114,7 @@ After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then se
 The project needs the `signoff` command, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and Icarus, Yosys with `read_slang`, Magic and the klayout Python module (`$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`.
 
 - `make harvest` runs the whole circuit at one corner and one vrect (`CORNER=tt VRECT=3.3` by default), prints its figures and writes `doc/flip.png`.
+- `make model` compiles the real-number model (`model/`) with its benches, and `make logic-bench` runs the logic bench around it (`python3 -m cessa.logic_bench`, about 4.5 CPU-minutes). `cessa/model_run.py` gives the flipping coefficient, the steady preset and the harvest sweep (see `doc/model.md`).
 - `make layout` draws the switch network and the driver into `build/layout/` and writes `doc/layout.png`.
 - `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the tables of `doc/crossings.md` (outside CI, about 46 CPU-minutes with the drawn core extracted).
 - `make test` runs the Python and logic tests, then `signoff run` on `signoff/cessa_core.toml` (the drawn core) and `signoff/cessa.toml` (everything else), then prints `signoff/pending`.

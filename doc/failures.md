@@ -48,6 +48,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Gated clock domains racing the state register.** The search, flip and event registers ran on latch-based gated clocks, and their inputs came from the state register on the free clock. On transistors the gated edge came a latch and a gate later than the free one, so those registers caught the new state instead of the old one: the kit-cell netlist calibrated but never fired. Every register now runs on the one clock with enables, so all 38 flip-flops are clocked after calibration. Gating comes back once the logic's flow builds a clock tree and repairs hold.
 - **sel changing with start.** sel was decoded from the state, and on a restart that slipped the polarity it changed on the same clock edge where start rose, so the phase generator's decode saw the new selection just as d1 began. On the kit-cell netlist a restart from the probe could also glitch it, since the state, `held_sel` and the timer change on that edge. The logic bench's check that sel settles a cycle before start found the slip. sel is now a flip-flop that takes the decode's next value, and a slipping restart turns the selection over one cycle before it fires.
 - **A short conduction window taken as the period.** A conduction window of 2 ms right after a flip was measured as the half period, and the restart timer then fired every 2 ms. The period is now only taken from an interval longer than half the default one.
+- **Restart flips draining the flip capacitors.** In the logic bench around the real-number model (doc/model.md, `signoff sim signoff/cessa.toml logic` at 8de801e), a reset released at a zero crossing leaves that crossing to the controller while it calibrates. The restart flips that follow come at a fixed interval and at arbitrary points of the source cycle, so each takes charge from the flip capacitors (cf1 from 3.66 to 1.73 V over five restarts at vrect 5 V and 22 Hz), and conduction does not return within three periods. With empty flip capacitors the restarts do not build up the harvester's swing to vrect within ten periods at 5 V, nor at 3.3 V and 30 Hz, and after a wrong polarity at 5 V they do not find conduction again. In all 73 of 246 cases fail. The restart is to be redesigned, and until then these cases stand failing in the bench and in `signoff/pending`.
 
 ## Whole-circuit runs
 
