@@ -43,6 +43,26 @@ def simulate(image, args, summary):
     return result.stdout, int(found[1])
 
 
+# Restart and recovery cases, by the project's own rows that count their misses
+GROUPS = {
+    "restart_charged_misses": r"^restart, capacitors charged, .*, 22 Hz",
+    "restart_empty_misses": r"^restart, capacitors empty, .*, 22 Hz",
+    "recovery_misses": r"^(unarmed half cycle|wrong polarity), .*, 22 Hz",
+    "other_frequency_misses": r"^(restart|unarmed half cycle|wrong polarity), .*, (15|30) Hz",
+}
+
+
+def restart_misses(verdicts):
+    """FAIL lines of each group; a group with no case at all is an error, not a zero."""
+    counts = {}
+    for name, pattern in GROUPS.items():
+        cases = [line.split(" ", 1) for line in verdicts if re.search(pattern, line.split(" ", 1)[1])]
+        if not cases:
+            raise BenchError(f"no case of {name} was run")
+        counts[name] = sum(1 for verdict, _ in cases if verdict == "FAIL")
+    return counts
+
+
 def main():
     params = model_run.read_params(os.environ.get("CESSA_MODEL_PARAMS", model_run.TYPICAL))
     logic = compile_image("tb_logic", [*model_run.SOURCES, ROOT / "model/tb_logic.sv"])
@@ -58,10 +78,12 @@ def main():
         results = list(pool.map(lambda args: simulate(logic, args, "failures"), runs))
 
     failures = steady_failures = 0
+    verdicts = []
     for output, count in results:
         for line in output.splitlines():
             if line.startswith(("PASS ", "FAIL ")):
                 print(line)
+                verdicts.append(line)
         failures += count
         steady = re.search(r"^steady_failures = (\d+)$", output, re.M)
         if not steady:
@@ -71,6 +93,8 @@ def main():
     print(reset_output.strip())
     figure("failures", failures)
     figure("steady_failures", steady_failures)
+    for name, count in restart_misses(verdicts).items():
+        figure(name, count)
     figure("unknown_outputs", unknown)
 
 

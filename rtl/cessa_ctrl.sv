@@ -6,14 +6,15 @@
 // operating threshold. From then on we watch the low harvester terminal: it
 // arms when the terminal reads below threshold (rectifier conducting) and
 // fires a flip when it reads above threshold on two samples in a row. If
-// nothing arms within a measured half period, a restart flip is fired with
-// the present selection, so a single missed flip never stops harvesting.
+// nothing arms within a measured half period, a restart flip is fired, and
+// the probe reads both terminals again. Restarts follow a fixed schedule that
+// steps the flip's phase against the source, since nothing tells the phase
+// while the rectifier is idle.
 module cessa_ctrl #(
     parameter int WAIT_CYCLES  = 12,
     parameter int BIT_CYCLES   = 8,
     parameter int DWELL_CYCLES = 8,
-    parameter int DEFAULT_HALF = 745,
-    parameter int SLIP_AFTER   = 3
+    parameter int DEFAULT_HALF = 745
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -42,7 +43,8 @@ module cessa_ctrl #(
   state_t     state;
   logic [1:0] cmp_sync;
   logic [1:0] done_sync;
-  logic [9:0] timer;
+  logic [10:0] timer;
+  // The half period in pairs of cycles, so that 10 bits reach 15 Hz
   logic [9:0] period;
   logic [1:0] restarts;
   logic       held_sel;
@@ -52,34 +54,40 @@ module cessa_ctrl #(
 
   wire        cmp_high  = cmp_sync[1];
   wire        done_high = done_sync[1];
-  wire [10:0] limit     = 11'(period) + 11'(period >> 4);
-  wire        timeout   = 11'(timer) >= limit || timer == '1;
+  // Restart schedule in half periods: 17/16 after an armed flip or calibration, then 7/4 and
+  // 3/2, which step the flip's phase by 135 and 90 degrees, then 17/16 again and again.
+  wire [11:0] half      = {1'b0, period, 1'b0};
+  wire [11:0] step      = restarts == 2'd1 ? (half >> 1) + (half >> 2)
+                        : restarts == 2'd2 ? half >> 1
+                        : half >> 4;
+  wire [11:0] limit     = half + step;
+  wire        timeout   = 12'(timer) >= limit || timer == '1;
   wire        searching = !calibrated;
-  wire        probe_sel = held_sel ^ timer[3];
   wire        probe_end = timer[2:0] == 3'(DWELL_CYCLES - 1);
-  wire [10:0] timer_after = 11'(timer) + 11'd1;
-  wire        timeout_next = timer_after >= limit || timer_after == 11'h3ff;
+  wire [11:0] timer_after = 12'(timer) + 12'd1;
+  wire        timeout_next = timer_after >= limit || timer_after == 12'h7ff;
 
   // Events
   wire armed_fire = state == ABOVE && cmp_high;
-  wire restart    = (state == PROBE || state == WATCH) && timeout;
-  wire probe_arm  = state == PROBE && !timeout && probe_end && !cmp_high;
+  // A probe that reads low holds the restart off until its dwell ends and it arms.
+  wire restart    = (state == WATCH || state == PROBE && cmp_high) && timeout;
+  wire probe_arm  = state == PROBE && probe_end && !cmp_high && timer >= 11'd32;
   wire fire_now   = armed_fire || restart;
   wire flip_ended = state == RELEASE && !done_high;
   wire flip_done  = state == FIRE && done_high;
-  wire watch_arm  = state == WATCH && !cmp_high && timer >= 10'd32;
+  wire watch_arm  = state == WATCH && !cmp_high && timer >= 11'd32;
   wire stay_probe = state == PROBE && !fire_now && !probe_arm;
 
   // The phase generator decodes d1 with sel as soon as start rises, so sel settles a cycle before
-  // start. A restart that slips the polarity therefore turns the selection over one cycle early.
-  wire slip_early = state == WATCH && !timeout && timeout_next && !watch_arm && restarts == 2'(SLIP_AFTER);
+  // start: the probe hands the selection back to held_sel on the cycle before a restart.
+  wire probe_last = stay_probe && timeout_next && cmp_sync[0];
 
   // Calibration search
   // The free-running timer counts the cycles of the search too.
-  wire [9:0] search_cycle = timer - 10'(WAIT_CYCLES);
-  wire [2:0] bit_index    = 3'(3'd4 - 3'(search_cycle / 10'(BIT_CYCLES)));
-  wire       bit_end      = timer >= 10'(WAIT_CYCLES) && int'(timer) < SEARCH_END
-                            && search_cycle % 10'(BIT_CYCLES) == 10'(BIT_CYCLES - 1);
+  wire [10:0] search_cycle = timer - 11'(WAIT_CYCLES);
+  wire [2:0]  bit_index    = 3'(3'd4 - 3'(search_cycle / 11'(BIT_CYCLES)));
+  wire        bit_end      = timer >= 11'(WAIT_CYCLES) && int'(timer) < SEARCH_END
+                             && search_cycle % 11'(BIT_CYCLES) == 11'(BIT_CYCLES - 1);
 
   // The outputs that reach the analog blocks come straight from flip-flops: a decode of the
   // state would glitch while several of its bits change, and close the cal switch or start a flip.
@@ -114,7 +122,7 @@ module cessa_ctrl #(
       state <= CALIBRATE;
       timer <= '0;
     end else begin
-      if (timer != '1) timer <= timer + 10'd1;
+      if (timer != '1) timer <= timer + 11'd1;
       if (fire_now) begin
         state <= FIRE;
         timer <= '0;
@@ -131,7 +139,12 @@ module cessa_ctrl #(
           ARMED:   if (cmp_high) state <= ABOVE;
           ABOVE:   state <= ARMED;
           FIRE:    if (done_high) state <= RELEASE;
-          RELEASE: if (flip_ended) state <= WATCH;
+          // After a restart the polarity is unknown, so the probe reads both terminals.
+          RELEASE:
+            if (flip_ended) begin
+              if (last_armed) state <= WATCH;
+              else state <= PROBE;
+            end
           default: state <= WATCH;
         endcase
       end
@@ -143,9 +156,7 @@ module cessa_ctrl #(
   always_comb begin
     held_next = held_sel;
     if (flip_ended) held_next = !held_sel;
-    else if (probe_arm) held_next = probe_sel;
-    else if (slip_early) held_next = !held_sel;
-    else if (restart) held_next = sel;
+    else if (probe_arm) held_next = sel;
   end
 
   // sel is the decode's next value held in a flip-flop. Decoded from the state, it glitched on a
@@ -156,14 +167,14 @@ module cessa_ctrl #(
       sel      <= 1'b0;
     end else begin
       held_sel <= held_next;
-      sel      <= stay_probe ? held_sel ^ timer_after[3] : held_next;
+      sel      <= stay_probe && !probe_last ? held_sel ^ timer_after[3] : held_next;
     end
   end
 
   // Measured half period and restart count
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      period     <= 10'(DEFAULT_HALF);
+      period     <= 10'(DEFAULT_HALF / 2);
       restarts   <= '0;
       last_armed <= 1'b0;
       firing     <= 1'b0;
@@ -174,12 +185,10 @@ module cessa_ctrl #(
       last_armed <= armed_fire;
       if (armed_fire) begin
         restarts <= '0;
-        // A conduction window far shorter than the source's half period is not a period.
-        if (last_armed && timer > 10'(DEFAULT_HALF / 2)) period <= timer;
-      end else if (restarts == 2'(SLIP_AFTER)) begin
-        // Several restarts in a row without conduction: the polarity slipped a cycle ago.
-        restarts <= '0;
-      end else begin
+        // Two armed flips closer than 5/8 of the half period are a disturbance, not a period:
+        // kept, such a value would time every later restart at the wrong rate.
+        if (last_armed && 12'(timer) >= half - (half >> 2) - (half >> 3)) period <= timer[10:1];
+      end else if (restarts != 2'd3) begin
         restarts <= restarts + 2'd1;
       end
     end

@@ -121,11 +121,12 @@ module tb_cessa_ctrl;
     conducting = -1;
     #30ms check(fires == 1, $sformatf("one restart within a measured half period, saw %0d", fires));
     check(last_sel == 0, "the restart fires with the selection that the last flip left");
-    #100ms check(fires >= 5, $sformatf("restarts repeat, saw %0d", fires));
+    // 17/16, 7/4 and 3/2 half periods apart, then every 17/16
+    #100ms check(fires == 4, $sformatf("four restarts within 130 ms, saw %0d", fires));
     begin
       int repeats = 0;
-      for (int i = fired_sel.size() - 5; i < fired_sel.size(); i++) repeats += fired_sel[i] == fired_sel[i-1];
-      check(repeats == 1, $sformatf("five restarts alternate but for one polarity slip, saw %0d repeats", repeats));
+      for (int i = fired_sel.size() - 3; i < fired_sel.size(); i++) repeats += fired_sel[i] == fired_sel[i-1];
+      check(repeats == 0, $sformatf("restarts alternate their selection, saw %0d repeats", repeats));
     end
 
     // Probe from reset with nothing conducting
