@@ -11,7 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_DIR := build/layout
 LAYOUT_PLOT ?= doc/layout.png
 
-.PHONY: all logic layout harvest flow model logic-bench test pytest signoff clean
+.PHONY: all logic layout harvest flow model logic-bench restart test pytest signoff clean
 
 all: logic
 
@@ -52,6 +52,12 @@ harvest: logic
 # The logic through the kit's stock OpenROAD flow, and its routed slack at both corners
 flow:
 	$(PYTHON) -m cessa.flow_bench --work build/flow
+
+# Restart on transistors at typical, outside CI: a reset released while nothing conducts at
+# vrect 3.3 V, and one unarmed half cycle at vrect 5 V (about 30 CPU-minutes each)
+restart: logic layout
+	signoff sim signoff/cessa.toml restart_reset --corner tt --at vrect=3.3 --out build/restart_reset
+	signoff sim signoff/cessa.toml restart_unarmed --corner tt --at vrect=5.0 --out build/restart_unarmed
 
 pytest:
 	$(PYTHON) -m pytest -q tests
