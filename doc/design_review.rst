@@ -199,8 +199,10 @@ whole-circuit and power benches, the open items) and run from a clean clone.
        flips at a fixed interval land at unrelated phases of the source and drain the flip
        capacitors, and no armed flip follows.
      - blocker
-     - Not fixed yet. It stands in ``signoff/pending`` (restart_on_transistors).
-     - Still to come: logic bench rows around the model and a transistor run.
+     - A restart schedule, reviewed before it was built (next section). It recovers from some
+       of the cases, not all.
+     - restart_charged, restart_empty, recovery (own rows, logic bench around the model),
+       ``make restart`` on transistors (``doc/restart.md``)
    * - L6
      - The README said that the logic gates its clock and that ``make harvest`` runs three
        values of vrect. Neither was true.
@@ -253,3 +255,85 @@ whole-circuit and power benches, the open items) and run from a clean clone.
        off state rests on power-up and on each turn-off. This stands in ``signoff/pending``
        (boost_off_state).
      - power_up (own row, now at vrect 2 and 5 V), harvest at ff_hot and vrect 2 V
+
+Review of the restart
+---------------------
+
+A reset released while the rectifier does not conduct (L5) needed a new restart, which changes
+the control sequence, so the change was written up and reviewed before it was built by a
+reviewer who had no part in it and read only the specification, the plan, the proposal and the
+logic as it stood. While nothing conducts the comparator sees no event at all, so the logic has
+neither the source phase nor the harvester's polarity, and every restart is a blind flip. The
+proposal fires restarts 17/16, 7/4 and 3/2 half periods apart, then every 17/16, each of the
+opposite selection, and reads both terminals after each, so that one of the first three lands
+near the right phase and the later ones pump the harvester. The reviewer checked it with a
+behavioural model of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The coverage claim held for one harvester polarity only. At 3.3 V, a reset 60 degrees
+       after an unflipped crossing of the other polarity wastes two restarts that take cf1
+       from 2.56 to 1.51 V, and the third lands a degree before the conduction it would have
+       started. At 5 V with the capacitors charged, 7 of 12 phases over both polarities fail
+       in the reviewer's model.
+     - serious
+     - The claim is withdrawn. The logic bench sweeps both polarities, since its harvester
+       flips in steady state until the reset is released, and the misses are printed.
+     - restart_charged (own row), ``signoff/pending``
+   * - S2
+     - The 3H/2 restart fires at timer 1117, where the probe shows the other terminal, so
+       ``sel`` would change on the edge that raises ``start``.
+     - serious
+     - The probe hands ``sel`` back to ``held_sel`` on the cycle before a restart.
+     - ``tests/logic/tb_cessa_ctrl.sv`` (restarts alternate their selection), logic bench
+   * - S3
+     - At 15 Hz the 1092-cycle half period wraps in a 10-bit register to 68, and restarts then
+       follow every armed flip 72 cycles later.
+     - serious
+     - The half period is kept in pairs of cycles, so 10 bits reach 2046 cycles. A measurement
+       below 5/8 of the present half period is dropped, since an early flip after a
+       disturbance once set a 16 ms period at 15 Hz in the model and every later restart ran
+       at that rate.
+     - logic bench at 15 Hz (every crossing flipped, unarmed half cycle)
+   * - S4
+     - The schedule counts the default 22 Hz half period until two armed flips measure it, so
+       at 15 and 30 Hz its phase steps fall elsewhere and many restart cases fail.
+     - serious
+     - The datasheet states 22 Hz as the frequency at which restart is held. The cases at 15
+       and 30 Hz stay in the bench and are printed.
+     - restart_other_frequencies (stretch row), ``doc/datasheet.md``
+   * - S5
+     - A conduction that starts up to 18 cycles before the limit, while the probe reads the
+       other terminal, gets a blind flip at its onset.
+     - minor
+     - The restart is held off while the probe reads low, until its dwell ends and it arms.
+     - logic bench
+   * - S6
+     - A comparator across vp and vn, proposed as the way to the source phase, sees no edge
+       after a missed flip, since the harvester then keeps one sign (0.6 to 3.6 V at vrect
+       3.3 V) for about four periods.
+     - serious
+     - Dropped. The source phase needs a slope detector or a level referred to vrect, which is
+       a new block and was not built.
+     - ``signoff/pending`` (restart rows)
+   * - S7
+     - The change takes the logic to 40 flip-flops, the whole of its budget.
+     - minor
+     - Accepted. The power row holds with every flip-flop clocked.
+     - power
+
+With the change, the logic bench around the model misses 1 of 36 charged restarts at 22 Hz
+(5 V, released at a crossing), 14 of 36 empty ones (every phase at 5 V, two at 3.3 V) and 1 of
+4 recoveries (a wrong polarity at 5 V); the logic before the change missed 3, 17 and 2 of them
+(``signoff sim signoff/cessa.toml logic``, commits ae60302 and 1968054, model with the
+estimated typical parameters of ``model/typical.txt``). Meeting every case needs the source
+phase while nothing conducts, and those rows stay in ``signoff/pending``.
+
