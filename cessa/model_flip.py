@@ -1,0 +1,235 @@
+"""One flip on transistors from a preset, at several vrect in one ngspice run, for the model's agreement row."""
+
+import dataclasses
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+from . import conditions as bench
+from . import flips as flipping
+from . import waves
+from .circuit import CLOCKED_OPTIONS, first_load, simulate
+from .waves import WaveError
+
+VRECTS = (2.0, 3.3, 5.0)
+
+# Timing of the run: start rises shortly after the preset, and the run stops a little after c1 ends
+START_AT = 10e-6
+START_HIGH = 900e-6
+AFTER_DONE = 10e-6
+MARGIN = 60e-6
+
+# Logic latency from the comparator's edge to start: the logic needs two samples above threshold
+# at 32.768 kHz, which lands on average one and a half clock periods after the edge.
+LOGIC_LATENCY = 1.5 * bench.CLOCK_PERIOD
+
+LOSSLESS_COEFFICIENT = 0.712
+
+# At a 4 us longest step, one 0.3 us step swallowed a bottom-plate switch's turn-on at the start
+# of c1: the race between mnk and mpq came out the wrong way, bb rose to bt and the switch
+# stayed off (coefficient 0.57 against 0.714). At 0.5 us the turn-on is resolved.
+MAX_STEP = 0.5e-6
+
+
+@dataclasses.dataclass
+class Preset:
+    """State just before a flip with sel = 0: harvester voltage, flip-capacitor voltages and source phase."""
+    harvester: float
+    capacitors: tuple
+    phase: float
+
+    def as_dict(self):
+        return {"harvester": self.harvester, "capacitors": list(self.capacitors), "phase": self.phase}
+
+    @classmethod
+    def from_dict(cls, values):
+        capacitors = tuple(float(value) for value in values["capacitors"])
+        if len(capacitors) != 3:
+            raise ValueError(f"a preset needs three capacitor voltages, not {len(capacitors)}")
+        return cls(float(values["harvester"]), capacitors, float(values["phase"]))
+
+
+def firing_phase(vrect, threshold, delay, diode_drop=bench.DIODE_DROP, cterminal=11e-12, step=2e-6):
+    """Phase of the source current, in degrees, when start rises at steady state with vp high.
+
+    The high terminal stays at vrect through its PMOS while the low one rises from the diode
+    drop to the comparator's threshold, driven by the source current less the current in Rp.
+    """
+    omega = 2 * math.pi * bench.FREQUENCY
+    capacitance = bench.HARVESTER_CAPACITANCE + cterminal
+    angle = math.radians(90.0)
+    volts = -diode_drop
+    # conduction ends where the net current into the high terminal turns negative
+    while bench.SOURCE_AMPLITUDE * math.sin(angle) > (vrect - volts) / bench.HARVESTER_RESISTANCE:
+        angle += omega * step
+        if angle > math.radians(270.0):
+            raise WaveError("conduction never ends in the firing estimate")
+    while volts < threshold:
+        current = -bench.SOURCE_AMPLITUDE * math.sin(angle) + (vrect - volts) / bench.HARVESTER_RESISTANCE
+        volts += current / capacitance * step
+        angle += omega * step
+        if angle > math.radians(360.0):
+            raise WaveError("the low terminal never reaches the threshold in the firing estimate")
+    return math.degrees(angle + omega * (delay + LOGIC_LATENCY))
+
+
+def lossless_preset(vrect, threshold, delay, coefficient=LOSSLESS_COEFFICIENT):
+    """The lossless flip's fixed point, scaled by coefficient / 0.712, with the low terminal at the threshold."""
+    harvester = vrect - threshold
+    scale = coefficient / LOSSLESS_COEFFICIENT
+    capacitors = tuple(fraction * harvester * scale for fraction in (0.712, 0.475, 0.237))
+    phase = firing_phase(vrect, threshold, delay) - math.degrees(2 * math.pi * bench.FREQUENCY * START_AT)
+    return Preset(harvester, capacitors, phase)
+
+
+VIEW = """
+.subckt flip_view_{tag} start_src sel_src vdd
+* Harvester
+ip vn vp sin(0 {amplitude} {frequency} 0 0 {phase:.6g})
+cp vp vn {cp}
+rp vp vn {rp}
+
+* Flip capacitors with their series resistance
+cf1 cf1t cf1s {cf}
+rf1 cf1s cf1b {rf}
+cf2 cf2t cf2s {cf}
+rf2 cf2s cf2b {rf}
+cf3 cf3t cf3s {cf}
+rf3 cf3s cf3b {rf}
+
+* Storage and load
+cs vrect 0 {storage}
+rl vrect 0 {load:.6g}
+vhvm vrect vhv 0
+
+* start and sel from the logic, through kit buffers
+rstart start_src start_in 1k
+xbstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
+rsel sel_src sel_in 1k
+xbsel sel_in 0 0 vdd vdd sel sky130_fd_sc_hd__buf_1
+
+* Bias core, with its other consumers' inputs
+xbias izcd idac nb pb vdd 0 bias
+xlz izcd izcd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xrect vp vn vrect 0 rectifier
+xphase start sel nb pb e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb done vdd 0 phase_gen
+xbdone done 0 0 vdd vdd done_l sky130_fd_sc_hd__buf_1
+{drivers}
+xsw vp vn cf1t cf1b cf2t cf2b cf3t cf3b
++ on1tp off1tp on1tn off1tn on1bp off1bp on1bn off1bn
++ on2tp off2tp on2tn off2tn on2bp off2bp on2bn off2bn
++ on3tp off3tp on3tn off3tn on3bp off3bp on3bn off3bn
++ onsa offsa onsb offsb vhv vdd 0 switch_network
+.ends flip_view_{tag}
+"""
+
+SWITCHES = [f"{capacitor}{plate}{side}" for capacitor in flipping.CAPACITORS for plate in "tb" for side in "pn"] + ["sa", "sb"]
+
+DECK = """* flips from a preset at vrect {vrects}
+.include "{header}"
+.include "{netlist}"
+.include "{kit}"
+{views}
+vdds vdds 0 {{vdd}}
+rdds vdds vdd 1
+cdd vdd 0 100n
+vstart start_src 0 pwl(0 0 {start:.6g} 0 {start_top:.6g} {{vdd}} {start_end:.6g} {{vdd}} {start_fall:.6g} 0)
+vsel sel_src 0 0
+{instances}
+
+{options}
+{initial}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran 0.1u {stop:.6g} 0 {max_step:g}
+wrdata {name}.txt {saved}
+rusage time
+.endc
+.end
+"""
+
+SAVED_NODES = ["vp", "vn", "start", "done", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b"]
+
+
+def tag(vrect):
+    return f"{vrect:g}".replace(".", "p")
+
+
+def deck(name, presets, stop):
+    """One deck holding a copy of the flip circuit for each (vrect, Preset)."""
+    drivers = "\n".join(f"xd{switch} e{switch} on{switch} off{switch} vdd vhv 0 ls_driver" for switch in SWITCHES)
+    views, instances, initial, saved = [], [], [], []
+    for vrect, preset in presets:
+        label = tag(vrect)
+        views.append(VIEW.format(
+            tag=label, amplitude=bench.SOURCE_AMPLITUDE, frequency=bench.FREQUENCY, phase=preset.phase,
+            cp=bench.HARVESTER_CAPACITANCE, rp=bench.HARVESTER_RESISTANCE, cf=bench.FLIP_CAPACITANCE,
+            rf=bench.FLIP_RESISTANCE, storage=bench.STORAGE_CAPACITANCE, load=first_load(vrect), drivers=drivers))
+        instances.append(f"xv{label} start_src sel_src vdd flip_view_{label}")
+        prefix = f"xv{label}"
+        low = vrect - preset.harvester
+        values = [f"v({prefix}.vp)={vrect:.6g}", f"v({prefix}.vn)={low:.6g}", f"v({prefix}.vrect)={vrect:.6g}"]
+        # Between flips each bottom plate follows the low terminal through its off switches
+        for number, volts in zip(flipping.CAPACITORS, preset.capacitors):
+            values += [f"v({prefix}.cf{number}t)={low + volts:.6g}", f"v({prefix}.cf{number}b)={low:.6g}"]
+        initial.append(".ic " + " ".join(values))
+        # Every bottom-plate switch starts off, as the power-up bench leaves it
+        initial.append(".ic " + " ".join(f"v({prefix}.xsw.g{number}b{side})=0" for number in flipping.CAPACITORS for side in "pn"))
+        saved += [f"v({prefix}.{node})" for node in SAVED_NODES]
+    return DECK.format(
+        vrects=", ".join(f"{vrect:g}" for vrect, _ in presets), header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"], kit=os.path.expandvars(bench.KIT_CELLS), views="".join(views),
+        start=START_AT, start_top=START_AT + bench.EDGE, start_end=START_AT + START_HIGH,
+        start_fall=START_AT + START_HIGH + bench.EDGE, instances="\n".join(instances), options=CLOCKED_OPTIONS,
+        initial="\n".join(initial), saved=" ".join(saved), stop=stop, name=name, max_step=MAX_STEP)
+
+
+def coefficient(record, vrect, level):
+    """-v_after / v_before of one copy's flip, before start and just after done rises."""
+    prefix = f"xv{tag(vrect)}."
+    time = record.time
+    harvester = record[prefix + "vp"] - record[prefix + "vn"]
+    rises = waves.crossings(time, record[prefix + "start"], level, +1)
+    ends = waves.crossings(time, record[prefix + "done"], level, +1)
+    if len(rises) != 1:
+        raise WaveError(f"start rose {len(rises)} times at vrect {vrect:g} V")
+    if not ends or ends[0] < rises[0] or ends[0] + AFTER_DONE > time[-1]:
+        raise WaveError(f"the flip at vrect {vrect:g} V did not end inside the run")
+    before = waves.at(time, harvester, max(time[0], rises[0] - 2e-6))
+    after = waves.at(time, harvester, ends[0] + AFTER_DONE)
+    capacitors = tuple(waves.at(time, record[f"{prefix}cf{n}t"] - record[f"{prefix}cf{n}b"], ends[0] + AFTER_DONE)
+                       for n in flipping.CAPACITORS)
+    return flipping.Flip(rises[0], ends[0] + AFTER_DONE, before, after, capacitors)
+
+
+def flip_length(params):
+    """From start to done, by the extracted phase widths and gaps."""
+    phases = ("phase_d1", "phase_d2", "phase_d3", "phase_sh", "phase_c3", "phase_c2", "phase_c1")
+    return params["phase_delay"] + sum(params[name] for name in phases) + sum(params[f"gap_{n}"] for n in range(1, 7))
+
+
+def run(folder, params, presets, level, name="flips"):
+    """Flips of every (vrect, Preset) in one ngspice run; {vrect: Flip}."""
+    stop = START_AT + flip_length(params) + MARGIN
+    if stop > START_AT + START_HIGH:
+        raise WaveError(f"the flip takes {flip_length(params) * 1e6:.0f} us, longer than start is held")
+    record = simulate(folder, name, deck(name, presets, stop))
+    return {vrect: coefficient(record, vrect, level) for vrect, _ in presets}
+
+
+def run_each(folder, params, presets, level):
+    """One ngspice run for each vrect, two at a time; {vrect: Flip}.
+
+    Without the logic the kit cells take only a few seconds to expand, so separate runs
+    cost little more than one run with three copies, whose common time step would follow
+    the edges of all three.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = pool.map(lambda item: run(folder, params, [item], level, name=f"flip_{tag(item[0])}"), presets)
+        return {vrect: flips[vrect] for (vrect, _), flips in zip(presets, found)}
