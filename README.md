@@ -85,6 +85,36 @@ On the extracted core the comparator fires 0.07 ms after the source zero crossin
 
 The top level `cells/cessa.spice` holds the leaves, the kit buffers on the logic's ports and the logic (`cessa_ctrl`). Benches include it with either `cells/cessa_ctrl_cosim.spice` (the RTL in Icarus through ngspice's d_cosim) or `build/logic/cessa_ctrl.spice` (the synthesised kit-cell netlist on transistors). Every output that reaches an analog block passes a kit buffer. The clock's buffer is the root of the logic's clock tree and sits in the kit-cell view, since in the d_cosim view only the input bridge reads the clock.
 
+## Model bench
+
+The model bench (`cessa/model_bench.py`, a command bench) takes the real-number model's parameters from five short block decks at the corner that signoff gives, flips the transistors once from a preset at vrect 2, 3.3 and 5 V, and runs the model from the same preset. Every deck includes the extracted switch network and drivers, with the other blocks as schematics, and runs on one thread, two at a time. `cessa/model_params.py` writes the parameters to `params.txt` in the run folder, a line "name value" each, and does the fits. Node capacitance comes from a small-signal run at 100 kHz with every pin at vrect/2 and every switch off, so it holds the extracted wiring and the device junctions and gates together. The switches are read with their own drivers on a staircase of k/4 of vrect, 50 mV across each through 5 kOhm. A top-plate or short switch reads 1 GOhm at the two lowest steps, where its gate at 0 V does not turn it on. The bottom-plate switches and the top-plate switch are read on the halves to vn and vp that sel = 0 uses first, since the other halves are their mirror images.
+
+The flip on transistors holds the bias core, the phase generator, the fourteen drivers, the switch network and the rectifier, whose PMOS pair holds the high terminal at vrect and so sets where the floating harvester sits. The comparator and the logic are left out, and start comes through a kit buffer at the moment the logic would fire. The preset is the lossless flip's fixed point with the low terminal at the comparator's threshold and each bottom plate at the low terminal. The harvest bench measures 0.710 to 0.715 at every corner, so scaling the fixed point to the measured coefficient would move it by less than 0.4%. Once the model offers its own steady state (`steady_preset`), the bench takes that instead. The run uses the whole-circuit options (Gear, KLU, default charge tolerance, reltol 1e-3) with a longest step of 0.5 us.
+
+At tt (`signoff sim signoff/cessa.toml model --corner tt --out build/model_tt`, commit e933cea, extracted switch network and drivers) the bench gave the figures below. `tests/cases/model_params_tt.txt` is that run's `params.txt`.
+
+| Parameter | Deck | tt |
+|---|---|---|
+| ron_top_2 .. ron_top_4 | switches | 233, 69.5, 44.9 Ohm |
+| ron_bot1_0 .. ron_bot1_4 (2 and 3 the same) | switches | 69.7, 87.8, 92.8, 78.0, 70.8 Ohm |
+| ron_short_2 .. ron_short_4 | switches | 436, 130, 84.2 Ohm |
+| c_vp, c_vn | capacitance | 11.68 pF each |
+| c_cf1t .. c_cf3t, c_cf1b .. c_cf3b | capacitance | 199 fF, 175 fF |
+| zcd_threshold, zcd_delay (90 V/s ramp) | comparator | −139.6 mV, 56.4 us |
+| trim_lsb (search ratio, codes 14 to 18) | comparator | 1.742 mV |
+| phase_d1 .. phase_c1 | phases | 64.3 to 66.3 us |
+| gap_1 .. gap_6, phase_delay | phases | 5.00 to 5.37 us, 0.15 us |
+| diode_is, diode_n (20 nA to 2 uA, 16% rms in ln I) | rectifier | 6.23 nA, 1.691 |
+| pmos_ron, diode_leak | rectifier | 1624 Ohm, 1.96 nA |
+
+| vrect | Transistors, -v_after / v_before |
+|---|---|
+| 2 V | 0.7131 |
+| 3.3 V | 0.7126 |
+| 5 V | 0.7124 |
+
+The run took 187 s of CPU (user and system): 83 s for the five decks and 98 s for the three flips.
+
 ## Layout
 
 The switch network and the driver are drawn by `layout/draw.py`, which places the kit's own device generators (Magic's sky130 generators) and draws its wires with klayout.db. `boost_switch` is drawn once and placed six times, and the half of the network that serves sel = 1 is the mirror image of the half that serves sel = 0 about the vp–vn centre line, so both flip directions see the same resistance and strays. One driver cell serves all fourteen switches. `signoff/cessa_core.toml` holds both cells (kind analog): DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and one row on each block alone. Every bench of `signoff/cessa.toml` simulates their extracted netlists.
