@@ -41,7 +41,7 @@ def presets_for(model, params):
             preset = model_flip.Preset.from_dict(helper(params, vrect))
             source = "the model's steady state"
         else:
-            preset = model_flip.lossless_preset(vrect, params["zcd_threshold"], params["zcd_delay"])
+            preset = model_flip.lossless_preset(vrect, params)
             source = "the lossless fixed point"
         print(f"preset at vrect {vrect:g} V from {source}: harvester {preset.harvester:.4f} V, capacitors "
               f"{', '.join(f'{value:.4f}' for value in preset.capacitors)} V, source phase {preset.phase:.2f} deg")

@@ -24,22 +24,33 @@ MARGIN = 60e-6
 LOGIC_LATENCY = 1.5 * bench.CLOCK_PERIOD
 
 LOSSLESS_COEFFICIENT = 0.712
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
-# At a 4 us longest step, one 0.3 us step swallowed a bottom-plate switch's turn-on at the start
-# of c1: the race between mnk and mpq came out the wrong way, bb rose to bt and the switch
-# stayed off (coefficient 0.57 against 0.714). At 0.5 us the turn-on is resolved.
-MAX_STEP = 0.5e-6
+# A bottom-plate switch's turn-on is a race between mnk and mpq on femtofarad nodes, which a long
+# step can settle the wrong way (bb up at bt, g left at 0 V, the switch open). At a longest step
+# of 4 us this opened c1 at tt and vrect 2 V, and at 0.5 us all three c phases at ss_cold. At
+# 0.2 us the ss_cold flip reads 0.7146, as it does at 0.5 us with trtol=1.
+MAX_STEP = 0.2e-6
+
+# From a steady-state preset the capacitors end a flip within a few tenths of a percent of
+# where they started; a switch that stays open leaves one several percent away.
+DRIFT = 2.0
 
 
 @dataclasses.dataclass
 class Preset:
-    """State just before a flip with sel = 0: harvester voltage, flip-capacitor voltages and source phase."""
+    """State at time zero of a flip with sel = 0, where start rises START_AT later.
+
+    vp sits at vrect and vn at vrect less the harvester voltage, and each flip capacitor's bottom
+    plate at vn. The source current into vp is Ip sin(2 pi f t + phase), phase in degrees.
+    """
     harvester: float
     capacitors: tuple
     phase: float
 
     def as_dict(self):
-        return {"harvester": self.harvester, "capacitors": list(self.capacitors), "phase": self.phase}
+        return {"harvester": self.harvester, "capacitors": list(self.capacitors), "phase": self.phase, "start": START_AT}
 
     @classmethod
     def from_dict(cls, values):
@@ -49,36 +60,39 @@ class Preset:
         return cls(float(values["harvester"]), capacitors, float(values["phase"]))
 
 
-def firing_phase(vrect, threshold, delay, diode_drop=bench.DIODE_DROP, cterminal=11e-12, step=2e-6):
+def firing_phase(vrect, params, step=2e-6):
     """Phase of the source current, in degrees, when start rises at steady state with vp high.
 
-    The high terminal stays at vrect through its PMOS while the low one rises from the diode
-    drop to the comparator's threshold, driven by the source current less the current in Rp.
+    The low terminal rises out of conduction as the source current less the current in Rp and
+    the leakage falls, held back by the fitted diode law and by Cp, which it must discharge.
+    The comparator trips when it passes the threshold, and the logic fires after the
+    comparator's delay and its own latency.
     """
+    threshold = params["zcd_threshold"]
+    slope = params["diode_n"] * BOLTZMANN * (params["temperature"] + 273.15) / CHARGE
+    capacitance = bench.HARVESTER_CAPACITANCE + params["c_vn"]
     omega = 2 * math.pi * bench.FREQUENCY
-    capacitance = bench.HARVESTER_CAPACITANCE + cterminal
-    angle = math.radians(90.0)
-    volts = -diode_drop
-    # conduction ends where the net current into the high terminal turns negative
-    while bench.SOURCE_AMPLITUDE * math.sin(angle) > (vrect - volts) / bench.HARVESTER_RESISTANCE:
-        angle += omega * step
-        if angle > math.radians(270.0):
-            raise WaveError("conduction never ends in the firing estimate")
+
+    def drawn(angle, volts):
+        return bench.SOURCE_AMPLITUDE * math.sin(angle) - (vrect - volts) / bench.HARVESTER_RESISTANCE - params["diode_leak"]
+
+    angle = math.radians(100.0)
+    volts = -slope * math.log1p(max(drawn(angle, -0.3), 0.0) / params["diode_is"])
     while volts < threshold:
-        current = -bench.SOURCE_AMPLITUDE * math.sin(angle) + (vrect - volts) / bench.HARVESTER_RESISTANCE
-        volts += current / capacitance * step
+        diode = params["diode_is"] * math.expm1(-volts / slope)
+        volts += (diode - drawn(angle, volts)) / capacitance * step
         angle += omega * step
-        if angle > math.radians(360.0):
-            raise WaveError("the low terminal never reaches the threshold in the firing estimate")
-    return math.degrees(angle + omega * (delay + LOGIC_LATENCY))
+        if angle > math.radians(300.0):
+            raise WaveError("the low terminal never reaches the comparator's threshold")
+    return math.degrees(angle + omega * (params["zcd_delay"] + LOGIC_LATENCY))
 
 
-def lossless_preset(vrect, threshold, delay, coefficient=LOSSLESS_COEFFICIENT):
+def lossless_preset(vrect, params, coefficient=LOSSLESS_COEFFICIENT):
     """The lossless flip's fixed point, scaled by coefficient / 0.712, with the low terminal at the threshold."""
-    harvester = vrect - threshold
+    harvester = vrect - params["zcd_threshold"]
     scale = coefficient / LOSSLESS_COEFFICIENT
     capacitors = tuple(fraction * harvester * scale for fraction in (0.712, 0.475, 0.237))
-    phase = firing_phase(vrect, threshold, delay) - math.degrees(2 * math.pi * bench.FREQUENCY * START_AT)
+    phase = firing_phase(vrect, params) - math.degrees(2 * math.pi * bench.FREQUENCY * START_AT)
     return Preset(harvester, capacitors, phase)
 
 
@@ -214,13 +228,22 @@ def flip_length(params):
     return params["phase_delay"] + sum(params[name] for name in phases) + sum(params[f"gap_{n}"] for n in range(1, 7))
 
 
+def held(flip, preset, vrect):
+    """The flip, once every capacitor has ended within DRIFT of its preset."""
+    drift = flipping.drift(list(preset.capacitors), list(flip.capacitors))
+    if drift > DRIFT:
+        raise WaveError(f"a flip capacitor ended {drift:.2f}% from its preset at vrect {vrect:g} V, so either the "
+                        f"preset is not the steady state or a switch did not close")
+    return flip
+
+
 def run(folder, params, presets, level, name="flips"):
     """Flips of every (vrect, Preset) in one ngspice run; {vrect: Flip}."""
     stop = START_AT + flip_length(params) + MARGIN
     if stop > START_AT + START_HIGH:
         raise WaveError(f"the flip takes {flip_length(params) * 1e6:.0f} us, longer than start is held")
     record = simulate(folder, name, deck(name, presets, stop))
-    return {vrect: coefficient(record, vrect, level) for vrect, _ in presets}
+    return {vrect: held(coefficient(record, vrect, level), preset, vrect) for vrect, preset in presets}
 
 
 def run_each(folder, params, presets, level):

@@ -75,11 +75,12 @@ def test_echoed_values():
 
 
 def test_lossless_preset():
-    preset = model_flip.lossless_preset(3.3, -0.14, 150e-6)
-    assert preset.harvester == pytest.approx(3.44)
-    assert preset.capacitors[0] == pytest.approx(0.712 * 3.44)
-    # start rises after the source current's zero crossing
-    assert 180 < preset.phase < 230
+    params = model_params.read(CASES / "model_params_tt.txt")
+    preset = model_flip.lossless_preset(3.3, params)
+    assert preset.harvester == pytest.approx(3.3 - params["zcd_threshold"])
+    assert preset.capacitors[0] == pytest.approx(0.712 * preset.harvester)
+    # the comparator trips a little before the source current reverses, and start follows
+    assert 170 < preset.phase < 190
     assert model_flip.Preset.from_dict(preset.as_dict()) == preset
 
 
