@@ -33,9 +33,10 @@ CHARGE = 1.602176634e-19
 # 0.2 us the ss_cold flip reads 0.7146, as it does at 0.5 us with trtol=1.
 MAX_STEP = 0.2e-6
 
-# From a steady-state preset the capacitors end a flip within a few tenths of a percent of
-# where they started; a switch that stays open leaves one several percent away.
-DRIFT = 2.0
+# A plate still this far from its terminal at the end of its phase means an open switch;
+# the phase has settled to millivolts by then.
+CLOSED = 0.05
+SETTLED = 1e-6
 
 
 @dataclasses.dataclass
@@ -168,7 +169,7 @@ rusage time
 .end
 """
 
-SAVED_NODES = ["vp", "vn", "start", "done", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b"]
+SAVED_NODES = ["vp", "vn", "start", "done", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b"] + [f"e{switch}" for switch in SWITCHES]
 
 
 def tag(vrect):
@@ -228,13 +229,32 @@ def flip_length(params):
     return params["phase_delay"] + sum(params[name] for name in phases) + sum(params[f"gap_{n}"] for n in range(1, 7))
 
 
-def held(flip, preset, vrect):
-    """The flip, once every capacitor has ended within DRIFT of its preset."""
-    drift = flipping.drift(list(preset.capacitors), list(flip.capacitors))
-    if drift > DRIFT:
-        raise WaveError(f"a flip capacitor ended {drift:.2f}% from its preset at vrect {vrect:g} V, so either the "
-                        f"preset is not the steady state or a switch did not close")
-    return flip
+# Each phase's switches with sel = 0: (enable, plate, terminal)
+CONNECTIONS = {
+    "d1": (("e1tp", "cf1t", "vp"), ("e1bn", "cf1b", "vn")),
+    "d2": (("e2tp", "cf2t", "vp"), ("e2bn", "cf2b", "vn")),
+    "d3": (("e3tp", "cf3t", "vp"), ("e3bn", "cf3b", "vn")),
+    "sh": (("esa", "vp", "vn"), ("esb", "vn", "vp")),
+    "c3": (("e3tn", "cf3t", "vn"), ("e3bp", "cf3b", "vp")),
+    "c2": (("e2tn", "cf2t", "vn"), ("e2bp", "cf2b", "vp")),
+    "c1": (("e1tn", "cf1t", "vn"), ("e1bp", "cf1b", "vp")),
+}
+
+
+def closed(record, vrect, level):
+    """Check that every switch closed: at the end of its phase each plate sits at its terminal."""
+    prefix = f"xv{tag(vrect)}."
+    time = record.time
+    for phase, switches in CONNECTIONS.items():
+        for enable, plate, terminal in switches:
+            falls = waves.crossings(time, record[prefix + enable], level, -1)
+            if len(falls) != 1:
+                raise WaveError(f"{enable} fell {len(falls)} times in the flip at vrect {vrect:g} V")
+            when = falls[0] - SETTLED
+            left = waves.at(time, record[prefix + plate] - record[prefix + terminal], when)
+            if abs(left) > CLOSED:
+                raise WaveError(f"at the end of {phase} at vrect {vrect:g} V, {plate} is still {left:.3f} V from "
+                                f"{terminal}: its switch did not close")
 
 
 def run(folder, params, presets, level, name="flips"):
@@ -243,7 +263,13 @@ def run(folder, params, presets, level, name="flips"):
     if stop > START_AT + START_HIGH:
         raise WaveError(f"the flip takes {flip_length(params) * 1e6:.0f} us, longer than start is held")
     record = simulate(folder, name, deck(name, presets, stop))
-    return {vrect: held(coefficient(record, vrect, level), preset, vrect) for vrect, preset in presets}
+    flips = {}
+    for vrect, preset in presets:
+        closed(record, vrect, level)
+        flips[vrect] = coefficient(record, vrect, level)
+        drift = flipping.drift(list(preset.capacitors), list(flips[vrect].capacitors))
+        print(f"flip capacitors at vrect {vrect:g} V end within {drift:.3f}% of their preset")
+    return flips
 
 
 def run_each(folder, params, presets, level):

@@ -90,3 +90,28 @@ def test_committed_params_at_typical():
     values = model_params.read(path)
     assert list(values) == model_params.names()
     assert -0.2 < values["zcd_threshold"] < -0.1
+
+
+def switch_record(open_plate=None):
+    """One flip at vrect 3.3 V: each phase 60 us with 5 us gaps, plates at their terminals unless open."""
+    time = np.linspace(0, 600e-6, 6001)
+    columns = {"time": time}
+    prefix = "xv3p3."
+    for node in ("vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b"):
+        columns[prefix + node] = np.full_like(time, 1.0)
+    for number, (phase, switches) in enumerate(model_flip.CONNECTIONS.items()):
+        rise, fall = 10e-6 + number * 65e-6, 70e-6 + number * 65e-6
+        for enable, plate, _ in switches:
+            columns[prefix + enable] = np.where((time > rise) & (time < fall), 1.8, 0.0)
+            if plate == open_plate:
+                columns[prefix + plate] = np.full_like(time, 1.4)
+    return waves.Waves(columns)
+
+
+def test_every_switch_closed():
+    model_flip.closed(switch_record(), 3.3, 0.9)
+
+
+def test_an_open_switch_is_caught():
+    with pytest.raises(WaveError, match="cf2b"):
+        model_flip.closed(switch_record("cf2b"), 3.3, 0.9)
