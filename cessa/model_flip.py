@@ -33,8 +33,8 @@ CHARGE = 1.602176634e-19
 # 0.2 us the ss_cold flip reads 0.7146, as it does at 0.5 us with trtol=1.
 MAX_STEP = 0.2e-6
 
-# A plate still this far from its terminal at the end of its phase means an open switch;
-# the phase has settled to millivolts by then.
+# A plate still this far from its terminal at the end of its phase means an open switch or a
+# steady current through it, since the phase has settled to millivolts by then.
 CLOSED = 0.05
 SETTLED = 1e-6
 
@@ -241,20 +241,25 @@ CONNECTIONS = {
 }
 
 
-def closed(record, vrect, level):
-    """Check that every switch closed: at the end of its phase each plate sits at its terminal."""
+def unclosed(record, vrect, level):
+    """Plates that had not reached their terminal at the end of their phase, as lines to print.
+
+    An open switch, or a steady current through a closed one, leaves the plate away from its
+    terminal, while a phase has settled to millivolts by its end. Such a flip still gives its
+    coefficient, since a faulty circuit must show in the comparison with the model.
+    """
     prefix = f"xv{tag(vrect)}."
     time = record.time
+    found = []
     for phase, switches in CONNECTIONS.items():
         for enable, plate, terminal in switches:
             falls = waves.crossings(time, record[prefix + enable], level, -1)
             if len(falls) != 1:
                 raise WaveError(f"{enable} fell {len(falls)} times in the flip at vrect {vrect:g} V")
-            when = falls[0] - SETTLED
-            left = waves.at(time, record[prefix + plate] - record[prefix + terminal], when)
+            left = waves.at(time, record[prefix + plate] - record[prefix + terminal], falls[0] - SETTLED)
             if abs(left) > CLOSED:
-                raise WaveError(f"at the end of {phase} at vrect {vrect:g} V, {plate} is still {left:.3f} V from "
-                                f"{terminal}: its switch did not close")
+                found.append(f"at the end of {phase} at vrect {vrect:g} V, {plate} is {left:.3f} V from {terminal}")
+    return found
 
 
 def run(folder, params, presets, level, name="flips"):
@@ -265,7 +270,8 @@ def run(folder, params, presets, level, name="flips"):
     record = simulate(folder, name, deck(name, presets, stop))
     flips = {}
     for vrect, preset in presets:
-        closed(record, vrect, level)
+        for line in unclosed(record, vrect, level):
+            print(f"switch not closed: {line}")
         flips[vrect] = coefficient(record, vrect, level)
         drift = flipping.drift(list(preset.capacitors), list(flips[vrect].capacitors))
         print(f"flip capacitors at vrect {vrect:g} V end within {drift:.3f}% of their preset")

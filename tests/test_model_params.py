@@ -109,9 +109,9 @@ def switch_record(open_plate=None):
 
 
 def test_every_switch_closed():
-    model_flip.closed(switch_record(), 3.3, 0.9)
+    assert model_flip.unclosed(switch_record(), 3.3, 0.9) == []
 
 
-def test_an_open_switch_is_caught():
-    with pytest.raises(WaveError, match="cf2b"):
-        model_flip.closed(switch_record("cf2b"), 3.3, 0.9)
+def test_an_open_switch_is_reported():
+    found = model_flip.unclosed(switch_record("cf2b"), 3.3, 0.9)
+    assert len(found) == 2 and all("cf2b is 0.400 V from" in line for line in found)

@@ -65,5 +65,5 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **No whole flip in the power run on the merged circuit.** On the extracted core with the reworked phase generator, the power run at 0.1 pC calibrated at cycle 53 and started a flip at 2.848 ms, and start fell 488 us later while done stayed at 0 V. With the phase generator's nodes saved, d1 to c2 ran in turn for 65 to 67 us each, and c1 began at 3.277 ms. At 3.2770 ms, 1.6 us after a rising clock edge and with no edge in between, the kit-cell done synchroniser (`done_sync_0`) went from 0 to 1.8 V in one step of 0.1 us while its input `done_l` sat at 0 V. The logic took that as done, so start fell at 3.3364 ms, 59 us into c1, and stage 7's ramp (down to 0.45 V) never reached its taps. The phase generator and its done path were right; the flip-flop was mis-solved under 0.1 pC, as the analog latches had been. The power run now keeps the default charge tolerance.
 - **Pulse clock losing edges.** The miscount at the default charge tolerance came from the clock, not from the tolerance. In a deck of the pulse source and an RC alone, under the power run's options, ngspice 45 stepped over 6 of 138 rising edges of 0.1 ns in 4.2 ms, each in one step of about 370 ns, and 7 to 9 with edges of 0.2, 0.5 and 2 ns (none with 1 ns), while every falling edge kept its breakpoints. The breakpoint lost is the one at the start of a period. The 0.1 pC run above had stepped over 8 of 112 rising edges too (steps up to 0.81 us) and reached cycle 53 only by chance. The kit-cell logic alone at the default tolerance with the pulse clock calibrated at cycle 67, and with device bypass off it had not calibrated by 1.8 ms, its timer held between 4 and 7 for twelve edges. A PWL source with a corner at each end of every edge kept all edges in the same RC deck, so the power run now drives the clock that way.
 - **Power run at the default tolerance with the PWL clock.** The kit-cell logic calibrated at cycle 53, the zero crossing got one complete flip (3.433 V to -2.708 V) and the power row read 196.3 nW at tt, in 18.3 CPU minutes against the bench's budget of 20. As a cross-check the same sequence was split in two runs at the same tolerances, the whole circuit with the logic in d_cosim and then the kit-cell logic alone, fed the first run's comparator output and done. The logic alone calibrated at cycle 53 as well, and the two gave 196.27 nW (22.4 nW of it the logic's) in 14.1 CPU minutes. The bench keeps the single run, which needs no replay.
-- **Bottom-plate switch missed in a flip from a preset.** The model bench's flip on transistors (bias, phase generator, extracted drivers and switch network, rectifier, no logic) first ran with a longest step of 4 us and read 0.570 at tt and vrect 3.3 V. In c1 the bottom-plate switch of capacitor 1 never closed: its enable rose inside one accepted step of 0.3 us, in which mnk and mpq settled with q and bb both at 1.8 V, so the boost capacitor was emptied and g stayed at 0 V. Without the logic's clock nothing else in that run kept the step short. At 0.5 us tt read 0.713 at all three vrect, but at ss_cold and vrect 2 V the bottom-plate switches of all three c phases stayed open and the flip read 0.270. The same deck read 0.273 with chgtol=1e-15 and 0.676 without device bypass, and 0.7146 both with a longest step of 0.2 us and with trtol=1 at 0.5 us. The bench now runs at 0.2 us (94 s of CPU for that flip, against 45 s at 0.5 us) with the whole-circuit options unchanged, and checks at the end of every phase that each plate has reached its terminal.
+- **Bottom-plate switch missed in a flip from a preset.** The model bench's flip on transistors (bias, phase generator, extracted drivers and switch network, rectifier, no logic) first ran with a longest step of 4 us and read 0.570 at tt and vrect 3.3 V. In c1 the bottom-plate switch of capacitor 1 never closed: its enable rose inside one accepted step of 0.3 us, in which mnk and mpq settled with q and bb both at 1.8 V, so the boost capacitor was emptied and g stayed at 0 V. Without the logic's clock nothing else in that run kept the step short. At 0.5 us tt read 0.713 at all three vrect, but at ss_cold and vrect 2 V the bottom-plate switches of all three c phases stayed open and the flip read 0.270. The same deck read 0.273 with chgtol=1e-15 and 0.676 without device bypass, and 0.7146 both with a longest step of 0.2 us and with trtol=1 at 0.5 us. The bench now runs at 0.2 us (94 s of CPU for that flip, against 45 s at 0.5 us) with the whole-circuit options unchanged, and prints any plate that has not reached its terminal by the end of its phase.
 - **Flip preset with the flip capacitors' plates in the wrong place.** With each top plate preset at vrect and the bottom plate below it, the flip at tt and vrect 2 V read 0.696, and capacitor 3 ended at 0.581 V against its preset of 0.507 V, while 3.3 V and 5 V read 0.713 and 0.712. Between flips each bottom plate follows the low terminal, as the phase generator's lag cell says. With the bottom plates preset at the low terminal the flip at 2 V reads 0.713. What carried the charge was not traced.
