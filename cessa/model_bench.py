@@ -90,6 +90,13 @@ def main():
 
     # The model from the same presets
     before = children_cpu()
+    result = model_figures(model, params, presets, flips)
+    print(f"cpu of the model {children_cpu() - before:.1f} s")
+    return result
+
+
+def model_figures(model, params, presets, flips):
+    """The model's flips from the transistors' presets, its harvest sweep, and their figures."""
     errors = []
     for point, preset in presets:
         value = float(model.flip_coefficient(params, point, preset.as_dict()))
@@ -103,7 +110,6 @@ def main():
         return 1
     for name in MODEL_FIGURES:
         figure(name, float(harvest[name]))
-    print(f"cpu of the model {children_cpu() - before:.1f} s")
     return 0
 
 

@@ -115,3 +115,20 @@ def test_every_switch_closed():
 def test_an_open_switch_is_reported():
     found = model_flip.unclosed(switch_record("cf2b"), 3.3, 0.9)
     assert len(found) == 2 and all("cf2b is 0.400 V from" in line for line in found)
+
+
+def test_model_figures(capsys):
+    from types import SimpleNamespace
+
+    from cessa import flips, model_bench
+
+    params = model_params.read(CASES / "model_params_tt.txt")
+    presets = [(vrect, model_flip.lossless_preset(vrect, params)) for vrect in model_flip.VRECTS]
+    found = {vrect: flips.Flip(0, 1, 3.0, -3.0 * value, (1, 1, 1)) for vrect, value in zip(model_flip.VRECTS, (0.71, 0.70, 0.72))}
+    model = SimpleNamespace(flip_coefficient=lambda params, vrect, preset: 0.705,
+                            harvest=lambda params: {name: 1.0 for name in model_bench.MODEL_FIGURES})
+    assert model_bench.model_figures(model, params, presets, found) == 0
+    printed = capsys.readouterr().out
+    assert "flip_error = 0.015" in printed and "harvest_gain = 1" in printed
+    model.harvest = lambda params: {}
+    assert model_bench.model_figures(model, params, presets, found) == 1
