@@ -338,7 +338,7 @@ let leak = -i(vln)
 echo diode_leak = $&leak
 let pmos_current = i(vpr)
 echo pmos_current = $&pmos_current
-dc vdn -0.05 -0.6 -2m
+dc vdn -0.002 -0.6 -2m
 set wr_singlescale
 set wr_vecnames
 wrdata diode.txt v(dn) i(vdn)
