@@ -91,7 +91,7 @@ The model bench (`cessa/model_bench.py`, a command bench) takes the real-number 
 
 The flip on transistors holds the bias core, the phase generator, the fourteen drivers, the switch network and the rectifier, whose PMOS pair holds the high terminal at vrect and so sets where the floating harvester sits. The comparator and the logic are left out, and start comes through a kit buffer at the moment the logic would fire. The preset is the lossless flip's fixed point with the low terminal at the comparator's threshold and each bottom plate at the low terminal. The source phase is where the logic would fire, from the fitted diode law, Cp, Rp, the comparator's delay and one and a half clock periods of the logic. The harvest bench measures 0.710 to 0.715 at every corner, so scaling the fixed point to the measured coefficient would move it by less than 0.4%. Once the model offers its own steady state (`steady_preset`), the bench takes that instead. The run uses the whole-circuit options (Gear, KLU, default charge tolerance, reltol 1e-3) with a longest step of 0.2 us, since a longer step can settle a bottom-plate switch's turn-on the wrong way (see `doc/failures.md`). The bench prints any plate that has not reached its terminal by the end of its phase, and still gives that flip's coefficient, so that a faulty circuit shows in the comparison with the model.
 
-At tt (`signoff sim signoff/cessa.toml model --corner tt --out build/model_tt`, commit 9a9b625, extracted switch network and drivers) the bench gave the figures below, At ss_cold (commit 870fb27) the flips read 0.7127, 0.7123 and 0.7121 at vrect 2, 3.3 and 5 V, and at ff_hot (commit 1289778 with the diode sweep started at 2 mV) 0.7118 at all three. `tests/cases/model_params_tt.txt` is that run's `params.txt`.
+At tt (`signoff sim signoff/cessa.toml model --corner tt --out build/model_tt`, commit 9a9b625, extracted switch network and drivers) the bench gave the figures below, At ss_cold (commit 870fb27) the flips read 0.7127, 0.7123 and 0.7121 at vrect 2, 3.3 and 5 V, and at ff_hot (commit c04e690) 0.7118 at all three. `tests/cases/model_params_tt.txt` is that run's `params.txt`.
 
 | Parameter | Deck | tt |
 |---|---|---|
