@@ -1,4 +1,4 @@
-"""One flip on transistors from a preset, at several vrect in one ngspice run, for the model's agreement row."""
+"""One flip on transistors from a preset at each vrect, for the model's agreement row."""
 
 import dataclasses
 import math
@@ -29,7 +29,7 @@ CHARGE = 1.602176634e-19
 
 # A bottom-plate switch's turn-on is a race between mnk and mpq on femtofarad nodes, which a long
 # step can settle the wrong way (bb up at bt, g left at 0 V, the switch open). At a longest step
-# of 4 us this opened c1 at tt and vrect 2 V, and at 0.5 us all three c phases at ss_cold. At
+# of 4 us this opened c1 at tt and vrect 3.3 V, and at 0.5 us all three c phases at ss_cold and 2 V. At
 # 0.2 us the ss_cold flip reads 0.7146, as it does at 0.5 us with trtol=1.
 MAX_STEP = 0.2e-6
 
