@@ -29,8 +29,8 @@ CHARGE = 1.602176634e-19
 
 # A bottom-plate switch's turn-on is a race between mnk and mpq on femtofarad nodes, which a long
 # step can settle the wrong way (bb up at bt, g left at 0 V, the switch open). At a longest step
-# of 4 us this opened c1 at tt and vrect 3.3 V, and at 0.5 us all three c phases at ss_cold and 2 V. At
-# 0.2 us the ss_cold flip reads 0.7146, as it does at 0.5 us with trtol=1.
+# of 4 us this opened c1 at tt and vrect 3.3 V, and at 0.5 us all three c phases at ss_cold and
+# 2 V. At 0.2 us the ss_cold flip reads 0.7146, as it does at 0.5 us with trtol=1.
 MAX_STEP = 0.2e-6
 
 # A plate still this far from its terminal at the end of its phase means an open switch or a
