@@ -1,11 +1,13 @@
 """Model bench: block extraction, flips on transistors from a preset, and the real-number model from the same preset."""
 
 import importlib
+import math
 import os
 import resource
 import sys
 from pathlib import Path
 
+from . import conditions as bench
 from . import model_flip, model_params
 from .report import figure
 
@@ -32,13 +34,17 @@ def presets_for(model, params):
 
     Otherwise the lossless flip's fixed point stands in. The harvest bench measures 0.710 to
     0.715 on transistors at every corner, so scaling it to the measured coefficient changes it
-    by less than 0.4%, and it is used unscaled.
+    by less than 0.4%, and it is used unscaled. Either way the source phase is where the logic
+    would fire.
     """
     helper = getattr(model, "steady_preset", None) if model else None
     presets = []
     for vrect in model_flip.VRECTS:
         if helper:
-            preset = model_flip.Preset.from_dict(helper(params, vrect))
+            steady = helper(params, vrect)
+            lossless = model_flip.lossless_preset(vrect, params)
+            preset = model_flip.Preset(float(steady["v"]), tuple(float(steady[f"cf{n}"]) for n in (1, 2, 3)),
+                                       lossless.phase)
             source = "the model's steady state"
         else:
             preset = model_flip.lossless_preset(vrect, params)
@@ -95,11 +101,18 @@ def main():
     return result
 
 
+def model_preset(preset):
+    """The transistors' preset as the model takes it: the harvester, the capacitors and the phase at start."""
+    start = math.degrees(2 * math.pi * bench.FREQUENCY * model_flip.START_AT)
+    return {"v": preset.harvester, **{f"cf{n + 1}": value for n, value in enumerate(preset.capacitors)},
+            "phase": preset.phase + start}
+
+
 def model_figures(model, params, presets, flips):
     """The model's flips from the transistors' presets, its harvest sweep, and their figures."""
     errors = []
     for point, preset in presets:
-        value = float(model.flip_coefficient(params, point, preset.as_dict()))
+        value = float(model.flip_coefficient(params, point, model_preset(preset)))
         figure(f"coefficient_model_{label(point)}", value)
         errors.append(abs(value - flips[point].coefficient))
     figure("flip_error", max(errors))

@@ -84,8 +84,12 @@ def caps(preset):
 
 
 def flip_coefficient(params, vrect, preset):
-    """-v_after/v_before of one flip from a preset, with sel set by the sign of v."""
-    figures = run(params, vrect, mode="flip", v=float(preset["v"]), **caps(preset))
+    """-v_after/v_before of one flip from a preset, with sel set by the sign of v.
+
+    The flip starts at the source phase preset["phase"] (degrees) where given, else at the zero crossing.
+    """
+    extra = {"degrees": float(preset["phase"])} if "phase" in preset else {}
+    figures = run(params, vrect, mode="flip", v=float(preset["v"]), **caps(preset), **extra)
     return figures["flip_coefficient"]
 
 

@@ -21,9 +21,11 @@ module tb_run;
     return fallback;
   endfunction
 
-  // One flip fired by the bench, with the source crossing zero at start
+  // One flip fired by the bench, with the source crossing zero at start unless +degrees gives its phase
   task automatic bench_flip(input real voltage, input real cf1, input real cf2, input real cf3);
-    model.preset(voltage, cf1, cf2, cf3, voltage >= 0.0 ? 180.0 : 0.0);
+    real phase;
+    phase = plusarg("degrees", voltage >= 0.0 ? 180.0 : 0.0);
+    model.preset(voltage, cf1, cf2, cf3, phase);
     model.bench_sel = voltage >= 0.0 ? 1'b0 : 1'b1;
     model.bench_start = 1'b1;
     wait (model.done === 1'b1);
