@@ -333,7 +333,7 @@ behavioural model of their own.
 With the change, the logic bench around the model misses 1 of 36 charged restarts at 22 Hz
 (5 V, released at a crossing), 14 of 36 empty ones (every phase at 5 V, two at 3.3 V) and 1 of
 4 recoveries (a wrong polarity at 5 V); the logic before the change missed 3, 17 and 2 of them
-(``signoff sim signoff/cessa.toml logic``, commits ae60302 and 1968054, model with the
-estimated typical parameters of ``model/typical.txt``). Meeting every case needs the source
+(``signoff sim signoff/cessa.toml logic`` on this revision, and the same bench on the logic
+of commit 1968054, both with the model's parameters extracted at tt). Meeting every case needs the source
 phase while nothing conducts, and those rows stay in ``signoff/pending``.
 

@@ -254,15 +254,16 @@ module cessa_model (
 
     // Switch phase: the loop through both switches relaxes exactly
     if (switches && phase == 4) begin
-      loop_r = 0.5 * interpolate(SHORT, 0.5 * (vp + vn));
+      // A PMOS switch conducts by the higher of its two ends (its source), an NMOS by the lower.
+      loop_r = 0.5 * interpolate(SHORT, vp > vn ? vp : vn);
       v = v * $exp(-dt / (loop_r * cd));
     end else if (switches && phase != 0) begin
       n = phase_capacitor(phase);
       side = top_to_vp(phase, flip_sel);
       top_node = side > 0 ? vp : vn;
       bottom_node = side > 0 ? vn : vp;
-      top_r = interpolate(TOP, top_node);
-      bottom_r = interpolate(n, bottom_node);
+      top_r = interpolate(TOP, top_node > vt[n] ? top_node : vt[n]);
+      bottom_r = interpolate(n, bottom_node < vb[n] ? bottom_node : vb[n]);
       loop_r = top_r + bottom_r + esr;
       series = cd * cf / (cd + cf);
       u = side * v;
