@@ -19,7 +19,7 @@ from .report import figure
 # The low terminal below this is the rectifier conducting; the comparator trips near -0.15 V.
 CONDUCTING = -0.1
 
-# An armed flip starts within this time of the end of conduction (the fire delay is at most 1.3 ms).
+# An armed flip starts within this time of conduction (the fire delay is at most 1.3 ms).
 ARMED_WITHIN = 3e-3
 
 # Reset is held over the first zero crossing and released this far past it, rectifier idle
@@ -32,21 +32,18 @@ ENVELOPE_RAMP = 1e-3
 PERIODS = 3
 
 
-def conduction_ends(record):
-    """Times where the low terminal rises back above the conduction level."""
-    low = np.minimum(record["vp"], record["vn"])
-    below = low < CONDUCTING
-    rising = np.nonzero(below[:-1] & ~below[1:])[0]
-    return record.time[rising + 1]
-
-
 def classify(record, found):
-    """Armed or restart for each flip, by whether conduction ended just before it."""
-    ends = conduction_ends(record)
+    """Armed or restart for each flip, by whether the rectifier conducted just before it.
+
+    The logic fires as the low terminal rises through the comparator's threshold, which can come
+    before the terminal leaves the conduction level here, so conduction is sought in the window
+    before the flip's start and not as its end.
+    """
+    low = np.minimum(record["vp"], record["vn"])
     kinds = []
     for flip in found:
-        before = ends[(ends <= flip.start) & (ends > flip.start - ARMED_WITHIN)]
-        kinds.append("armed" if before.size else "restart")
+        window = (record.time > flip.start - ARMED_WITHIN) & (record.time <= flip.start)
+        kinds.append("armed" if np.any(low[window] < CONDUCTING) else "restart")
     return kinds
 
 
