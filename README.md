@@ -23,7 +23,7 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
 
 ## Results
 
-The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 92dd050, whose circuits, logic and benches are those of this revision. The rows of the phase generator, the bias, the offset and the rectifier are on schematics there. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column of the transistor rows comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 92dd050; the restart logic changed after it. The model rows come from `signoff sim signoff/cessa.toml model --corner tt,ss_cold,ff_hot` at bcb38f6, the logic rows from `signoff sim signoff/cessa.toml logic` at 281e4b3 and the flow from `signoff sim signoff/cessa.toml flow` at 2df4b0a. The rows of the phase generator, the bias, the offset and the rectifier are on schematics there. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
 
 | Row | Limit | Schematic, 7b17697 | Now, worst over the corners |
 |---|---|---|---|
@@ -34,10 +34,11 @@ The switch network and its drivers are drawn, and every bench of `signoff/cessa.
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
 | Mean power from vdd and vhv | at most 400 nW | not measured | 197.3 nW (extracted core): 191.6 nW from vdd, 5.7 nW from vhv; idle 193.2 nW, 95 pJ a flip |
 | Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 92.9 us (schematic, ss_cold, 1 us ramp) |
-| Harvest gain, model agreement | at least 4, within 0.03 | not built | 6.25 on the real-number model with estimated typical parameters at 8de801e (doc/model.md), not yet a bench; agreement not built |
-| Logic bench, failures | 0 | not built | 73 of 246 cases, all of them restart and recovery cases (`signoff sim` at 8de801e, doc/model.md) |
-| Logic reset test, unknown outputs | 0 | not built | 0 (`signoff sim` at 8de801e) |
-| Flow | | not built | not built |
+| Harvest gain over a full bridge, model | at least 4 | not built | 5.41 (model, ff_hot); 6.08 at tt, 6.16 at ss_cold |
+| Model against transistors, flipping coefficient | within 0.03 | not built | 0.0007 (ss_cold, vrect 2 V); 0.0003 at tt, 0.0002 at ff_hot |
+| Logic bench, failures | 0 | not built | 61 of 246 cases, every one a restart or recovery case (open, see below) |
+| Logic reset test, unknown outputs | 0 | not built | 0 |
+| Flow: violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | not built | 0, 30507 ns, 0.158 ns (`doc/flow.md`) |
 
 The project's own rows:
 
@@ -48,6 +49,9 @@ The project's own rows:
 | Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.479 V (extracted core, ff_hot); 5.447 V at tt, 5.353 V at ss_cold |
 | Switch drive while vdd ramps, vrect 2 and 5 V | at most 0.2 V | 4.2 uV | 20 mV (extracted, tt, 1 us ramp) |
 | Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.999 (extracted) |
+| Restarts with the flip capacitors charged, reset at every 30 degrees, vrect 2, 3.3, 5 V, 22 Hz | armed flip within 3 periods | | 1 of 36 miss (model; open) |
+| The same with the flip capacitors empty | within 10 periods | | 14 of 36 miss (model; open) |
+| One unarmed half cycle at 5 V, a wrong polarity at 2, 3.3, 5 V | within 3 periods | | 1 of 4 miss (model; open); on transistors at tt the reset case recovers in 1.92 periods and the unarmed half cycle in 0.49 (`doc/restart.md`) |
 | Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 53.6 to 71.4 us, 3.96 to 6.58 us (schematic); over 20 samples 48.3 to 84.0 us and 3.42 to 7.37 us (see doc/mismatch.md) |
 
 ![Harvester voltage over a harvest run and one flip close up](doc/flip.png)
@@ -87,35 +91,9 @@ On the extracted core the comparator fires 0.07 ms after the source zero crossin
 
 The top level `cells/cessa.spice` holds the leaves, the kit buffers on the logic's ports and the logic (`cessa_ctrl`). Benches include it with either `cells/cessa_ctrl_cosim.spice` (the RTL in Icarus through ngspice's d_cosim) or `build/logic/cessa_ctrl.spice` (the synthesised kit-cell netlist on transistors). Every output that reaches an analog block passes a kit buffer. The clock's buffer is the root of the logic's clock tree and sits in the kit-cell view, since in the d_cosim view only the input bridge reads the clock.
 
-## Model bench
+## Model and logic
 
-The model bench (`cessa/model_bench.py`, a command bench) takes the real-number model's parameters from five short block decks at the corner that signoff gives, flips the transistors once from a preset at vrect 2, 3.3 and 5 V, and runs the model from the same preset. Every deck includes the extracted switch network and drivers, with the other blocks as schematics, and runs on one thread, two at a time. `cessa/model_params.py` writes the parameters to `params.txt` in the run folder, a line "name value" each, and does the fits. Node capacitance comes from a small-signal run at 100 kHz with every pin at vrect/2 and every switch off, so it holds the extracted wiring and the device junctions and gates together. The switches are read with their own drivers on a staircase of k/4 of vrect, 50 mV across each through 5 kOhm. A top-plate or short switch reads 1 GOhm at the two lowest steps, where its gate at 0 V does not turn it on. The bottom-plate switches and the top-plate switch are read on the halves to vn and vp that sel = 0 uses first, since the other halves are their mirror images.
-
-The flip on transistors holds the bias core, the phase generator, the fourteen drivers, the switch network and the rectifier, whose PMOS pair holds the high terminal at vrect and so sets where the floating harvester sits. The comparator and the logic are left out, and start comes through a kit buffer at the moment the logic would fire. The preset is the lossless flip's fixed point with the low terminal at the comparator's threshold and each bottom plate at the low terminal. The source phase is where the logic would fire, from the fitted diode law, Cp, Rp, the comparator's delay and one and a half clock periods of the logic. The harvest bench measures 0.710 to 0.715 at every corner, so scaling the fixed point to the measured coefficient would move it by less than 0.4%. Once the model offers its own steady state (`steady_preset`), the bench takes that instead. The run uses the whole-circuit options (Gear, KLU, default charge tolerance, reltol 1e-3) with a longest step of 0.2 us, since a longer step can settle a bottom-plate switch's turn-on the wrong way (see `doc/failures.md`). The bench prints any plate that has not reached its terminal by the end of its phase, and still gives that flip's coefficient, so that a faulty circuit shows in the comparison with the model.
-
-At tt (`signoff sim signoff/cessa.toml model --corner tt --out build/model_tt`, commit 9a9b625, extracted switch network and drivers) the bench gave the figures below, At ss_cold (commit 870fb27) the flips read 0.7127, 0.7123 and 0.7121 at vrect 2, 3.3 and 5 V, and at ff_hot (commit c04e690) 0.7118 at all three. `tests/cases/model_params_tt.txt` is that run's `params.txt`.
-
-| Parameter | Deck | tt |
-|---|---|---|
-| ron_top_2 .. ron_top_4 | switches | 233, 69.5, 44.9 Ohm |
-| ron_bot1_0 .. ron_bot1_4 (2 and 3 the same) | switches | 69.7, 87.8, 92.8, 78.0, 70.8 Ohm |
-| ron_short_2 .. ron_short_4 | switches | 436, 130, 84.2 Ohm |
-| c_vp, c_vn | capacitance | 11.68 pF each |
-| c_cf1t .. c_cf3t, c_cf1b .. c_cf3b | capacitance | 199 fF, 175 fF |
-| zcd_threshold, zcd_delay (90 V/s ramp) | comparator | −139.6 mV, 56.4 us |
-| trim_lsb (search ratio, codes 14 to 18) | comparator | 1.742 mV |
-| phase_d1 .. phase_c1 | phases | 64.3 to 66.3 us |
-| gap_1 .. gap_6, phase_delay | phases | 5.00 to 5.37 us, 0.15 us |
-| diode_is, diode_n (20 nA to 2 uA, 16% rms in ln I) | rectifier | 6.23 nA, 1.691 |
-| pmos_ron, diode_leak | rectifier | 1624 Ohm, 1.96 nA |
-
-| vrect | Transistors, -v_after / v_before |
-|---|---|
-| 2 V | 0.7123 |
-| 3.3 V | 0.7121 |
-| 5 V | 0.7120 |
-
-The run took 400 s of CPU (user and system) with the machine shared by other runs: 145 s for the five decks and 246 s for the three flips. The same decks took 83 s alone at commit e933cea. At ss_cold the run took 419 s and at ff_hot 382 s.
+The real-number model (`model/`, `doc/model.md`) holds the harvester, the rectifier, the flip network, the comparator and the phase generator around the logic's own RTL. The model bench (`model`, a command bench) takes its parameters at each corner from five short block decks on the extracted core, flips the transistors once from the model's own steady state at vrect 2, 3.3 and 5 V, and holds the model to them; it then sweeps vrect on the model for the harvest gain. The logic bench (`logic`) is a self-checking SystemVerilog bench around the model, and the logic goes through the kit's stock OpenROAD flow (`flow`, `doc/flow.md`). The restart after a reset or a missed flip was reviewed before it was built (`doc/design_review.rst`) and is shown on transistors in `doc/restart.md`. The datasheet is `doc/datasheet.md`.
 
 ## Layout
 
@@ -130,7 +108,7 @@ The switch network and the driver are drawn by `layout/draw.py`, which places th
 
 ## Control sequence
 
-After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then searches the trim code MSB first at 8 cycles a bit, reading the comparator through a two-stage synchroniser. A high comparator with the input grounded means the code is too high, so that bit is cleared. At cycle 53 it opens the cal switch, sets `ratio` (the operating threshold near −150 mV) and raises `cal_done`. It then probes the two terminals in turn until one reads below threshold, arms on conduction, and fires `start` when the terminal reads above threshold on two samples in a row. `done` from the phase generator toggles `sel`. If nothing arms within the measured half period plus a sixteenth (745 cycles before the first measurement), a restart flip is fired with the present selection, and after four restarts in a row the polarity slips once. Every output that reaches the analog blocks, `sel` included, comes straight from a flip-flop. All 39 flip-flops run on the one clock with enables, since gated domains raced the state register on transistors (see `doc/failures.md`).
+After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then searches the trim code MSB first at 8 cycles a bit, reading the comparator through a two-stage synchroniser. A high comparator with the input grounded means the code is too high, so that bit is cleared. At cycle 53 it opens the cal switch, sets `ratio` (the operating threshold near −150 mV) and raises `cal_done`. It then probes the two terminals in turn until one reads below threshold, arms on conduction, and fires `start` when the terminal reads above threshold on two samples in a row. `done` from the phase generator toggles `sel`. If nothing arms within 17/16 of the measured half period (745 cycles before two armed flips have measured it), a restart flip is fired, and the probe reads both terminals again. Later restarts come 7/4 and 3/2 of a half period after the one before, which steps the flip's phase against the source, and from then on every 17/16; each takes the opposite selection of the one before. While nothing conducts the comparator sees no event, so these flips are blind (see `doc/design_review.rst`, review of the restart). Every output that reaches the analog blocks, `sel` included, comes straight from a flip-flop. All 40 flip-flops run on the one clock with enables, since gated domains raced the state register on transistors (see `doc/failures.md`).
 
 | Signal | Level | Meaning |
 |---|---|---|
@@ -145,6 +123,8 @@ The project needs the `signoff` command, the project's sign-off. Its last line i
 
 - `make harvest` runs the whole circuit at one corner and one vrect (`CORNER=tt VRECT=3.3` by default), prints its figures and writes `doc/flip.png`.
 - `make model` compiles the real-number model (`model/`) with its benches, and `make logic-bench` runs the logic bench around it (`python3 -m cessa.logic_bench`, about 4.5 CPU-minutes). `cessa/model_run.py` gives the flipping coefficient, the steady preset and the harvest sweep (see `doc/model.md`).
+- `make flow` takes the logic through the kit's stock OpenROAD flow for sky130hd and times it at the slow and fast corners (`doc/flow.md`, about 6 CPU-minutes).
+- `make restart` runs the two restart cases on transistors at typical (`doc/restart.md`, outside CI, about 38 CPU-minutes each).
 - `make layout` draws the switch network and the driver into `build/layout/` and writes `doc/layout.png`.
 - `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites the tables of `doc/crossings.md` (outside CI, about 46 CPU-minutes with the drawn core extracted).
 - `make test` runs the Python and logic tests, then `signoff run` on `signoff/cessa_core.toml` (the drawn core) and `signoff/cessa.toml` (everything else), then prints `signoff/pending`.

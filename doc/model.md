@@ -1,6 +1,6 @@
 # Real-number model
 
-The model in `model/cessa_model.sv` holds the harvester, the rectifier, the flip network, the comparator and the phase generator as real-number SystemVerilog around the controller's RTL (`rtl/cessa_ctrl.sv`, instantiated unchanged and clocked at 32.768 kHz). It runs in Icarus (`iverilog -g2012`). Every parameter arrives as a plusarg in SI units, and a missing one stops the run with a fatal error. The block extraction is to write one parameter file per corner. Until it exists, `model/typical.txt` stands in, an estimate at tt from the plan's budgets and the measured figures in the README and `doc/crossings.md`.
+The model in `model/cessa_model.sv` holds the harvester, the rectifier, the flip network, the comparator and the phase generator as real-number SystemVerilog around the controller's RTL (`rtl/cessa_ctrl.sv`, instantiated unchanged and clocked at 32.768 kHz). It runs in Icarus (`iverilog -g2012`). Every parameter arrives as a plusarg in SI units, and a missing one stops the run with a fatal error. The model bench writes one parameter file per corner. `model/typical.txt`, which the logic bench reads, is its extraction at tt.
 
 ## Equations
 
@@ -24,7 +24,6 @@ Between flips the harvester and rectifier are linearised at the start of each st
 
 Three simplifications stand in the model. The pair's threshold, which only decides whether the high terminal is held, is a fixed 0.9 V, since the extraction gives none. Off-switch leakage of the flip network is not modelled (the plan budgets 0.002 of coefficient for it). The 1 Ohm ESR is lumped into the loop resistance.
 
-The extraction's interface (`MODEL_PARAMS.txt`) has no trim LSB, so `trim_lsb` must be added to it. `zcd_trip` measures it as `lsb_mv`.
 
 ## Runs from Python
 
@@ -43,27 +42,27 @@ The fixed point comes from four flips, one from a base preset and three with one
 
 ## Results
 
-With `model/typical.txt` (an estimate, not an extraction), from a Python session that called `model_run.steady_preset` and `flip_coefficient` at each vrect and then `model_run.harvest`, at commit 8de801e:
+From the model bench at each corner (`signoff sim signoff/cessa.toml model --corner tt,ss_cold,ff_hot --out build/model_all`, commit bcb38f6, parameters extracted on the extracted switch network and drivers), the model and the transistors from the same preset:
 
-| vrect | Fixed point cf1, cf2, cf3 | Flipping coefficient |
-|---|---|---|
-| 2.0 V | 1.524, 1.016, 0.508 V | 0.7120 |
-| 3.3 V | 2.449, 1.632, 0.816 V | 0.7118 |
-| 5.0 V | 3.658, 2.438, 1.219 V | 0.7117 |
+| Corner | vrect 2 V, model / transistors | 3.3 V | 5 V | flip_error |
+|---|---|---|---|---|
+| tt | 0.71199 / 0.71233 | 0.71178 / 0.71191 | 0.71161 / 0.71167 | 0.00034 |
+| ss_cold | 0.71195 / 0.71267 | 0.71183 / 0.71212 | 0.71164 / 0.71180 | 0.00072 |
+| ff_hot | 0.71187 / 0.71168 | 0.71175 / 0.71160 | 0.71164 / 0.71151 | 0.00019 |
 
-| Figure | Value |
-|---|---|
-| harvest_gain | 6.25 |
-| harvest_gain_net (less 400 nW) | 5.17 |
-| vrect_opt_flip | 3.78 V |
-| vrect_opt_bridge | 0.65 V |
-| power_flip_nw | 2324 nW |
-| power_bridge_nw | 372.0 nW |
-| timing_loss_nw | 54.0 nW |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| harvest_gain | 6.08 | 6.16 | 5.41 |
+| harvest_gain_net (less 400 nW) | 5.08 | 5.10 | 4.44 |
+| vrect_opt_flip | 3.81 V | 3.78 V | 3.57 V |
+| vrect_opt_bridge | 0.67 V | 0.66 V | 0.69 V |
+| power_flip_nw | 2412 nW | 2327 nW | 2228 nW |
+| power_bridge_nw | 396 nW | 378 nW | 412 nW |
+| timing_loss_nw | 3.1 nW | 62.8 nW | 134.8 nW |
 
-The sweep and the three flips took 36.6 s of CPU, with two vvp runs at a time.
+The timing loss follows the comparator's firing: at tt it fires close to the source's zero crossing, at ss_cold late and at ff_hot early. The whole bench took 6.4 to 7.0 CPU-minutes a corner (extraction 106 to 120 s, the three transistor flips 174 to 273 s, the model 32 to 37 s).
 
-The comparator fires about 9 degrees after the source's zero crossing in the model. Conduction goes on after the crossing, since the diode's current falls only as fast as Cp discharges through Rp and the reversing source, and the low terminal reaches the threshold about 1.1 ms later. On the extracted core at tt the whole circuit fires 0.07 ms after the crossing, so the estimated diode law is softer than the real one. The extraction's fit over 20 nA to 2 uA should close this.
+A first run at ss_cold read the model's flip at vrect 2 V as -0.22. The model took each switch's resistance at the voltage of the terminal it meets, and after the short the terminals sit near the middle of the swing, where a top-plate or short PMOS with its gate at 0 V reads megohms. A PMOS switch conducts by the higher of its two ends and an NMOS by the lower, and the model now reads them there.
 
 ## Logic bench
 
@@ -78,13 +77,43 @@ The comparator fires about 9 degrees after the source's zero crossing in the mod
 | Unarmed half cycle, vrect 5 V | cmp held high over one conduction window at steady state | An armed flip within three periods, then four crossings flipped |
 | Wrong polarity | After a flip at steady state, harvester and source mirrored about the vp–vn axis, so the controller watches the high terminal | An armed flip within three periods, then four crossings flipped |
 
-In `signoff sim signoff/cessa.toml logic --out build/logic_sim` at commit 8de801e, 173 of 246 cases pass and the reset test finds no unknown output. All nine calibration cases and all nine every-crossing cases pass. The failures are all restart and recovery cases.
+With the restart schedule reviewed in `doc/design_review.rst` and the model's parameters extracted at tt (`model/typical.txt`), `signoff sim signoff/cessa.toml logic --out build/logic_sim` at commit 281e4b3 passes 185 of 246 cases and the reset test finds no unknown output. Every calibration and every-crossing case passes. The logic before the change failed 73 cases with the same model and parameters.
 
-| Failing case | Points failing |
+| Failing case, 22 Hz | Points failing |
 |---|---|
-| Restart, capacitors empty | 59 of 108: every phase at vrect 5 V with 22 and 30 Hz and at 3.3 V with 30 Hz, 10 of 12 at 5 V and 15 Hz, 4 and 5 of 12 at 3.3 V with 15 and 22 Hz, 4 of 12 at 2 V and 30 Hz |
-| Restart, capacitors charged | 7 of 108: release at a zero crossing (0 degrees at 5 V with every frequency and at 2 and 3.3 V with 30 Hz, 180 degrees at 3.3 and 5 V with 22 Hz) |
-| Unarmed half cycle | 1 of 3: 15 Hz |
-| Wrong polarity | 6 of 9: every frequency at 5 V, 22 and 30 Hz at 3.3 V, 30 Hz at 2 V |
+| Restart, capacitors charged | 1 of 36: vrect 5 V, reset released at a zero crossing |
+| Restart, capacitors empty | 14 of 36: every phase at 5 V, 120 and 300 degrees at 3.3 V |
+| Unarmed half cycle, wrong polarity | 1 of 4: a wrong polarity at 5 V |
+| Any of these at 15 and 30 Hz | 45 of 152 |
 
-In every failing case the controller fires restart flips at its fixed interval (4 to 27 of them) and never arms. A reset released at a zero crossing leaves that crossing to the controller while it calibrates. The restarts that follow fall at arbitrary points of the source cycle, and at vrect 5 V and 22 Hz with 0 degrees five of them took cf1 from 3.66 to 1.73 V (a copy of the bench that printed the capacitors at each flip). With empty flip capacitors the restarts do not build up the harvester's swing far enough to reach vrect. The bench took 274 s of CPU (user and system), with two vvp runs at a time.
+In the failing cases the restarts miss the source phase and spend the flip capacitors' charge, or with empty capacitors never pump the harvester to vrect. The bench took about 4 CPU-minutes (user and system), two vvp runs at a time.
+
+## Model bench
+
+The model bench (`cessa/model_bench.py`, a command bench) takes the real-number model's parameters from five short block decks at the corner that signoff gives, flips the transistors once from a preset at vrect 2, 3.3 and 5 V, and runs the model from the same preset. Every deck includes the extracted switch network and drivers, with the other blocks as schematics, and runs on one thread, two at a time. `cessa/model_params.py` writes the parameters to `params.txt` in the run folder, a line "name value" each, and does the fits. Node capacitance comes from a small-signal run at 100 kHz with every pin at vrect/2 and every switch off, so it holds the extracted wiring and the device junctions and gates together. The switches are read with their own drivers on a staircase of k/4 of vrect, 50 mV across each through 5 kOhm. A top-plate or short switch reads 1 GOhm at the two lowest steps, where its gate at 0 V does not turn it on. The bottom-plate switches and the top-plate switch are read on the halves to vn and vp that sel = 0 uses first, since the other halves are their mirror images.
+
+The flip on transistors holds the bias core, the phase generator, the fourteen drivers, the switch network and the rectifier, whose PMOS pair holds the high terminal at vrect and so sets where the floating harvester sits. The comparator and the logic are left out, and start comes through a kit buffer at the moment the logic would fire. The preset is the model's own steady state (`steady_preset`): the harvester at the end of conduction and the flip capacitors at the model's fixed point, with each bottom plate at the low terminal. The source phase is where the logic would fire, from the fitted diode law, Cp, Rp, the comparator's delay and one and a half clock periods of the logic. The run uses the whole-circuit options (Gear, KLU, default charge tolerance, reltol 1e-3) with a longest step of 0.2 us, since a longer step can settle a bottom-plate switch's turn-on the wrong way (see `doc/failures.md`). The bench prints any plate that has not reached its terminal by the end of its phase, and still gives that flip's coefficient, so that a faulty circuit shows in the comparison with the model.
+
+At tt (`signoff sim signoff/cessa.toml model --corner tt --out build/model_tt`, commit 9a9b625, extracted switch network and drivers) the bench gave the figures below, At ss_cold (commit 870fb27) the flips read 0.7127, 0.7123 and 0.7121 at vrect 2, 3.3 and 5 V, and at ff_hot (commit c04e690) 0.7118 at all three. `tests/cases/model_params_tt.txt` is that run's `params.txt`.
+
+| Parameter | Deck | tt |
+|---|---|---|
+| ron_top_2 .. ron_top_4 | switches | 233, 69.5, 44.9 Ohm |
+| ron_bot1_0 .. ron_bot1_4 (2 and 3 the same) | switches | 69.7, 87.8, 92.8, 78.0, 70.8 Ohm |
+| ron_short_2 .. ron_short_4 | switches | 436, 130, 84.2 Ohm |
+| c_vp, c_vn | capacitance | 11.68 pF each |
+| c_cf1t .. c_cf3t, c_cf1b .. c_cf3b | capacitance | 199 fF, 175 fF |
+| zcd_threshold, zcd_delay (90 V/s ramp) | comparator | −139.6 mV, 56.4 us |
+| trim_lsb (search ratio, codes 14 to 18) | comparator | 1.742 mV |
+| phase_d1 .. phase_c1 | phases | 64.3 to 66.3 us |
+| gap_1 .. gap_6, phase_delay | phases | 5.00 to 5.37 us, 0.15 us |
+| diode_is, diode_n (20 nA to 2 uA, 16% rms in ln I) | rectifier | 6.23 nA, 1.691 |
+| pmos_ron, diode_leak | rectifier | 1624 Ohm, 1.96 nA |
+
+| vrect | Transistors, -v_after / v_before |
+|---|---|
+| 2 V | 0.7123 |
+| 3.3 V | 0.7121 |
+| 5 V | 0.7120 |
+
+The run took 400 s of CPU (user and system) with the machine shared by other runs: 145 s for the five decks and 246 s for the three flips. The same decks took 83 s alone at commit e933cea. At ss_cold the run took 419 s and at ff_hot 382 s.

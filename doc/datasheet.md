@@ -1,0 +1,133 @@
+# Cessa: inductorless flip front end for piezoelectric harvesting
+
+Cessa is analog and mixed-signal IP on SKY130 for the power chip of a leadless pacemaker. It sits between a piezoelectric harvester and the chip's storage capacitor, rectifies the harvester's current, and at every zero crossing of that current flips the harvester's voltage through three external flip capacitors and a short (multilevel synchronized switch harvesting on capacitors). No inductor is needed. A trimmed common-gate comparator sees the end of rectifier conduction, so each flip is timed by the chip itself, and the control logic trims that comparator with a 5-bit search at power-up.
+
+## Application circuit
+
+```
+              ┌───────────── Cessa ─────────────┐
+  harvester   │                                 │
+  Ip ‖ Cp ‖ Rp┤ vp                        vrect ├──┬── 2.1 uF storage, load
+              ┤ vn                          vhv ├──┘
+              │                                 │
+   47 nF ─────┤ cf1t                        vdd ├── 1.6 to 1.95 V
+         ─────┤ cf1b                        vss ├── 0 V
+   47 nF ─────┤ cf2t                        clk ├── 32.768 kHz
+         ─────┤ cf2b                      rst_n ├── reset, released once vdd is valid
+   47 nF ─────┤ cf3t                   cal_done ├── trim set
+         ─────┤ cf3b                            │
+              └─────────────────────────────────┘
+```
+
+The three flip capacitors are 47 nF ceramics with at most 1 Ohm of series resistance, each across its own pair of pins. vhv is tied to vrect on the board; it is a separate pad only so that the drivers' current can be measured. The harvester the figures below assume is a sinusoidal current of 2.075 uA at 22 Hz into Cp = 10 nF in parallel with Rp = 20 MOhm, which gives 1.5 V of open-circuit amplitude.
+
+## Ports
+
+| Port | Range | Function |
+|---|---|---|
+| vp, vn | −0.35 to 5.35 V | Harvester terminals |
+| cf1t, cf1b, cf2t, cf2b, cf3t, cf3b | 0 to 5.35 V | Flip capacitor terminals, t holding the higher voltage |
+| vrect | 2.0 to 5.0 V | Rectified output to the storage capacitor and load |
+| vhv | = vrect | Driver and level-shifter rail |
+| vdd | 1.6 to 1.95 V | Control rail |
+| vss | 0 V | Ground and substrate |
+| clk | 0 to vdd | 32.768 kHz clock |
+| rst_n | 0 to vdd | Active-low reset |
+| cal_done | 0 to vdd | High once the comparator's trim is set, 53 cycles after reset |
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| vrect | 2.0 | 3.3 | 5.0 | V |
+| vdd | 1.6 | 1.8 | 1.95 | V |
+| Temperature | 0 | 25 | 70 | C |
+| Source frequency, flipping at steady state | 15 | 22 | 30 | Hz |
+| Source frequency, restart after reset or a missed flip | | 22 | | Hz |
+| Flip capacitors | | 47 | | nF |
+
+Restart is held at 22 Hz only. The restart schedule counts the default half period of 22 Hz until two armed flips in a row have measured the source's own, so at 15 and 30 Hz its phase steps fall elsewhere and many of the restart cases miss (see Known limits). Flipping at steady state measures the period and holds at 15, 22 and 30 Hz around the model.
+
+## Electrical characteristics
+
+Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.6 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.95 V, 70 C, low resistance and capacitance). "Extracted" means the switch network and drivers as drawn, with capacitance-only extraction, and the other blocks as schematics; "schematic" means no block drawn. Runs are named by their command and commit.
+
+| Parameter | Conditions | Minimum | Typical | Maximum | Unit | View, run |
+|---|---|---|---|---|---|---|
+| Flipping coefficient | vrect 2, 3.3, 5 V, each corner | 0.7098 | 0.7121 | 0.7147 | | extracted, whole circuit, `signoff run` at 92dd050 |
+| Zero crossings without a flip | from reset, each corner and vrect | | 0 | 0 | | extracted, 92dd050 |
+| Comparator offset after trim | ss, 0 and 70 C, 20 samples each | −1.07 | | 1.69 | mV | schematic, 92dd050 |
+| Comparator offset before trim | the same | −2.51 | | 2.53 | mV | schematic, 92dd050 |
+| Trim step (LSB) | at the input, tt | | 1.74 | | mV | schematic, model bench at bcb38f6 |
+| Operating threshold | tt | | −139.6 | | mV | schematic, model bench at bcb38f6 |
+| Comparator input-referred noise | tt, at the operating threshold, estimate from `.noise` | | 31 | | uV rms | schematic, `signoff sim ... zcd_noise` at 58b9fb9 |
+| Comparator delay | 90 V/s ramp through the threshold, tt | | 56 | | us | schematic, model bench at bcb38f6 |
+| Calibration | cycles from reset to cal_done, each corner | 53 | 53 | 53 | cycles | schematic, 92dd050 |
+| Mean power, vdd and vhv | tt, vrect 3.3 V, one source period | | 197.3 | 400 (limit) | nW | extracted, logic as kit cells, 92dd050 |
+| Idle power, energy a flip | the same | | 193.2, 95 | | nW, pJ | extracted, 92dd050 |
+| Bias settling | 1 us and 1 ms vdd ramps, each corner | | 77.7 | 92.9 | us | schematic, 92dd050 |
+| Flip phase width | each corner | 53.6 | 64.1 to 66.2 | 71.4 | us | schematic, 92dd050 |
+| Gap between phases | each corner | 3.96 | 5.07 | 6.58 | us | schematic, 92dd050 |
+| Flip phases over 20 mismatch samples | ss_cold and ff_hot | 48.3 | | 84.0 | us | schematic, 92dd050 |
+| Switch on-resistance, worst over its swing | vrect 2, 3.3, 5 V, each corner | 88 | 103 to 225 | 309 | Ohm | extracted, cessa_core at 92dd050 |
+| Driver output edge | each corner | 1.6 | 1.8 | 3.5 | ns | extracted, cessa_core at 92dd050 |
+| Largest gate-oxide voltage | vrect 5 V, each corner | 5.35 | 5.45 | 5.48 | V | extracted, 92dd050 |
+| Switch drive while vdd ramps | vrect 2 and 5 V, 1 us and 1 ms | | | 20 | mV | extracted, 92dd050 |
+| Rectifier diode drop | 2 uA, each corner | 238 | 266 | 292 | mV | schematic, 92dd050 |
+| Harvest gain over a full bridge | model, each at its optimum vrect, each corner | 5.41 | 6.08 | 6.16 | | model, `signoff sim ... model` at bcb38f6 |
+| Harvest gain net of 400 nW | the same | 4.44 | 5.08 | 5.10 | | model, bcb38f6 |
+| Optimum vrect, flipping / bridge | tt | | 3.81 / 0.67 | | V | model, bcb38f6 |
+| Model against transistors, flipping coefficient | vrect 2, 3.3, 5 V, each corner | | | 0.0007 | | model and extracted, bcb38f6 |
+| Restart after a reset with nothing conducting | tt, vrect 3.3 V | | 1.92 | 3 | source periods | extracted, `make restart` at ae60302 |
+| Recovery from one unarmed half cycle | tt, vrect 5 V | | 0.49 | 3 | source periods | extracted, `make restart` at ae60302 |
+
+The comparator's noise is an estimate. ngspice has no periodic noise analysis, so the figure is the integrated output noise of a `.noise` run at the operating threshold, referred to the input by the DC gain. At 31 uV it is about 2% of the trim step and 1% of the offset limit.
+
+## Curves
+
+![Flipping coefficient against vrect at the three corners](coefficient.png)
+
+The flipping coefficient against vrect at each corner, extracted switch network and drivers (`python3 -m cessa.datasheet_plots` on the spec folder of the named run).
+
+![Harvested power against vrect on the model](harvest.png)
+
+Harvested power against vrect on the model at tt, for the flipping circuit and for a full bridge of the same rectifier devices (`python3 -m cessa.plot_harvest` with the tt extraction).
+
+![Power by rail, and as idle power and flips](power.png)
+
+Mean power by rail, and as idle power plus flips at 44 flips a second.
+
+![Offset before and after trim over the 40 draws](offset.png)
+
+The worst offset of each of the 40 mismatch draws over both selections, before and after trim.
+
+![One flip](flip.png)
+
+The harvester voltage over a harvest run at tt and vrect 3.3 V, and one flip close up with the three flip capacitors through its seven phases (`make harvest`).
+
+![Layout of the switch network and the driver](layout.png)
+
+The drawn switch network (167.9 × 315.3 um) and one driver cell (122.5 × 26.1 um), from `make layout`.
+
+## Logic
+
+| Figure | Value | Run |
+|---|---|---|
+| Flip-flops | 40, all on the one clock | `logic/synth.tcl` at ae60302 |
+| Reset test, unknown outputs after reset | 0 | Icarus, `signoff sim ... logic` at 281e4b3 |
+| Calibration and every-crossing cases | 0 failures | the same |
+| Routed in the stock flow, violations | 0 | `signoff sim ... flow` at 2df4b0a |
+| Setup and hold slack, slow and fast corners, 5% derate | 30507 ns, 0.158 ns | the same |
+
+## Known limits
+
+| Limit | Best figure | Why |
+|---|---|---|
+| Restart with the flip capacitors empty, ten source periods | misses 14 of 36 cases at 22 Hz: every phase at vrect 5 V, two at 3.3 V | While nothing conducts the comparator sees no event, so every restart is a blind flip at an unknown phase of the source. A harvester swinging 1.5 V is not pumped to the 5.3 V conduction level before the capacitors charge. Three attempts are recorded in `doc/failures.md`. |
+| Restart with the flip capacitors charged, three source periods | misses 1 of 36 at 22 Hz (vrect 5 V, reset released at a zero crossing) | The same. |
+| Recovery from a wrong polarity, three source periods | misses at vrect 5 V | The same. |
+| Restart at 15 and 30 Hz | 45 of 152 cases miss | The schedule counts the 22 Hz half period until a period is measured. |
+| Run budgets | a harvest point 7.0 to 8.0 core-minutes against 6, CI 40.9 minutes against 30 | Each whole-circuit run spends 47 s expanding the kit's device subcircuits and about 100 s on its flip (`doc/failures.md`). |
+| Off state of a bottom-plate switch | held by power-up and each turn-off, not statically | The gate's pull-down is weaker than the boost loop's pass device at vrect 2 V (`doc/design_review.rst`, L12). |
+
+The restart misses come from the logic bench around the model (`signoff sim signoff/cessa.toml logic` at 281e4b3, the model's parameters extracted at tt). Meeting them needs the source phase while nothing conducts, from a slope detector or a level referred to vrect, which would be a new block.
