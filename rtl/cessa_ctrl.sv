@@ -69,9 +69,11 @@ module cessa_ctrl #(
 
   // Events
   wire armed_fire = state == ABOVE && cmp_high;
-  // A probe that reads low holds the restart off until its dwell ends and it arms.
+  // A probe that reads low holds the restart off until its dwell ends and it arms. After a restart
+  // flip the probe waits 32 cycles, as the watch does; after calibration no flip has run, and a
+  // conduction window that is already ending must still be caught.
   wire restart    = (state == WATCH || state == PROBE && cmp_high) && timeout;
-  wire probe_arm  = state == PROBE && probe_end && !cmp_high && timer >= 11'd32;
+  wire probe_arm  = state == PROBE && probe_end && !cmp_high && (restarts == 2'd0 || timer >= 11'd32);
   wire fire_now   = armed_fire || restart;
   wire flip_ended = state == RELEASE && !done_high;
   wire flip_done  = state == FIRE && done_high;

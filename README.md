@@ -23,7 +23,7 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
 
 ## Results
 
-The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column of the transistor rows comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 92dd050; the restart logic changed after it. The model rows come from `signoff sim signoff/cessa.toml model --corner tt,ss_cold,ff_hot` at bcb38f6, the logic rows from `signoff sim signoff/cessa.toml logic` at 281e4b3 and the flow from `signoff sim signoff/cessa.toml flow` at 2df4b0a. The rows of the phase generator, the bias, the offset and the rectifier are on schematics there. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column of the transistor rows comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 92dd050; the restart logic changed after it. The model rows come from `signoff sim signoff/cessa.toml model --corner tt,ss_cold,ff_hot` at bcb38f6, the logic rows from `signoff sim signoff/cessa.toml logic` on this revision and the flow from `signoff sim signoff/cessa.toml flow` at 2df4b0a. The rows of the phase generator, the bias, the offset and the rectifier are on schematics there. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
 
 | Row | Limit | Schematic, 7b17697 | Now, worst over the corners |
 |---|---|---|---|
@@ -36,7 +36,7 @@ The switch network and its drivers are drawn, and every bench of `signoff/cessa.
 | Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 92.9 us (schematic, ss_cold, 1 us ramp) |
 | Harvest gain over a full bridge, model | at least 4 | not built | 5.41 (model, ff_hot); 6.08 at tt, 6.16 at ss_cold |
 | Model against transistors, flipping coefficient | within 0.03 | not built | 0.0007 (ss_cold, vrect 2 V); 0.0003 at tt, 0.0002 at ff_hot |
-| Logic bench, failures | 0 | not built | 61 of 246 cases, every one a restart or recovery case (open, see below) |
+| Logic bench, failures | 0 | not built | 60 of 246 cases, every one a restart or recovery case (open, see below) |
 | Logic reset test, unknown outputs | 0 | not built | 0 |
 | Flow: violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | not built | 0, 30507 ns, 0.158 ns (`doc/flow.md`) |
 

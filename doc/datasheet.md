@@ -114,7 +114,7 @@ The drawn switch network (167.9 × 315.3 um) and one driver cell (122.5 × 26.1 
 | Figure | Value | Run |
 |---|---|---|
 | Flip-flops | 40, all on the one clock | `logic/synth.tcl` at ae60302 |
-| Reset test, unknown outputs after reset | 0 | Icarus, `signoff sim ... logic` at 281e4b3 |
+| Reset test, unknown outputs after reset | 0 | Icarus, `signoff sim ... logic` on this revision |
 | Calibration and every-crossing cases | 0 failures | the same |
 | Routed in the stock flow, violations | 0 | `signoff sim ... flow` at 2df4b0a |
 | Setup and hold slack, slow and fast corners, 5% derate | 30507 ns, 0.158 ns | the same |
@@ -126,8 +126,8 @@ The drawn switch network (167.9 × 315.3 um) and one driver cell (122.5 × 26.1 
 | Restart with the flip capacitors empty, ten source periods | misses 14 of 36 cases at 22 Hz: every phase at vrect 5 V, two at 3.3 V | While nothing conducts the comparator sees no event, so every restart is a blind flip at an unknown phase of the source. A harvester swinging 1.5 V is not pumped to the 5.3 V conduction level before the capacitors charge. Three attempts are recorded in `doc/failures.md`. |
 | Restart with the flip capacitors charged, three source periods | misses 1 of 36 at 22 Hz (vrect 5 V, reset released at a zero crossing) | The same. |
 | Recovery from a wrong polarity, three source periods | misses at vrect 5 V | The same. |
-| Restart at 15 and 30 Hz | 45 of 152 cases miss | The schedule counts the 22 Hz half period until a period is measured. |
+| Restart at 15 and 30 Hz | 44 of 152 cases miss | The schedule counts the 22 Hz half period until a period is measured. |
 | Run budgets | a harvest point 7.0 to 8.0 core-minutes against 6, CI 40.9 minutes against 30 | Each whole-circuit run spends 47 s expanding the kit's device subcircuits and about 100 s on its flip (`doc/failures.md`). |
 | Off state of a bottom-plate switch | held by power-up and each turn-off, not statically | The gate's pull-down is weaker than the boost loop's pass device at vrect 2 V (`doc/design_review.rst`, L12). |
 
-The restart misses come from the logic bench around the model (`signoff sim signoff/cessa.toml logic` at 281e4b3, the model's parameters extracted at tt). Meeting them needs the source phase while nothing conducts, from a slope detector or a level referred to vrect, which would be a new block.
+The restart misses come from the logic bench around the model (`signoff sim signoff/cessa.toml logic` on this revision, the model's parameters extracted at tt). Meeting them needs the source phase while nothing conducts, from a slope detector or a level referred to vrect, which would be a new block.

@@ -50,7 +50,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **A short conduction window taken as the period.** A conduction window of 2 ms right after a flip was measured as the half period, and the restart timer then fired every 2 ms. The period is now only taken from an interval longer than half the default one.
 - **Restart flips draining the flip capacitors.** In the logic bench around the real-number model (doc/model.md, `signoff sim signoff/cessa.toml logic` at 8de801e), a reset released at a zero crossing leaves that crossing to the controller while it calibrates. The restart flips that follow come at a fixed interval and at arbitrary points of the source cycle, so each takes charge from the flip capacitors (cf1 from 3.66 to 1.73 V over five restarts at vrect 5 V and 22 Hz), and conduction does not return within three periods. With empty flip capacitors the restarts do not build up the harvester's swing to vrect within ten periods at 5 V, nor at 3.3 V and 30 Hz, and after a wrong polarity at 5 V they do not find conduction again. In all 73 of 246 cases fail. This is the first of three recorded attempts at the restart, and the transistors agree: `make restart` with this logic (commit 9d0ab9c, extracted core, tt, vrect 3.3 V, reset released 30 degrees after an unflipped crossing) fired five restarts 24.2 ms apart, the first from 0.84 to -2.04 V, took cf1 from 2.45 to 1.00 V and gave no armed flip within three periods (27.4 CPU-minutes).
 - **Restart schedule, as proposed (attempt 2).** Restarts 17/16, 7/4 and 3/2 half periods apart, then every 17/16, each of the opposite selection, with the probe reading both terminals after each. A behavioural sweep in Python over one polarity had it recovering at 2 and 3.3 V with charged capacitors. The review found that it held for one polarity only, that `sel` could change on the edge that raised `start` at the 3H/2 restart, that the half period wrapped at 15 Hz, and that a restart could beat a conduction that had just begun (doc/design_review.rst, S1 to S7). Around the model, before those fixes, 60 of 246 cases failed.
-- **Restart schedule with the review's fixes (attempt 3).** The probe hands `sel` back a cycle before a restart, the half period is kept in pairs of cycles and only from a measurement above 5/8 of the present one (a disturbed flip had set a 16 ms period at 15 Hz and the restarts never caught up), and the restart waits while the probe reads low. Around the model with its parameters extracted at tt, 61 of 246 cases fail (73 with the logic before the change): at 22 Hz one charged restart (5 V, released at a crossing), 14 empty ones (every phase at 5 V, two at 3.3 V) and one recovery (a wrong polarity at 5 V), and 45 cases at 15 and 30 Hz, where the schedule still counts the 22 Hz half period. Blind flips cannot do better by much: each one that misses the source phase by more than about 60 degrees spends capacitor charge, and a harvester swinging 1.5 V never reaches a 5.3 V conduction level by pumping at an unknown phase before the capacitors charge. On transistors (`make restart`, doc/restart.md) the change recovers from the reset that the logic before it did not, with its first armed flip 1.92 periods after release, and from one unarmed half cycle at 5 V in 0.49 periods. The rows stay open until the logic can see the source phase while nothing conducts (a slope detector or a level referred to vrect).
+- **Restart schedule with the review's fixes (attempt 3).** The probe hands `sel` back a cycle before a restart, the half period is kept in pairs of cycles and only from a measurement above 5/8 of the present one (a disturbed flip had set a 16 ms period at 15 Hz and the restarts never caught up), and the restart waits while the probe reads low. The probe's 32-cycle wait applies after a restart flip only, since after calibration it would hold off arming by 1 ms, past the end of the conduction window that the power run flips first. Around the model with its parameters extracted at tt, 60 of 246 cases fail (73 with the logic before the change): at 22 Hz one charged restart (5 V, released at a crossing), 14 empty ones (every phase at 5 V, two at 3.3 V) and one recovery (a wrong polarity at 5 V), and 44 cases at 15 and 30 Hz, where the schedule still counts the 22 Hz half period. Blind flips cannot do better by much: each one that misses the source phase by more than about 60 degrees spends capacitor charge, and a harvester swinging 1.5 V never reaches a 5.3 V conduction level by pumping at an unknown phase before the capacitors charge. On transistors (`make restart`, doc/restart.md) the change recovers from the reset that the logic before it did not, with its first armed flip 1.92 periods after release, and from one unarmed half cycle at 5 V in 0.49 periods. The rows stay open until the logic can see the source phase while nothing conducts (a slope detector or a level referred to vrect).
 
 ## Whole-circuit runs
 

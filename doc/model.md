@@ -77,14 +77,14 @@ A first run at ss_cold read the model's flip at vrect 2 V as -0.22. The model to
 | Unarmed half cycle, vrect 5 V | cmp held high over one conduction window at steady state | An armed flip within three periods, then four crossings flipped |
 | Wrong polarity | After a flip at steady state, harvester and source mirrored about the vp–vn axis, so the controller watches the high terminal | An armed flip within three periods, then four crossings flipped |
 
-With the restart schedule reviewed in `doc/design_review.rst` and the model's parameters extracted at tt (`model/typical.txt`), `signoff sim signoff/cessa.toml logic --out build/logic_sim` at commit 281e4b3 passes 185 of 246 cases and the reset test finds no unknown output. Every calibration and every-crossing case passes. The logic before the change failed 73 cases with the same model and parameters.
+With the restart schedule reviewed in `doc/design_review.rst` and the model's parameters extracted at tt (`model/typical.txt`), `signoff sim signoff/cessa.toml logic --out build/logic_sim` on this revision passes 186 of 246 cases and the reset test finds no unknown output. Every calibration and every-crossing case passes. The logic before the change failed 73 cases with the same model and parameters.
 
 | Failing case, 22 Hz | Points failing |
 |---|---|
 | Restart, capacitors charged | 1 of 36: vrect 5 V, reset released at a zero crossing |
 | Restart, capacitors empty | 14 of 36: every phase at 5 V, 120 and 300 degrees at 3.3 V |
 | Unarmed half cycle, wrong polarity | 1 of 4: a wrong polarity at 5 V |
-| Any of these at 15 and 30 Hz | 45 of 152 |
+| Any of these at 15 and 30 Hz | 44 of 152 |
 
 In the failing cases the restarts miss the source phase and spend the flip capacitors' charge, or with empty capacitors never pump the harvester to vrect. The bench took about 4 CPU-minutes (user and system), two vvp runs at a time.
 
