@@ -27,23 +27,8 @@ DECK = """* whole circuit, {name}
 .include "{root}/cells/cessa.spice"
 .include "{logic}"
 
-* Harvester
-{source}
-cp vp vn {cp}
-rp vp vn {rp}
-
-* Flip capacitors with their series resistance
-cf1 cf1t cf1s {cf}
-rf1 cf1s cf1b {rf}
-cf2 cf2t cf2s {cf}
-rf2 cf2s cf2b {rf}
-cf3 cf3t cf3s {cf}
-rf3 cf3s cf3b {rf}
-
-* Storage, load and the rails
-cs vrect 0 {storage}
-rl vrect 0 {load}
-vhvm vrect vhv 0
+{external}
+* Rails
 vdds vdds 0 {{vdd}}
 rdds vdds vdd 1
 cdd vdd 0 100n
@@ -92,16 +77,41 @@ def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measu
     if source is None:
         source = harvester_source(phase)
     return DECK.format(
-        name=name, source=source, logic=logic, kit=os.path.expandvars(bench.KIT_CELLS), header=os.environ["SIGNOFF_HEADER"],
+        name=name, external=external_parts(source, load), logic=logic, kit=os.path.expandvars(bench.KIT_CELLS), header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"], root=os.getcwd(),
-        cp=bench.HARVESTER_CAPACITANCE,
-        rp=bench.HARVESTER_RESISTANCE, cf=bench.FLIP_CAPACITANCE, rf=bench.FLIP_RESISTANCE, storage=bench.STORAGE_CAPACITANCE,
-        load=f"{load:.6g}", clock=bench.clock_and_reset(smooth, release), options=options, max_step=f"{max_step:.3g}",
+        clock=bench.clock_and_reset(smooth, release), options=options, max_step=f"{max_step:.3g}",
         vp=f"{terminals[0]:.6g}", vn=f"{terminals[1]:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
         saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
         measures="\n".join(measures), extra=" ".join(f"v({node})" for node in extra),
         boost_gates=" ".join(f"v({node})=0" for node in BOOST_GATES),
     )
+
+
+EXTERNAL = """* Harvester
+{source}
+cp vp vn {cp}
+rp vp vn {rp}
+
+* Flip capacitors with their series resistance
+cf1 cf1t cf1s {cf}
+rf1 cf1s cf1b {rf}
+cf2 cf2t cf2s {cf}
+rf2 cf2s cf2b {rf}
+cf3 cf3t cf3s {cf}
+rf3 cf3s cf3b {rf}
+
+* Storage and load
+cs vrect 0 {storage}
+rl vrect 0 {load:.6g}
+vhvm vrect vhv 0
+"""
+
+
+def external_parts(source, load):
+    """The bench harvester, the flip capacitors, the storage capacitor and its load."""
+    return EXTERNAL.format(source=source, cp=bench.HARVESTER_CAPACITANCE, rp=bench.HARVESTER_RESISTANCE,
+                           cf=bench.FLIP_CAPACITANCE, rf=bench.FLIP_RESISTANCE, storage=bench.STORAGE_CAPACITANCE,
+                           load=load)
 
 
 def harvester_source(phase, envelope=None):

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from . import conditions as bench
 from . import flips as flipping
 from . import waves
-from .circuit import CLOCKED_OPTIONS, first_load, simulate
+from .circuit import CLOCKED_OPTIONS, external_parts, first_load, harvester_source, simulate
 from .waves import WaveError
 
 VRECTS = (2.0, 3.3, 5.0)
@@ -99,23 +99,7 @@ def lossless_preset(vrect, params, coefficient=LOSSLESS_COEFFICIENT):
 
 VIEW = """
 .subckt flip_view_{tag} start_src sel_src vdd
-* Harvester
-ip vn vp sin(0 {amplitude} {frequency} 0 0 {phase:.6g})
-cp vp vn {cp}
-rp vp vn {rp}
-
-* Flip capacitors with their series resistance
-cf1 cf1t cf1s {cf}
-rf1 cf1s cf1b {rf}
-cf2 cf2t cf2s {cf}
-rf2 cf2s cf2b {rf}
-cf3 cf3t cf3s {cf}
-rf3 cf3s cf3b {rf}
-
-* Storage and load
-cs vrect 0 {storage}
-rl vrect 0 {load:.6g}
-vhvm vrect vhv 0
+{external}
 
 * start and sel from the logic, through kit buffers
 rstart start_src start_in 1k
@@ -183,9 +167,8 @@ def deck(name, presets, stop):
     for vrect, preset in presets:
         label = tag(vrect)
         views.append(VIEW.format(
-            tag=label, amplitude=bench.SOURCE_AMPLITUDE, frequency=bench.FREQUENCY, phase=preset.phase,
-            cp=bench.HARVESTER_CAPACITANCE, rp=bench.HARVESTER_RESISTANCE, cf=bench.FLIP_CAPACITANCE,
-            rf=bench.FLIP_RESISTANCE, storage=bench.STORAGE_CAPACITANCE, load=first_load(vrect), drivers=drivers))
+            tag=label, external=external_parts(harvester_source(f"{preset.phase:.6g}"), first_load(vrect)),
+            drivers=drivers))
         instances.append(f"xv{label} start_src sel_src vdd flip_view_{label}")
         prefix = f"xv{label}"
         low = vrect - preset.harvester
