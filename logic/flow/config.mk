@@ -13,7 +13,7 @@ export SDC_FILE = $(CESSA_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # The stock synthesis re-encodes the state one-hot, seven flip-flops for three. We keep the
-# encoding of logic/synth.tcl, so that the routed block holds the 39 flip-flops of the netlist
+# encoding of logic/synth.tcl, so that the routed block holds the 40 flip-flops of the netlist
 # that the benches run on transistors.
 export SYNTH_ARGS = -nofsm
 
@@ -33,8 +33,8 @@ export POST_CTS_TCL = $(CESSA_FLOW)/post_cts.tcl
 export CESSA_SDC = $(SDC_FILE)
 
 # Floorplan
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 5 5 75 75
+export DIE_AREA = 0 0 110 110
+export CORE_AREA = 5 5 105 105
 export PLACE_DENSITY = 0.60
 
 export NUM_CORES ?= 1
