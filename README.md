@@ -23,22 +23,22 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
 
 ## Results
 
-The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column of the transistor rows comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit 92dd050; the restart logic changed after it. The model rows come from `signoff sim signoff/cessa.toml model --corner tt,ss_cold,ff_hot` at bcb38f6, the logic rows from `signoff sim signoff/cessa.toml logic` on this revision and the flow from `signoff sim signoff/cessa.toml flow` at 2df4b0a. The rows of the phase generator, the bias, the offset and the rectifier are on schematics there. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit a8981c8, whose circuits, logic, model and benches are those of this revision. That run ended SIGNOFF FAIL on two items fixed since: the flow's floorplan was too small for the larger restart logic, and the planted logic fault's patch no longer applied. The flow's figures come from `make flow` on this revision (`doc/flow.md`). The rows of the phase generator, the bias, the offset and the rectifier are on schematics there. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
 
 | Row | Limit | Schematic, 7b17697 | Now, worst over the corners |
 |---|---|---|---|
-| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.710 to 0.714 | 0.7098 (extracted core, ff_hot, vrect 3.3 V); 0.7098 to 0.7147 at the nine points |
+| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.710 to 0.714 | 0.7097 (extracted core, ff_hot, vrect 2 V); 0.7097 to 0.7153 at the nine points |
 | Flipping coefficient at typical (stretch) | at least 0.65 | 0.713 | 0.712 (extracted core) |
 | Zero crossings without a flip, from reset | 0 | 0 at all nine points | 0 at all nine points, one crossing of each polarity a point |
 | Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV (−1.28 to 3.58 mV before trim) | −1.07 to 1.69 mV (schematic; −2.51 to 2.53 mV before trim) |
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
-| Mean power from vdd and vhv | at most 400 nW | not measured | 197.3 nW (extracted core): 191.6 nW from vdd, 5.7 nW from vhv; idle 193.2 nW, 95 pJ a flip |
+| Mean power from vdd and vhv | at most 400 nW | not measured | 200.0 nW (extracted core): 194.2 nW from vdd, 5.8 nW from vhv; idle 195.8 nW, 94 pJ a flip |
 | Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 92.9 us (schematic, ss_cold, 1 us ramp) |
 | Harvest gain over a full bridge, model | at least 4 | not built | 5.41 (model, ff_hot); 6.08 at tt, 6.16 at ss_cold |
 | Model against transistors, flipping coefficient | within 0.03 | not built | 0.0007 (ss_cold, vrect 2 V); 0.0003 at tt, 0.0002 at ff_hot |
 | Logic bench, failures | 0 | not built | 60 of 246 cases, every one a restart or recovery case (open, see below) |
 | Logic reset test, unknown outputs | 0 | not built | 0 |
-| Flow: violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | not built | 0, 30507 ns, 0.158 ns (`doc/flow.md`) |
+| Flow: violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | not built | 0, 30503 ns, 0.160 ns (`make flow`, `doc/flow.md`) |
 
 The project's own rows:
 
@@ -60,7 +60,7 @@ The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`
 
 Each harvest point makes two runs from reset. The preset run takes the flip capacitors from the lossless preset through one zero crossing and fits their fixed point, and the measured run starts half a source period later from that fixed point, so its zero crossing has the other polarity. Both count towards the missed flips, and the measured run's flip gives the coefficient only if its capacitors stay within 0.5% of the preset, as five flips would show it. Every run starts with the bottom-plate switches off, as the power-up bench leaves them.
 
-On the extracted core the comparator fires 0.07 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.0 to 2.6 ms before it at ff_hot. Rp alone would end conduction 0.4 to 0.9 ms early there. The rest is probably leakage at 70 C, which was not looked into further. In the clean-clone run a harvest point took 7.0 to 8.0 core-minutes with eight runs beside it, and the power run 19.3. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
+On the extracted core the comparator fires 0.07 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.0 to 2.6 ms before it at ff_hot. Rp alone would end conduction 0.4 to 0.9 ms early there. The rest is probably leakage at 70 C, which was not looked into further. In the clean-clone run a harvest point took 7.5 to 9.5 core-minutes with eight runs beside it, the power run 30.6 (the kit-cell logic has grown from 257 to 400 cells with the restart schedule), and the model bench about 7 a corner. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
 
 ## Ports
 

@@ -50,30 +50,30 @@ Restart is held at 22 Hz only. The restart schedule counts the default half peri
 
 ## Electrical characteristics
 
-Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.6 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.95 V, 70 C, low resistance and capacitance). "Extracted" means the switch network and drivers as drawn, with capacitance-only extraction, and the other blocks as schematics; "schematic" means no block drawn. Runs are named by their command and commit.
+Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.6 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.95 V, 70 C, low resistance and capacitance). "Extracted" means the switch network and drivers as drawn, with capacitance-only extraction, and the other blocks as schematics; "schematic" means no block drawn. Runs are named by their command and commit; a8981c8 is the clean-clone `.ci/run` whose circuits, logic and benches are those of this revision.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Flipping coefficient | vrect 2, 3.3, 5 V, each corner | 0.7098 | 0.7121 | 0.7147 | | extracted, whole circuit, `signoff run` at 92dd050 |
-| Zero crossings without a flip | from reset, each corner and vrect | | 0 | 0 | | extracted, 92dd050 |
-| Comparator offset after trim | ss, 0 and 70 C, 20 samples each | −1.07 | | 1.69 | mV | schematic, 92dd050 |
-| Comparator offset before trim | the same | −2.51 | | 2.53 | mV | schematic, 92dd050 |
+| Flipping coefficient | vrect 2, 3.3, 5 V, each corner | 0.7097 | 0.7121 | 0.7153 | | extracted, whole circuit, `signoff run` at a8981c8 |
+| Zero crossings without a flip | from reset, each corner and vrect | | 0 | 0 | | extracted, a8981c8 |
+| Comparator offset after trim | ss, 0 and 70 C, 20 samples each | −1.07 | | 1.69 | mV | schematic, a8981c8 |
+| Comparator offset before trim | the same | −2.51 | | 2.53 | mV | schematic, a8981c8 |
 | Trim step (LSB) | at the input, tt | | 1.74 | | mV | schematic, model bench at bcb38f6 |
 | Operating threshold | tt | | −139.6 | | mV | schematic, model bench at bcb38f6 |
 | Comparator input-referred noise | tt, at the operating threshold, estimate from `.noise` | | 31 | | uV rms | schematic, `signoff sim ... zcd_noise` at 58b9fb9 |
 | Comparator delay | 90 V/s ramp through the threshold, tt | | 56 | | us | schematic, model bench at bcb38f6 |
-| Calibration | cycles from reset to cal_done, each corner | 53 | 53 | 53 | cycles | schematic, 92dd050 |
-| Mean power, vdd and vhv | tt, vrect 3.3 V, one source period | | 197.3 | 400 (limit) | nW | extracted, logic as kit cells, 92dd050 |
-| Idle power, energy a flip | the same | | 193.2, 95 | | nW, pJ | extracted, 92dd050 |
-| Bias settling | 1 us and 1 ms vdd ramps, each corner | | 77.7 | 92.9 | us | schematic, 92dd050 |
-| Flip phase width | each corner | 53.6 | 64.1 to 66.2 | 71.4 | us | schematic, 92dd050 |
-| Gap between phases | each corner | 3.96 | 5.07 | 6.58 | us | schematic, 92dd050 |
-| Flip phases over 20 mismatch samples | ss_cold and ff_hot | 48.3 | | 84.0 | us | schematic, 92dd050 |
-| Switch on-resistance, worst over its swing | vrect 2, 3.3, 5 V, each corner | 88 | 103 to 225 | 309 | Ohm | extracted, cessa_core at 92dd050 |
-| Driver output edge | each corner | 1.6 | 1.8 | 3.5 | ns | extracted, cessa_core at 92dd050 |
-| Largest gate-oxide voltage | vrect 5 V, each corner | 5.35 | 5.45 | 5.48 | V | extracted, 92dd050 |
-| Switch drive while vdd ramps | vrect 2 and 5 V, 1 us and 1 ms | | | 20 | mV | extracted, 92dd050 |
-| Rectifier diode drop | 2 uA, each corner | 238 | 266 | 292 | mV | schematic, 92dd050 |
+| Calibration | cycles from reset to cal_done, each corner | 53 | 53 | 53 | cycles | schematic, a8981c8 |
+| Mean power, vdd and vhv | tt, vrect 3.3 V, one source period | | 200.0 | 400 (limit) | nW | extracted, logic as kit cells, a8981c8 |
+| Idle power, energy a flip | the same | | 195.8, 94 | | nW, pJ | extracted, a8981c8 |
+| Bias settling | 1 us and 1 ms vdd ramps, each corner | | 77.7 | 92.9 | us | schematic, a8981c8 |
+| Flip phase width | each corner | 53.6 | 64.1 to 66.2 | 71.4 | us | schematic, a8981c8 |
+| Gap between phases | each corner | 3.96 | 5.07 | 6.58 | us | schematic, a8981c8 |
+| Flip phases over 20 mismatch samples | ss_cold and ff_hot | 48.3 | | 84.0 | us | schematic, a8981c8 |
+| Switch on-resistance, worst over its swing | vrect 2, 3.3, 5 V, each corner | 88 | 103 to 225 | 309 | Ohm | extracted, cessa_core at a8981c8 |
+| Driver output edge | each corner | 1.6 | 1.8 | 3.5 | ns | extracted, cessa_core at a8981c8 |
+| Largest gate-oxide voltage | vrect 5 V, each corner | 5.35 | 5.45 | 5.48 | V | extracted, a8981c8 |
+| Switch drive while vdd ramps | vrect 2 and 5 V, 1 us and 1 ms | | | 20 | mV | extracted, a8981c8 |
+| Rectifier diode drop | 2 uA, each corner | 238 | 266 | 292 | mV | schematic, a8981c8 |
 | Harvest gain over a full bridge | model, each at its optimum vrect, each corner | 5.41 | 6.08 | 6.16 | | model, `signoff sim ... model` at bcb38f6 |
 | Harvest gain net of 400 nW | the same | 4.44 | 5.08 | 5.10 | | model, bcb38f6 |
 | Optimum vrect, flipping / bridge | tt | | 3.81 / 0.67 | | V | model, bcb38f6 |
@@ -113,11 +113,11 @@ The drawn switch network (167.9 × 315.3 um) and one driver cell (122.5 × 26.1 
 
 | Figure | Value | Run |
 |---|---|---|
-| Flip-flops | 40, all on the one clock | `logic/synth.tcl` at ae60302 |
+| Flip-flops | 40, all on the one clock | `logic/synth.tcl` at ee768c9 |
 | Reset test, unknown outputs after reset | 0 | Icarus, `signoff sim ... logic` on this revision |
 | Calibration and every-crossing cases | 0 failures | the same |
-| Routed in the stock flow, violations | 0 | `signoff sim ... flow` at 2df4b0a |
-| Setup and hold slack, slow and fast corners, 5% derate | 30507 ns, 0.158 ns | the same |
+| Routed in the stock flow, violations | 0 | `make flow` at ee768c9 |
+| Setup and hold slack, slow and fast corners, 5% derate | 30503 ns, 0.160 ns | the same |
 
 ## Known limits
 
@@ -127,7 +127,7 @@ The drawn switch network (167.9 × 315.3 um) and one driver cell (122.5 × 26.1 
 | Restart with the flip capacitors charged, three source periods | misses 1 of 36 at 22 Hz (vrect 5 V, reset released at a zero crossing) | The same. |
 | Recovery from a wrong polarity, three source periods | misses at vrect 5 V | The same. |
 | Restart at 15 and 30 Hz | 44 of 152 cases miss | The schedule counts the 22 Hz half period until a period is measured. |
-| Run budgets | a harvest point 7.0 to 8.0 core-minutes against 6, CI 40.9 minutes against 30 | Each whole-circuit run spends 47 s expanding the kit's device subcircuits and about 100 s on its flip (`doc/failures.md`). |
+| Run budgets | a harvest point 7.5 to 9.5 core-minutes against 6, the power run 30.6 against 20, CI 68 minutes against 30 | Each whole-circuit run spends 47 s expanding the kit's device subcircuits and about 100 s on its flip (`doc/failures.md`). |
 | Off state of a bottom-plate switch | held by power-up and each turn-off, not statically | The gate's pull-down is weaker than the boost loop's pass device at vrect 2 V (`doc/design_review.rst`, L12). |
 
 The restart misses come from the logic bench around the model (`signoff sim signoff/cessa.toml logic` on this revision, the model's parameters extracted at tt). Meeting them needs the source phase while nothing conducts, from a slope detector or a level referred to vrect, which would be a new block.

@@ -19,7 +19,7 @@ Every figure is read from a report. A missing report, a line that doesn't parse,
 | Corners (`CORNERS`) | slow, ss_n40C_1v60; fast, ff_n40C_1v95 |
 | Hold margin of the repair (`HOLD_SLACK_MARGIN`) | 0.05 ns |
 | Derate in the timing report | 0.95 early, 1.05 late |
-| Die and core | 80 by 80 um, core 70 by 70 um |
+| Die and core | 110 by 110 um, core 100 by 100 um |
 | Placement density | 0.60 |
 | Clock | `clk`, 30518 ns (32.768 kHz) |
 | Clock uncertainty | 0.2 ns setup, 0.05 ns hold |
@@ -29,7 +29,7 @@ Every figure is read from a report. A missing report, a line that doesn't parse,
 
 The corners bound the control rail of 1.6 to 1.95 V. The kit has no view at 0 C or 70 C, so both corners take its coldest one, where the slow cells are slowest (buf_1 about 2% slower than at 100 C) and the fast cells fastest.
 
-Synthesis keeps the state register's encoding, as `logic/synth.tcl` does. Left to itself the stock synthesis re-encodes the state one-hot, and the block then has 43 flip-flops where the netlist on transistors has 39.
+Synthesis keeps the state register's encoding, as `logic/synth.tcl` does. Left to itself the stock synthesis re-encodes the state one-hot, and the block then has more flip-flops than the 40 of the netlist on transistors.
 
 The flow's own timing repair after clock tree synthesis is skipped (`SKIP_CTS_REPAIR_TIMING`), and `logic/flow/post_cts.tcl` repairs instead, with the SDC read again once the tree is built and the clock propagated. The flow unsets `SDC_FILE` before that step, so the SDC's path reaches it as `CESSA_SDC`.
 
@@ -37,21 +37,21 @@ The flow's own timing repair after clock tree synthesis is skipped (`SKIP_CTS_RE
 
 ## Figures
 
-The figures come from `signoff sim signoff/cessa.toml flow --out build/flow_sim` at commit 2df4b0a, on the routed layout with the flow's extracted parasitics.
+The figures come from `make flow` at commit ee768c9, on the routed layout with the flow's extracted parasitics.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup or recovery slack | 30507.3 ns | 30514.9 ns | at least 0 |
-| Worst hold slack | 0.642 ns | 0.158 ns | at least 0 |
+| Worst setup or recovery slack | 30502.8 ns | 30514 ns | at least 0 |
+| Worst hold slack | 0.649 ns | 0.160 ns | at least 0 |
 
 | Figure | Value |
 |---|---|
 | Violations (DRC, antenna, unrouted nets) | 0 (0, 0, 0) |
-| Cells, without fill and tap cells | 330 |
-| Flip-flops | 39 |
-| Cell area | 3222 um2 |
-| Utilisation of the core | 68% |
-| CPU time of the bench (user and system) | 367 s |
-| Wall time | 366 s |
+| Cells, without fill and tap cells | 518 |
+| Flip-flops | 40 |
+| Cell area | 4917 um2 |
+| Utilisation of the core | 50% |
+| CPU time of the bench (user and system) | 679 s |
+| Wall time | 701 s |
 
-The worst setup path runs from `period[4]` through the half-period limit and the timeout compare into `sel`, and takes 10.3 ns from clock pin to data pin at the slow corner. The worst hold path is the comparator's synchroniser, `cmp_sync[0]` to `cmp_sync[1]`, at the fast corner, and the repair inserted no hold buffer for it. The router left no violations after four iterations. Pin access takes 212 s of the CPU time, 105 s in global routing and 107 s again in detailed routing, each on one thread. The machine's load average stood between 3 and 4 during the run.
+The restart schedule took the block from 330 to 518 cells, and the 70 by 70 um core of the first floorplan then exceeded 100% at global placement, so the core is now 100 by 100 um. The machine ran the clean-clone CI beside this run, which accounts for part of its CPU time.
