@@ -9,6 +9,7 @@ from . import conditions as bench
 from . import flips as flipping
 from . import waves
 from .circuit import CLOCKED_OPTIONS, external_parts, first_load, harvester_source, simulate
+from .model_params import switch_network
 from .waves import WaveError
 
 VRECTS = (2.0, 3.3, 5.0)
@@ -116,11 +117,7 @@ xrect vp vn vrect 0 rectifier
 xphase start sel nb pb e1tp e1tn e1bp e1bn e2tp e2tn e2bp e2bn e3tp e3tn e3bp e3bn esa esb done vdd 0 phase_gen
 xbdone done 0 0 vdd vdd done_l sky130_fd_sc_hd__buf_1
 {drivers}
-xsw vp vn cf1t cf1b cf2t cf2b cf3t cf3b
-+ on1tp off1tp on1tn off1tn on1bp off1bp on1bn off1bn
-+ on2tp off2tp on2tn off2tn on2bp off2bp on2bn off2bn
-+ on3tp off3tp on3tn off3tn on3bp off3bp on3bn off3bn
-+ onsa offsa onsb offsb vhv vdd 0 switch_network
+{switch_network}
 .ends flip_view_{tag}
 """
 
@@ -168,7 +165,7 @@ def deck(name, presets, stop):
         label = tag(vrect)
         views.append(VIEW.format(
             tag=label, external=external_parts(harvester_source(f"{preset.phase:.6g}"), first_load(vrect)),
-            drivers=drivers))
+            drivers=drivers, switch_network=switch_network("vhv")))
         instances.append(f"xv{label} start_src sel_src vdd flip_view_{label}")
         prefix = f"xv{label}"
         low = vrect - preset.harvester

@@ -138,16 +138,21 @@ def on_resistances(record):
 # Node capacitance: the pins biased at mid-swing with every switch off, small-signal current of each in turn
 FREQUENCY = 100e3
 
+def switch_network(rail):
+    """The switch network's instance, every pin on the net of its own name, its driver rail on rail."""
+    return """xsw vp vn cf1t cf1b cf2t cf2b cf3t cf3b
++ on1tp off1tp on1tn off1tn on1bp off1bp on1bn off1bn
++ on2tp off2tp on2tn off2tn on2bp off2bp on2bn off2bn
++ on3tp off3tp on3tn off3tn on3bp off3bp on3bn off3bn
++ onsa offsa onsb offsb {rail} vdd 0 switch_network""".format(rail=rail)
+
+
 CAPACITANCE = """{head}
 vhv vrect 0 {{vhigh}}
 vdds vdd 0 {{vdd}}
 xrect vp vn vrect 0 rectifier
 {drivers}
-xsw vp vn cf1t cf1b cf2t cf2b cf3t cf3b
-+ on1tp off1tp on1tn off1tn on1bp off1bp on1bn off1bn
-+ on2tp off2tp on2tn off2tn on2bp off2bp on2bn off2bn
-+ on3tp off3tp on3tn off3tn on3bp off3bp on3bn off3bn
-+ onsa offsa onsb offsb vrect vdd 0 switch_network
+{switch_network}
 {pins}
 .nodeset {gates}
 
@@ -168,7 +173,8 @@ def capacitance_deck(head):
         measures += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"let c_{pin} = -imag(i(vs_{pin})) / (2 * pi * {FREQUENCY:g})",
                      f"echo c_{pin} = $&c_{pin}"]
     gates = " ".join(f"v(xsw.g{n}b{side})=0" for n in "123" for side in "pn")
-    return CAPACITANCE.format(head=head, drivers=drivers, pins=pins, gates=gates, measures="\n".join(measures))
+    return CAPACITANCE.format(head=head, drivers=drivers, switch_network=switch_network("vrect"), pins=pins,
+                              gates=gates, measures="\n".join(measures))
 
 
 # Comparator: the search by operating points at ratio 0 with the input grounded, then DC sweeps of

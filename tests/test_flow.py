@@ -39,23 +39,23 @@ def test_report_without_a_path_raises(text):
 
 
 def test_clean_route_reads_zero():
-    assert flow_bench.route_violations(case("route.log"), "") == 0
-    assert flow_bench.antenna_violations(case("route.log")) == 0
+    assert flow_bench.route_violations(case("route_excerpt.txt"), "") == 0
+    assert flow_bench.antenna_violations(case("route_excerpt.txt")) == 0
 
 
 def test_route_violations_from_report_and_log():
-    log = case("route.log") + "[INFO DRT-0199]   Number of violations = 2.\n"
+    log = case("route_excerpt.txt") + "[INFO DRT-0199]   Number of violations = 2.\n"
     assert flow_bench.route_violations(log, case("drc_two.rpt")) == 2
 
 
 def test_route_report_against_log_raises():
     with pytest.raises(FlowError, match="route log counts 0"):
-        flow_bench.route_violations(case("route.log"), case("drc_two.rpt"))
+        flow_bench.route_violations(case("route_excerpt.txt"), case("drc_two.rpt"))
 
 
 def test_garbled_drc_report_raises():
     with pytest.raises(FlowError, match="reads as a violation"):
-        flow_bench.route_violations(case("route.log"), case("drc_garbled.rpt"))
+        flow_bench.route_violations(case("route_excerpt.txt"), case("drc_garbled.rpt"))
 
 
 def test_route_log_without_counts_raises():
@@ -66,7 +66,7 @@ def test_route_log_without_counts_raises():
 
 
 def test_antenna_count_is_the_last_check():
-    log = case("route.log") + "[INFO ANT-0002] Found 3 net violations.\n"
+    log = case("route_excerpt.txt") + "[INFO ANT-0002] Found 3 net violations.\n"
     assert flow_bench.antenna_violations(log) == 3
 
 
@@ -77,13 +77,13 @@ def test_unrouted_count():
 
 
 def test_cells_and_area_of_the_final_report():
-    text = case("final.log")
+    text = case("final_excerpt.txt")
     assert flow_bench.cell_count(text) == 310
     assert flow_bench.design_area(text) == (3143.0, 66.0)
 
 
 def test_cell_table_that_does_not_add_up_raises():
-    text = case("final.log").replace("Total                                   760", "Total                                   761")
+    text = case("final_excerpt.txt").replace("Total                                   760", "Total                                   761")
     with pytest.raises(FlowError, match="add up"):
         flow_bench.cell_count(text)
 
