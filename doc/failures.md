@@ -51,6 +51,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Restart flips draining the flip capacitors.** In the logic bench around the real-number model (doc/model.md, `signoff sim signoff/cessa.toml logic` at 8de801e), a reset released at a zero crossing leaves that crossing to the controller while it calibrates. The restart flips that follow come at a fixed interval and at arbitrary points of the source cycle, so each takes charge from the flip capacitors (cf1 from 3.66 to 1.73 V over five restarts at vrect 5 V and 22 Hz), and conduction does not return within three periods. With empty flip capacitors the restarts do not build up the harvester's swing to vrect within ten periods at 5 V, nor at 3.3 V and 30 Hz, and after a wrong polarity at 5 V they do not find conduction again. In all 73 of 246 cases fail. This is the first of three recorded attempts at the restart, and the transistors agree: `make restart` with this logic (commit 9d0ab9c, extracted core, tt, vrect 3.3 V, reset released 30 degrees after an unflipped crossing) fired five restarts 24.2 ms apart, the first from 0.84 to -2.04 V, took cf1 from 2.45 to 1.00 V and gave no armed flip within three periods (27.4 CPU-minutes).
 - **Restart schedule, as proposed (attempt 2).** Restarts 17/16, 7/4 and 3/2 half periods apart, then every 17/16, each of the opposite selection, with the probe reading both terminals after each. A behavioural sweep in Python over one polarity had it recovering at 2 and 3.3 V with charged capacitors. The review found that it held for one polarity only, that `sel` could change on the edge that raised `start` at the 3H/2 restart, that the half period wrapped at 15 Hz, and that a restart could beat a conduction that had just begun (doc/design_review.rst, S1 to S7). Around the model, before those fixes, 60 of 246 cases failed.
 - **Restart schedule with the review's fixes (attempt 3).** The probe hands `sel` back a cycle before a restart, the half period is kept in pairs of cycles and only from a measurement above 5/8 of the present one (a disturbed flip had set a 16 ms period at 15 Hz and the restarts never caught up), and the restart waits while the probe reads low. The probe's 32-cycle wait applies after a restart flip only, since after calibration it would hold off arming by 1 ms, past the end of the conduction window that the power run flips first. Around the model with its parameters extracted at tt, 60 of 246 cases fail (73 with the logic before the change): at 22 Hz one charged restart (5 V, released at a crossing), 14 empty ones (every phase at 5 V, two at 3.3 V) and one recovery (a wrong polarity at 5 V), and 44 cases at 15 and 30 Hz, where the schedule still counts the 22 Hz half period. Blind flips cannot do better by much: each one that misses the source phase by more than about 60 degrees spends capacitor charge, and a harvester swinging 1.5 V never reaches a 5.3 V conduction level by pumping at an unknown phase before the capacitors charge. On transistors (`make restart`, doc/restart.md) the change recovers from the reset that the logic before it did not, with its first armed flip 1.92 periods after release, and from one unarmed half cycle at 5 V in 0.49 periods. The rows stay open until the logic can see the source phase while nothing conducts (a slope detector or a level referred to vrect).
+- **Flow floorplan too small for the restart logic.** The restart schedule took the logic from 330 to 518 cells in the stock flow, and at global placement the 70 by 70 um core stood at 100.3% utilisation (GPL-0301), so the flow bench failed in the clean-clone `.ci/run` of a8981c8. The core is now 100 by 100 um, at 50% (`make flow` at ee768c9, doc/flow.md).
 
 ## Whole-circuit runs
 
@@ -70,3 +71,5 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Power run at the default tolerance with the PWL clock.** The kit-cell logic calibrated at cycle 53, the zero crossing got one complete flip (3.433 V to -2.708 V) and the power row read 196.3 nW at tt, in 18.3 CPU minutes against the bench's budget of 20. As a cross-check the same sequence was split in two runs at the same tolerances, the whole circuit with the logic in d_cosim and then the kit-cell logic alone, fed the first run's comparator output and done. The logic alone calibrated at cycle 53 as well, and the two gave 196.27 nW (22.4 nW of it the logic's) in 14.1 CPU minutes. The bench keeps the single run, which needs no replay.
 - **Bottom-plate switch missed in a flip from a preset.** The model bench's flip on transistors (bias, phase generator, extracted drivers and switch network, rectifier, no logic) first ran with a longest step of 4 us and read 0.570 at tt and vrect 3.3 V. In c1 the bottom-plate switch of capacitor 1 never closed: its enable rose inside one accepted step of 0.3 us, in which mnk and mpq settled with q and bb both at 1.8 V, so the boost capacitor was emptied and g stayed at 0 V. Without the logic's clock nothing else in that run kept the step short. At 0.5 us tt read 0.713 at all three vrect, but at ss_cold and vrect 2 V the bottom-plate switches of all three c phases stayed open and the flip read 0.270. The same deck read 0.273 with chgtol=1e-15 and 0.676 without device bypass, and 0.7146 both with a longest step of 0.2 us and with trtol=1 at 0.5 us. The bench now runs at 0.2 us (94 s of CPU for that flip, against 45 s at 0.5 us) with the whole-circuit options unchanged, and prints any plate that has not reached its terminal by the end of its phase.
 - **Flip preset with the flip capacitors' plates in the wrong place.** With each top plate preset at vrect and the bottom plate below it, the flip at tt and vrect 2 V read 0.696, and capacitor 3 ended at 0.581 V against its preset of 0.507 V, while 3.3 V and 5 V read 0.713 and 0.712. Between flips each bottom plate follows the low terminal, as the phase generator's lag cell says. With the bottom plates preset at the low terminal the flip at 2 V reads 0.713. What carried the charge was not traced.
+- **Model read a PMOS switch at the wrong end.** The model bench at ss_cold read the model's flip at vrect 2 V as -0.22 against 0.7127 on transistors (`signoff sim signoff/cessa.toml model --corner ss_cold,ff_hot` at 42f3549). The model took each switch's resistance at the terminal it meets, and after the short both terminals sit near the middle of the swing, where a top-plate or short PMOS reads megohms. A PMOS switch conducts by its higher end and an NMOS by its lower, and the model now reads them there; flip_error at ss_cold is 0.0007.
+- **Restart runs classified wrongly.** The first `make restart` runs counted every flip as a restart, armed ones too, since the bench took a flip as armed only if the low terminal had risen back through -0.1 V before it, and the logic fires as the terminal passes the comparator's threshold near -0.14 V. A flip now counts as armed if the rectifier conducted within 3 ms before it, and the saved waveforms were read again (doc/restart.md).
