@@ -9,12 +9,16 @@
 // nothing arms within a measured half period, a restart flip is fired, and
 // the probe reads both terminals again. Restarts follow a fixed schedule that
 // steps the flip's phase against the source, since nothing tells the phase
-// while the rectifier is idle.
+// while the rectifier is idle. A flip that has not returned done within
+// FLIP_CYCLES is ended, and the probe takes over.
 module cessa_ctrl #(
     parameter int WAIT_CYCLES  = 12,
     parameter int BIT_CYCLES   = 8,
     parameter int DWELL_CYCLES = 8,
-    parameter int DEFAULT_HALF = 745
+    parameter int DEFAULT_HALF = 745,
+    // Seven phases of up to 84 us and six gaps of up to 7.4 us take 632 us over mismatch at
+    // ss_cold, and done needs two more cycles through its synchroniser: 23 cycles in all.
+    parameter int FLIP_CYCLES  = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -77,6 +81,8 @@ module cessa_ctrl #(
   wire fire_now   = armed_fire || restart;
   wire flip_ended = state == RELEASE && !done_high;
   wire flip_done  = state == FIRE && done_high;
+  // Watchdog: a lost done would hold a flip capacitor across the harvester for ever
+  wire flip_lost  = state == FIRE && !done_high && timer >= 11'(FLIP_CYCLES);
   wire watch_arm  = state == WATCH && !cmp_high && timer >= 11'd32;
   wire stay_probe = state == PROBE && !fire_now && !probe_arm;
 
@@ -140,7 +146,7 @@ module cessa_ctrl #(
           WATCH:   if (watch_arm) state <= ARMED;
           ARMED:   if (cmp_high) state <= ABOVE;
           ABOVE:   state <= ARMED;
-          FIRE:    if (done_high) state <= RELEASE;
+          FIRE:    if (flip_done || flip_lost) state <= RELEASE;
           // After a restart the polarity is unknown, so the probe reads both terminals.
           RELEASE:
             if (flip_ended) begin
@@ -182,6 +188,10 @@ module cessa_ctrl #(
       firing     <= 1'b0;
     end else if (flip_done) begin
       firing <= 1'b0;
+    end else if (flip_lost) begin
+      // The harvester's polarity is unknown after a flip cut short, so the probe reads it again.
+      firing     <= 1'b0;
+      last_armed <= 1'b0;
     end else if (fire_now) begin
       firing     <= 1'b1;
       last_armed <= armed_fire;

@@ -20,11 +20,14 @@ module tb_cessa_ctrl;
   always_comb threshold_mv = (ratio ? -150.0 : 0.0) + offset_mv - (real'(trim) - 16.0) * LSB_MV;
   always #1000 cmp = (cal ? 0.0 : (sel ? vp_mv : vn_mv)) > threshold_mv;
 
-  // Phase generator: done 400 us after start, low again after start falls
+  // Phase generator: done 400 us after start, low again after start falls, or never while lost
+  bit lose_done = 0;
   always @(posedge start) begin
-    #400000 done = 1;
-    wait (!start);
-    #20000 done = 0;
+    if (!lose_done) begin
+      #400000 done = 1;
+      wait (!start);
+      #20000 done = 0;
+    end
   end
 
   int failures = 0, checks = 0;
@@ -87,7 +90,7 @@ module tb_cessa_ctrl;
   int cycles;
   real residual;
   real offsets[5] = '{-22.0, -7.3, 0.4, 5.1, 24.0};
-  realtime ended;
+  realtime ended, rose;
   initial begin
     // Calibration over the trim range
     foreach (offsets[i]) begin
@@ -134,6 +137,29 @@ module tb_cessa_ctrl;
     reset_and_calibrate(0.0, cycles);
     fires = 0;
     #30ms check(fires == 1, $sformatf("a probe with nothing conducting still fires, saw %0d", fires));
+
+    // Watchdog: done never comes, so start falls after FLIP_CYCLES and the probe arms again
+    conducting = 0;
+    reset_and_calibrate(0.0, cycles);
+    lose_done = 1;
+    #20ms conducting = -1;
+    wait (start);
+    rose = $realtime;
+    fork
+      wait (!start);
+      #5ms;
+    join_any
+    disable fork;
+    // The longest flip over mismatch returns done 23 cycles after start
+    check(!start && ($realtime - rose) / CLOCK_NS > 24.0 && ($realtime - rose) / CLOCK_NS < 34.0,
+          $sformatf("a flip without done ends after %0.1f cycles", ($realtime - rose) / CLOCK_NS));
+    lose_done = 0;
+    #200us check(dut.state == dut.PROBE, "the probe follows a flip without done");
+    fires = 0;
+    conducting = 1;
+    #20ms conducting = -1;
+    ended = $realtime;
+    #200us check(fires == 1 && last_sel == 1, $sformatf("%0d armed flips with sel %0d after the probe", fires, last_sel));
 
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
