@@ -37,21 +37,21 @@ The flow's own timing repair after clock tree synthesis is skipped (`SKIP_CTS_RE
 
 ## Figures
 
-The figures come from `make flow` at commit ee768c9, on the routed layout with the flow's extracted parasitics.
+The figures come from `python3 -m cessa.flow_bench --work build/h3/flow` (what `make flow` runs) at commit 44db9de, which added the flip watchdog, on the routed layout with the flow's extracted parasitics.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup or recovery slack | 30502.8 ns | 30514 ns | at least 0 |
-| Worst hold slack | 0.649 ns | 0.160 ns | at least 0 |
+| Worst setup or recovery slack | 30503.7 ns | 30514.2 ns | at least 0 |
+| Worst hold slack | 0.647 ns | 0.159 ns | at least 0 |
 
 | Figure | Value |
 |---|---|
 | Violations (DRC, antenna, unrouted nets) | 0 (0, 0, 0) |
-| Cells, without fill and tap cells | 518 |
+| Cells, without fill and tap cells | 479 |
 | Flip-flops | 40 |
-| Cell area | 4917 um2 |
-| Utilisation of the core | 50% |
-| CPU time of the bench (user and system) | 679 s |
-| Wall time | 701 s |
+| Cell area | 4561 um2 |
+| Utilisation of the core | 47% |
+| CPU time of the bench (user and system) | 445 s |
+| Wall time | 446 s |
 
-The restart schedule took the block from 330 to 518 cells, and the 70 by 70 um core of the first floorplan then exceeded 100% at global placement, so the core is now 100 by 100 um. The machine ran the clean-clone CI beside this run, which accounts for part of its CPU time.
+The restart schedule took the block from 330 to 518 cells, and the 70 by 70 um core of the first floorplan then exceeded 100% at global placement, so the core is now 100 by 100 um. The flip watchdog reuses the flip timer and adds no flip-flop. The run at ee768c9, before the watchdog, gave 518 cells and took 679 s of CPU with the clean-clone CI beside it.
