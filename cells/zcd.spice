@@ -42,9 +42,10 @@ xpp2 gp cal gp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 
 * Output stages. ntrim moves at nanoamps, so each reader has a PMOS limiter in series that
 * caps its crowbar current. The first NMOS is a 5 V device so that its threshold sits near
-* the middle of the input branch's swing.
+* the middle of the input branch's swing, and the first PMOS is one because its gate meets
+* ntrim at -0.13 V with its source at vdd.
 xl1 l1 izcd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 8 nA limit
-xp1 y ntrim l1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate load on ntrim
+xp1 y ntrim l1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 5 V, since ntrim falls below ground in conduction
 xn1 y ntrim vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate load on ntrim
 xl2 l2 izcd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA limit, only while y moves
 xp2 cmp y l2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
