@@ -125,12 +125,17 @@ def harvester_source(phase, envelope=None):
     ])
 
 
-def stressed_devices():
-    """The 5 V devices of the whole circuit, by the node names of this bench."""
+def stressed_devices(kind=oxide.HIGH_VOLTAGE):
+    """The 5 V devices of the whole circuit, or those of another kind, by the node names of this bench.
+
+    The kit cells' own text is read too, so that the 1.8 V devices inside the port buffers count.
+    """
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + Path("cells/cessa.spice").read_text()
-    found = oxide.devices(text, "xdut", "cessa", PINS)
+    if kind is not oxide.HIGH_VOLTAGE:
+        text += Path(os.path.expandvars(bench.KIT_CELLS)).read_text()
+    found = oxide.devices(text, "xdut", "cessa", PINS, kind)
     if not found:
-        raise waves.WaveError("the netlist holds no 5 V device")
+        raise waves.WaveError(f"the netlist holds no device of the kind {kind.pattern}")
     return found
 
 
@@ -199,7 +204,7 @@ class Preset:
     flips: list
 
 
-def steady_preset(folder, vrect, level, measures=(), extra=()):
+def steady_preset(folder, vrect, level, measures=(), extra=(), phase=PRESET_PHASE, after=AFTER_LAST_CROSSING):
     """Flip-capacitor preset near steady state, the load that holds vrect there, and the run's own flip.
 
     One zero crossing from reset with the ideal preset, then the fixed point of the three
@@ -208,9 +213,9 @@ def steady_preset(folder, vrect, level, measures=(), extra=()):
     height = vrect + 2 * bench.DIODE_DROP
     presets = [fraction * height for fraction in IDEAL_FRACTIONS]
     load = first_load(vrect)
-    crossings = flipping.source_zero_crossings(PRESET_PHASE, bench.FREQUENCY, 1.0)[:1]
-    record = simulate(folder, "preset", deck("preset", vrect, presets, load, crossings[0] + AFTER_LAST_CROSSING,
-                                             phase=PRESET_PHASE, measures=measures, extra=extra))
+    crossings = flipping.source_zero_crossings(phase, bench.FREQUENCY, 1.0)[:1]
+    record = simulate(folder, "preset", deck("preset", vrect, presets, load, crossings[0] + after,
+                                             phase=phase, measures=measures, extra=extra))
     found = flipping.find_flips(record, level, START, DONE)
     if len(found) != 1:
         raise waves.WaveError(f"the preset run made {len(found)} flips, and one is needed")

@@ -1,4 +1,4 @@
-"""Gate-oxide stress of the 5 V devices: the largest gate-to-source or gate-to-drain voltage in a run.
+"""Gate-oxide stress: the largest gate-to-source or gate-to-drain voltage in a run, 5 V and 1.8 V devices apart.
 
 The netlist is flattened from a top instance down to the kit's devices, so that
 each device's terminals have the names ngspice gives them. The bench asks
@@ -11,6 +11,7 @@ import re
 from .waves import WaveError
 
 HIGH_VOLTAGE = re.compile(r"sky130_fd_pr__[np]fet_(g5v0d10v5|05v0_nvt)$", re.I)
+LOW_VOLTAGE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.I)
 
 
 def subcircuits(text):
@@ -34,8 +35,8 @@ def subcircuits(text):
     return found
 
 
-def devices(text, instance, cell, nets):
-    """[(path, model, {d, g, s, b})] of every 5 V MOS under an instance of cell whose ports meet these nets."""
+def devices(text, instance, cell, nets, kind=HIGH_VOLTAGE):
+    """[(path, model, {d, g, s, b})] of every MOS of a kind under an instance of cell whose ports meet these nets."""
     library = subcircuits(text)
     if cell.lower() not in library:
         raise WaveError(f"the netlist has no subcircuit {cell}")
@@ -54,7 +55,7 @@ def devices(text, instance, cell, nets):
             return "0" if node in ("0", "gnd") else f"{path}.{node}"
 
         for child, nodes, model in children:
-            if HIGH_VOLTAGE.match(model):
+            if kind.match(model):
                 drain, gate, source, body = (net(node) for node in nodes[:4])
                 found.append((f"{path}.{child}", model, {"d": drain, "g": gate, "s": source, "b": body}))
             elif model in library:
@@ -64,23 +65,27 @@ def devices(text, instance, cell, nets):
     return found
 
 
-def measures(found):
+def measures(found, prefix="ox"):
     """ngspice commands for the extremes of each gate-to-terminal voltage, their names, and the nodes to save.
 
-    meas takes no difference of two nodes, so each difference is made a vector first.
+    meas takes no difference of two nodes, so each difference is made a vector first, and dropped
+    once measured. Devices that share a gate and a terminal share one difference, named by the first.
     """
-    lines, names, nodes = [], [], set()
-    for index, (path, _, nets) in enumerate(found):
+    lines, names, nodes, seen = [], [], set(), set()
+    for path, _, nets in found:
         for terminal in ("s", "d"):
             gate, other = nets["g"], nets[terminal]
-            if gate == other:
+            pair = frozenset((gate, other))
+            if gate == other or pair in seen:
                 continue
+            seen.add(pair)
             nodes |= {gate, other} - {"0"}
-            vector = f"ox{index}{terminal}"
+            vector = f"{prefix}{len(seen) - 1}"
             lines.append(f"let {vector} = {volts(gate)} - {volts(other)}")
-            for kind in ("max", "min"):
-                lines.append(f"meas tran {vector}{kind} {kind} {vector}")
-                names.append((f"{vector}{kind}", path))
+            for extreme in ("max", "min"):
+                lines.append(f"meas tran {vector}{extreme} {extreme} {vector}")
+                names.append((f"{vector}{extreme}", path))
+            lines.append(f"unlet {vector}")
     return lines, names, sorted(nodes)
 
 

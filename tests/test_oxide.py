@@ -28,10 +28,29 @@ def test_flattens_to_ngspice_node_names():
 def test_measures_cover_source_and_drain_with_ground():
     found = oxide.devices(NETLIST, "xdut", "top", ["vp", "vn", "gate", "0"])
     lines, names, nodes = oxide.measures(found)
-    assert "let ox0s = v(gate) - v(xdut.inner)" in lines
-    assert "meas tran ox0smax max ox0s" in lines
-    assert len(names) == 12 and len(lines) == 18
+    assert "let ox0 = v(gate) - v(xdut.inner)" in lines
+    assert "meas tran ox0max max ox0" in lines
+    assert "unlet ox0" in lines
     assert "0" not in nodes and "xdut.inner" in nodes
+    grounded = oxide.devices(NETLIST, "xdut", "top", ["vp", "vn", "0", "0"])
+    assert "let ox0 = 0 - v(xdut.inner)" in oxide.measures(grounded)[0]
+
+
+def test_devices_sharing_a_gate_and_terminal_share_one_measure():
+    found = oxide.devices(NETLIST, "xdut", "top", ["vp", "vn", "gate", "0"])
+    lines, names, _ = oxide.measures(found)
+    # xl.xm1 meets vp and inner, xr.xm1 inner and vn, xp vp and vn: three differences
+    assert len(names) == 6 and len(lines) == 12
+    assert [path for name, path in names if name.startswith("ox0")] == ["xdut.xl.xm1"] * 2
+
+
+def test_the_thin_oxide_kind_finds_the_1v8_device():
+    found = oxide.devices(NETLIST, "xdut", "top", ["vp", "vn", "gate", "0"], oxide.LOW_VOLTAGE)
+    assert [path for path, _, _ in found] == ["xdut.xl.xm2", "xdut.xr.xm2"]
+    lines, names, _ = oxide.measures(found, prefix="ot")
+    # drain and source on one node: one difference a device
+    assert lines[0] == "let ot0 = v(gate) - v(vp)" and "let ot1 = v(gate) - v(xdut.inner)" in lines
+    assert len(names) == 4
 
 
 def test_worst_picks_the_largest_magnitude_in_either_order():
