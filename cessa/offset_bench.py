@@ -1,10 +1,11 @@
 """Comparator offset after the logic's own trim search, at the search ratio and at the operating threshold.
 
-Each mismatch sample runs the logic's search from reset on transistors, then
-ramps each terminal through the comparator's threshold with the code found,
-at the search ratio and at the operating ratio. The same two decks run once
-more without mismatch, and each sample's operating threshold is held to that
-mismatch-free one.
+Each mismatch sample is one ngspice run, so the search and the trip points see one draw. The
+logic searches from reset on transistors, then the bench takes over sel, cal and ratio and
+ramps each terminal through the comparator's threshold with the code that the logic holds, at
+the search ratio and at the operating ratio, and last takes over the trim lines as well for
+the untrimmed ramps at code 16. The same deck runs once more without mismatch, and each
+sample's operating threshold is held to that mismatch-free one.
 """
 
 import os
@@ -14,19 +15,25 @@ from pathlib import Path
 
 from . import waves
 from .circuit import link_logic, simulate
-from .conditions import KIT_CELLS, clock_and_reset
+from .conditions import CLOCK_PERIOD, EDGE, KIT_CELLS, RESET_RELEASE
 from .report import figure
 from .waves import WaveError
 
-CALIBRATION_STOP = 2.0e-3
+# The logic raises cal_done at cycle 53, about 1.72 ms after reset.
+TAKE_OVER = 2.0e-3
 SETTLE = 2e-3
 
 # (ratio, from, to) of each ramp in volts, and its slope in V/s
 SEARCH_RAMP = (0, -0.025, 0.025)
 OPERATE_RAMP = (1, -0.22, -0.08)
 SLOPE = 5.0
+UNTRIMMED = 16
 
-HEAD = """* offset, {what}
+# Lines that the bench takes from the logic, and the node each reaches in the comparator or DAC
+CONTROL = ("sel", "cal", "ratio")
+TRIM = ("trim4", "trim3", "trim2", "trim1", "trim0")
+
+DECK = """* offset, the logic's search and the trip ramps in one run
 .include "{header}"
 .include "{netlist}"
 .include "{kit}"
@@ -35,77 +42,88 @@ HEAD = """* offset, {what}
 vdds vdds 0 {{vdd}}
 rdds vdds vdd 1
 cdd vdd 0 100n
-"""
 
-CALIBRATE = """{head}
-* Both terminals of a harvester at rest, between conduction windows
-rps vp 0 1meg
-cp vp 0 10n
-rns vn 0 1meg
-cn vn 0 10n
-
-{clock}
-vdone dones 0 0
-rdone dones done 1k
-
-xsense vp vn sel start done nb pb vdd 0 clk rst_n cal_done cessa_sense
-* The phase generator's inputs, at rest
-csel sel 0 20f
-cstart start 0 5f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(cal_done) v(xsense.trim4) v(xsense.trim3) v(xsense.trim2) v(xsense.trim1) v(xsense.trim0)
-tran 2u {stop} 0 20u
-wrdata {name}.txt v(cal_done) v(xsense.trim4) v(xsense.trim3) v(xsense.trim2) v(xsense.trim1) v(xsense.trim0)
-.endc
-.end
-"""
-
-RAMPS = """{head}
 xbias izcd_bias idac nb pb vdd 0 bias
 vmz izcd izcd_bias 0
 xzcd vp vn sel cal ratio izcd ntrim cmp vdd 0 zcd
 xdac trim0 trim1 trim2 trim3 trim4 cal idac ntrim vdd 0 trim_dac
+
+* The logic behind its kit buffers, as in cessa_sense
+xbrst rst_n 0 0 vdd vdd rst_l sky130_fd_sc_hd__buf_1
 xbcmp cmp 0 0 vdd vdd cmp_l sky130_fd_sc_hd__buf_1
-ccmp cmp_l 0 2f
+xbdone done 0 0 vdd vdd done_l sky130_fd_sc_hd__buf_1
+xctrl clk rst_l cmp_l done_l sel_l cal_l ratio_l start_l t4_l t3_l t2_l t1_l t0_l cal_done_l vdd 0 cessa_ctrl
+xbsel sel_l 0 0 vdd vdd sel_b sky130_fd_sc_hd__buf_1
+xbcal cal_l 0 0 vdd vdd cal_b sky130_fd_sc_hd__buf_1
+xbratio ratio_l 0 0 vdd vdd ratio_b sky130_fd_sc_hd__buf_1
+xbstart start_l 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
+xbt4 t4_l 0 0 vdd vdd trim4_b sky130_fd_sc_hd__buf_1
+xbt3 t3_l 0 0 vdd vdd trim3_b sky130_fd_sc_hd__buf_1
+xbt2 t2_l 0 0 vdd vdd trim2_b sky130_fd_sc_hd__buf_1
+xbt1 t1_l 0 0 vdd vdd trim1_b sky130_fd_sc_hd__buf_1
+xbt0 t0_l 0 0 vdd vdd trim0_b sky130_fd_sc_hd__buf_1
+xbcd cal_done_l 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
+cstart start 0 5f
+vdone dones 0 0
+rdone dones done 1k
+
+* Clock until the take-over, then at rest, and reset
+vclk clks 0 pwl({clock})
+rclk clks clk 1k
+vrst rsts 0 pwl(0 0 {release:.6g} 0 {released:.6g} {{vdd}})
+rrst rsts rst_n 1k
+
+* Take-over. Each line reaches its block through 1 kOhm, from the logic's buffer until take
+* rises and from the bench's source after it, like a bench source's own 1 kOhm.
+vtake take 0 pwl(0 0 {take_control:.9g} 0 {take_control_end:.9g} 1)
+vtaketrim taketrim 0 pwl(0 0 {take_trim:.9g} 0 {take_trim_end:.9g} 1)
+{take}
 
 {digital}
+
+* Harvester terminals through 10 kOhm onto 10 nF, both at rest through the search
 vns vns 0 pwl({vn_points})
 rns vns vn 10k
 cn vn 0 10n
 vps vps 0 pwl({vp_points})
 rps vps vp 10k
 cp vp 0 10n
-vhigh high 0 {{vrect}}
+
+.option method=gear
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vp) v(vn) v(cmp) i(vmz)
+save v(vp) v(vn) v(cmp) v(cal_done) v(trim4_b) v(trim3_b) v(trim2_b) v(trim1_b) v(trim0_b) i(vmz)
 tran 5u {stop} 0 20u
-wrdata {name}.txt v(vp) v(vn) v(cmp) i(vmz)
+wrdata {name}.txt v(vp) v(vn) v(cmp) v(cal_done) v(trim4_b) v(trim3_b) v(trim2_b) v(trim1_b) v(trim0_b) i(vmz)
 .endc
 .end
 """
 
 
-def head(what, header):
-    return HEAD.format(what=what, header=header, netlist=os.environ["SIGNOFF_NETLIST"], kit=os.path.expandvars(KIT_CELLS),
-                       root=os.getcwd())
+def clock_corners(stop):
+    """The clock as PWL corners with 20 ns edges from 10 us, up to stop, then low."""
+    corners = ["0 0"]
+    start = 10e-6
+    while start + CLOCK_PERIOD < stop:
+        high = start + CLOCK_PERIOD / 2
+        corners += [f"{start:.9g} 0", f"{start + EDGE:.9g} {{vdd}}", f"{high:.9g} {{vdd}}", f"{high + EDGE:.9g} 0"]
+        start += CLOCK_PERIOD
+    return " ".join(corners)
 
 
-def calibrate_deck(name, header):
-    return CALIBRATE.format(
-        head=head("the logic's search from reset", header), name=name, clock=clock_and_reset(smooth=False), stop=CALIBRATION_STOP,
-    )
+def take_over(line, switch):
+    """The line's two 1 kOhm paths: from the logic's buffer until switch rises, then from the bench."""
+    return "\n".join([
+        f"bl{line} {line}_b {line} i = v({line}_b, {line}) * 1m * (1 - v({switch})) + v({line}_b, {line}) * 1e-15",
+        f"bb{line} {line}s {line} i = v({line}s, {line}) * 1m * v({switch}) + v({line}s, {line}) * 1e-15",
+    ])
 
 
 def digital_source(name, segments, vdd):
-    """A logic input through 1 kOhm with 20 ns edges, from (start, level) segments."""
+    """A bench logic level with 20 ns edges, from (start, level) segments."""
     points = []
     for start, level in segments:
         volts = f"{vdd if level else 0.0:.4g}"
@@ -114,32 +132,51 @@ def digital_source(name, segments, vdd):
         else:
             points.append(f"{start:.9g} {points[-1].split()[1]}")
             points.append(f"{start + 20e-9:.9g} {volts}")
-    return f"v{name}s {name}s 0 pwl({' '.join(points)})\nr{name} {name}s {name} 1k"
+    return f"v{name}s {name}s 0 pwl({' '.join(points)})"
 
 
-def ramps_deck(name, header, ramps, vdd, high):
-    """One rising ramp for each (code, selection, (ratio, from, to)) in turn, with the cal switch open."""
-    signals = ("sel", "cal", "ratio", "trim4", "trim3", "trim2", "trim1", "trim0")
-    segments = {signal: [] for signal in signals}
-    terminals = {"vn": [], "vp": []}
-    windows, start = [], 0.0
-    for code, selection, (ratio, low, top) in ramps:
+def ramps(code=UNTRIMMED):
+    """(code or None for the logic's, selection, (ratio, from, to)) of each ramp in turn."""
+    return [(None, 0, SEARCH_RAMP), (None, 1, SEARCH_RAMP), (None, 0, OPERATE_RAMP), (None, 1, OPERATE_RAMP),
+            (code, 0, SEARCH_RAMP), (code, 1, SEARCH_RAMP)]
+
+
+def offset_deck(name, header, plan, vdd, high):
+    """The deck, and the window of each ramp. Ramps with the logic's code come before those with a fixed one."""
+    codes = [code for code, _, _ in plan]
+    fixed = [index for index, code in enumerate(codes) if code is not None]
+    if fixed and fixed != list(range(fixed[0], len(codes))):
+        raise ValueError("ramps with a fixed code must come after those with the logic's code")
+    segments = {line: [(0.0, 0)] for line in CONTROL + TRIM}
+    terminals = {"vn": [(0.0, 0.0)], "vp": [(0.0, 0.0)]}
+    windows, start, take_trim = [], TAKE_OVER, None
+    for code, selection, (ratio, low, top) in plan:
         length = SETTLE + (top - low) / SLOPE
-        for signal, level in zip(signals, (selection, 0, ratio, *(code >> bit & 1 for bit in range(4, -1, -1)))):
-            segments[signal].append((start, level))
+        for line, level in zip(CONTROL, (selection, 0, ratio)):
+            segments[line].append((start, level))
+        if code is not None:
+            take_trim = start if take_trim is None else take_trim
+            for bit, line in zip(range(4, -1, -1), TRIM):
+                segments[line].append((start, code >> bit & 1))
         ramp_start, ramp_end = start + SETTLE, start + length
         sensed, other = ("vp", "vn") if selection else ("vn", "vp")
         terminals[sensed] += [(start + 1e-6, low), (ramp_start, low), (ramp_end - 2e-6, top), (ramp_end - 1e-6, low)]
         terminals[other] += [(start + 1e-6, high), (ramp_end - 1e-6, high)]
         windows.append((ramp_start, ramp_end - 2e-6))
         start = ramp_end
+    if take_trim is None:
+        take_trim = start + 1e-3
 
     def pwl(points):
         return " ".join(f"{time:.9g} {volts:.5g}" for time, volts in points)
 
-    text = RAMPS.format(head=head("trip points on slow ramps with fixed codes", header), name=name,
-                        digital="\n".join(digital_source(signal, parts, vdd) for signal, parts in segments.items()),
-                        vn_points=pwl(terminals["vn"]), vp_points=pwl(terminals["vp"]), stop=f"{start:.6g}")
+    take = [take_over(line, "take") for line in CONTROL] + [take_over(line, "taketrim") for line in TRIM]
+    text = DECK.format(
+        name=name, header=header, netlist=os.environ["SIGNOFF_NETLIST"], kit=os.path.expandvars(KIT_CELLS), root=os.getcwd(),
+        clock=clock_corners(TAKE_OVER - 20e-6), release=RESET_RELEASE, released=RESET_RELEASE + EDGE,
+        take_control=TAKE_OVER, take_control_end=TAKE_OVER + 1e-6, take_trim=take_trim, take_trim_end=take_trim + 1e-6,
+        take="\n".join(take), digital="\n".join(digital_source(line, parts, vdd) for line, parts in segments.items()),
+        vn_points=pwl(terminals["vn"]), vp_points=pwl(terminals["vp"]), stop=f"{start:.6g}")
     return text, windows
 
 
@@ -151,14 +188,17 @@ def trip(record, level, sensed, window):
     return waves.at(record.time, record[sensed], rises[0])
 
 
-def trim_code(record, level):
-    """The code that the logic holds just after raising cal_done."""
-    when = waves.crossings(record.time, record["cal_done"], level, +1)
-    if not when:
-        raise WaveError("cal_done never rises")
+def trim_code(record, level, before=TAKE_OVER):
+    """The code that the logic holds on its buffered trim lines just before the bench takes over.
+
+    cal_done must have risen once by then.
+    """
+    when = [time for time in waves.crossings(record.time, record["cal_done"], level, +1) if time < before]
+    if len(when) != 1:
+        raise WaveError(f"cal_done rose {len(when)} times before the take-over at {before * 1e3:.3f} ms, and must rise once")
     value = 0
-    for bit in range(4, -1, -1):
-        value = 2 * value + int(waves.at(record.time, record[f"xsense.trim{bit}"], when[0] + 10e-6) > level)
+    for line in TRIM:
+        value = 2 * value + int(waves.at(record.time, record[f"{line}_b"], before - 10e-6) > level)
     return value
 
 
@@ -170,15 +210,15 @@ def nominal(header):
     return text
 
 
-def measure(folder, tag, header, vdd, high, ramps_of):
-    """The code that the logic finds, and the trip points of the ramps made with it."""
+def measure(folder, tag, header, vdd, high, plan):
+    """The code that the logic finds, the trip point of each ramp, and izcd, from one run."""
     level = vdd / 2
-    code = trim_code(simulate(folder, f"calibrate{tag}", calibrate_deck(f"calibrate{tag}", header)), level)
-    ramps = ramps_of(code)
-    text, windows = ramps_deck(f"ramps{tag}", header, ramps, vdd, high)
-    record = simulate(folder, f"ramps{tag}", text)
-    trips = [trip(record, level, "vp" if selection else "vn", window) for (_, selection, _), window in zip(ramps, windows)]
-    return code, trips, bias_current(record)
+    text, windows = offset_deck(f"offset{tag}", header, plan, vdd, high)
+    record = simulate(folder, f"offset{tag}", text)
+    code = trim_code(record, level)
+    trips = [trip(record, level, "vp" if selection else "vn", window) for (_, selection, _), window in zip(plan, windows)]
+    after = record.time >= TAKE_OVER
+    return code, trips, bias_current(waves.Waves({name: values[after] for name, values in record.columns.items()}))
 
 
 def bias_current(record):
@@ -198,15 +238,8 @@ def main():
     plain = folder / "nominal_header.spice"
     plain.write_text(nominal(Path(header).read_text()))
 
-    def sample_ramps(code):
-        return [(code, 0, SEARCH_RAMP), (code, 1, SEARCH_RAMP), (code, 0, OPERATE_RAMP), (code, 1, OPERATE_RAMP),
-                (16, 0, SEARCH_RAMP), (16, 1, SEARCH_RAMP)]
-
-    def reference_ramps(code):
-        return [(code, 0, OPERATE_RAMP), (code, 1, OPERATE_RAMP)]
-
-    code, trips, izcd = measure(folder, "", header, vdd, high, sample_ramps)
-    _, reference, izcd_nominal = measure(folder, "_nominal", str(plain), vdd, high, reference_ramps)
+    code, trips, izcd = measure(folder, "", header, vdd, high, ramps())
+    _, reference, izcd_nominal = measure(folder, "_nominal", str(plain), vdd, high, ramps()[2:4])
 
     figure("trim_code", code)
     for value in trips[0:2]:
