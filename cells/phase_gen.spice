@@ -11,7 +11,9 @@
 .subckt phase_gen_stage go gob earlyb lateb late nb pb vdd vss size=9.14
 
 * ramp
-xrst ramp go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the ramp within a few ns of go falling
+* The reset is slow on purpose. A fast one lifted the ramp through the detectors' gate overlap
+* before they conducted and kicked xl up to 0.23 V above vdd at ff_hot, with its load off.
+xrst ramp go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ resets the ramp in a few hundred ns, so the detectors bleed the kick to 0.09 V
 xsw ramp go tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only
 xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the bias diode xnd, 9 nA, 32 um2 so that the stages match within 2% (sigma)
 xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size} $ with the detector gates, which are more than half the ramp's load, and the tail sets the phase width
