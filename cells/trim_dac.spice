@@ -2,17 +2,24 @@
 
 .subckt trim_dac t0 t1 t2 t3 t4 cal idac out vdd vss
 
-* bit inverters
+* Bit inverters. A trim bit's input edge from the logic is far faster than these minimum
+* inverters, and it kicked tn 0.22 V past the rails through their gate-drain overlap, 2.02 V
+* across the switch gates. A capacitor on each tn holds the kick to a few tens of mV.
 xin0 tn0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
 xip0 tn0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
+xct0 tn0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, about four times the node's own
 xin1 tn1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
 xip1 tn1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
+xct1 tn1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, about four times the node's own
 xin2 tn2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
 xip2 tn2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
+xct2 tn2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, about four times the node's own
 xin3 tn3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
 xip3 tn3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
+xct3 tn3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, about four times the node's own
 xin4 tn4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
 xip4 tn4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
+xct4 tn4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, about four times the node's own
 
 * Reference from idac, 49 units in parallel for 0.41 nA a unit. The reference is built from the
 * unit itself, since a shorter reference moved the unit current by 20 % over the corners.

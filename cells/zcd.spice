@@ -31,6 +31,7 @@ xsc s cal vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * switch gates: gn = !(sel | cal), gp = sel & !cal
 xis seln sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
 xip seln sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
+xcs seln vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, holds the kick of a fast sel edge through the inverter's overlap near 30 mV
 xnn1 gn sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
 xnn2 gn cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
 xnp1 gn1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum
