@@ -54,8 +54,10 @@ SWITCH_ON = 5e-6
 SAMPLE = 8e-6
 
 # A top-plate or short switch does not conduct with its terminals near ground (its gate is at 0 V),
-# so it reads as this ceiling there. It never works at those levels in a flip.
+# so it reads as this ceiling at the two lowest steps. It never works at those levels in a flip.
+# Any other switch or step that carries no current is an error, not an open switch.
 OFF = 1e9
+OPEN_STEPS = {"top": (0, 1), "short": (0, 1)}
 
 SWITCHES = """{head}
 .option method=gear
@@ -131,7 +133,13 @@ def on_resistances(record):
             current = waves.mean(record.time, record[f"i(vi_{name})"], start, when)
             if not 0 < fed - held < 0.06:
                 raise WaveError(f"switch {name} at level {level}: {fed - held:g} V across it")
-            values[f"ron_{name}_{level}"] = min((fed - held) / current, OFF) if current > 0 else OFF
+            resistance = (fed - held) / current if current > 0 else math.inf
+            if level in OPEN_STEPS.get(name, ()):
+                resistance = min(resistance, OFF)
+            elif not resistance < OFF:
+                raise WaveError(f"switch {name} at level {level} carries {current:g} A with {fed - held:g} V "
+                                f"across it, where it should be closed")
+            values[f"ron_{name}_{level}"] = resistance
     return values
 
 
@@ -318,7 +326,7 @@ def phase_timing(record, level):
     return values
 
 
-# Rectifier: three copies, for the diode sweep, the leakage at vrect/2 and the PMOS on-resistance
+# Rectifier: copies for the diode sweep, the leakage at vrect/2 and the PMOS on-resistance
 RECTIFIER = """{head}
 * diode: high terminal and vrect together, the low terminal swept below ground
 vda da 0 {{vhigh}}
@@ -329,12 +337,11 @@ vlr lr 0 {{vhigh}}
 vlp lp 0 {{vhigh}}
 vln ln 0 {{vhigh/2}}
 xleak lp ln lr 0 rectifier
-* PMOS: the low terminal at the diode drop, the high one 10 mV above vrect. The current is read
-* where it reaches vrect, so that a leak from the high terminal is not taken for the PMOS.
-vpr pr 0 {{vhigh}}
-vpp pp 0 {{vhigh + {pmos_drop}}}
+* PMOS: the low terminal at the diode drop, the high one 10 mV above vrect, at each level of vrect.
+* The current is read where it reaches vrect, less that of a copy with no drop, so that neither a
+* leak from the high terminal nor the other PMOS's leak from vrect is taken for the PMOS.
 vpn pn 0 {{-{drop}}}
-xpmos pp pn pr 0 rectifier
+{pmos}
 .option method=gear
 
 .control
@@ -342,8 +349,7 @@ set num_threads=1
 op
 let leak = -i(vln)
 echo diode_leak = $&leak
-let pmos_current = i(vpr)
-echo pmos_current = $&pmos_current
+{pmos_echo}
 dc vdn -0.002 -0.6 -2m
 set wr_singlescale
 set wr_vecnames
@@ -353,9 +359,43 @@ wrdata diode.txt v(dn) i(vdn)
 """
 PMOS_DROP = 0.01
 
+# The PMOS sits near its threshold at the full bridge's optimum (about 0.7 V), so its resistance is
+# read at each of these levels of vrect, over the ranges of both harvest sweeps. Below 0.4 V its gate
+# is less than 0.7 V below its source and it carries a few nanoamps at most, which leakage can swamp,
+# so it may read the switches' ceiling at those levels and nowhere else.
+PMOS_LEVELS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0)
+PMOS_OPEN_BELOW = 0.4
+
+
+def level_name(level):
+    return f"{level:.1f}".replace(".", "v")
+
 
 def rectifier_deck(head):
-    return RECTIFIER.format(head=head, pmos_drop=PMOS_DROP, drop=bench.DIODE_DROP)
+    pmos, echoes = [], []
+    for level in PMOS_LEVELS:
+        tag = level_name(level)
+        pmos += [f"vpr_{tag} pr_{tag} 0 {level:.6g}", f"vpp_{tag} pp_{tag} 0 {level + PMOS_DROP:.6g}",
+                 f"xpmos_{tag} pp_{tag} pn pr_{tag} 0 rectifier",
+                 f"vrr_{tag} rr_{tag} 0 {level:.6g}", f"xrest_{tag} rr_{tag} pn rr_{tag} 0 rectifier"]
+        echoes += [f"let pmos_current_{tag} = i(vpr_{tag}) - i(vrr_{tag})",
+                   f"echo pmos_current_{tag} = $&pmos_current_{tag}"]
+    return RECTIFIER.format(head=head, drop=bench.DIODE_DROP, pmos="\n".join(pmos), pmos_echo="\n".join(echoes))
+
+
+def pmos_table(printed):
+    """{pmos_ron_LEVEL: Ohm} from the currents that the rectifier deck echoed at each level of vrect."""
+    table = {}
+    for level in PMOS_LEVELS:
+        tag = level_name(level)
+        current = required(printed, f"pmos_current_{tag}", "rectifier")
+        resistance = PMOS_DROP / current if current > 0 else math.inf
+        if level < PMOS_OPEN_BELOW:
+            resistance = min(resistance, OFF)
+        elif not resistance < OFF:
+            raise WaveError(f"the rectifier PMOS carries {current:g} A with {PMOS_DROP:g} V across it at vrect {level:g} V")
+        table[f"pmos_ron_{tag}"] = resistance
+    return table
 
 
 def thermal_voltage(temperature):
@@ -502,7 +542,7 @@ def extract(folder, vrect, vdd, temperature, header, netlist):
     printed = echoed(logs["rectifier"])
     saturation, ideality, spread = diode_law(read_sweep(folder / "diode.txt"), temperature)
     params["diode_is"], params["diode_n"] = saturation, ideality
-    params["pmos_ron"] = PMOS_DROP / required(printed, "pmos_current", "rectifier")
+    params.update(pmos_table(printed))
     params["diode_leak"] = abs(required(printed, "diode_leak", "rectifier"))
     params["temperature"] = temperature
     notes = {"trim_code": required(echoed(logs["comparator"]), "trim_code", "comparator"), "diode_fit_rms": spread}
@@ -540,7 +580,8 @@ def names():
     result += [f"c_{pin}" for pin in PINS]
     result += ["zcd_threshold", "zcd_delay", "trim_lsb"]
     result += [f"phase_{phase}" for phase in ORDER] + [f"gap_{n}" for n in range(1, 7)] + ["phase_delay"]
-    result += ["diode_is", "diode_n", "pmos_ron", "diode_leak", "temperature"]
+    result += ["diode_is", "diode_n", *(f"pmos_ron_{level_name(level)}" for level in PMOS_LEVELS), "diode_leak",
+               "temperature"]
     return result
 
 

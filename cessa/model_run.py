@@ -13,7 +13,6 @@ from . import conditions
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl/cessa_ctrl.sv", ROOT / "model/cessa_model.sv"]
 BUILD = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model")
-TYPICAL = ROOT / "model/typical.txt"
 
 CHIP_POWER = 400e-9
 LOSSLESS = (0.712, 0.475, 0.237)
@@ -25,7 +24,7 @@ class ModelError(RuntimeError):
     pass
 
 
-def read_params(path=TYPICAL):
+def read_params(path):
     """A parameter file, a line each: name value (SI units)."""
     params = {}
     for line in Path(path).read_text().splitlines():
@@ -50,6 +49,16 @@ def compile_bench(bench="tb_run", sources=()):
     return image
 
 
+def pmos_ron(params, vrect):
+    """The rectifier PMOS's resistance at vrect, log-linear between the extracted levels, held beyond them."""
+    table = sorted((float(match[1].replace("v", ".")), value) for name, value in params.items()
+                   if (match := re.fullmatch(r"pmos_ron_(\d+v\d+)", name)))
+    if len(table) < 2 or any(value <= 0 for _, value in table):
+        raise ModelError("the parameters hold no table of the rectifier PMOS's resistance over vrect")
+    levels, values = zip(*table)
+    return float(np.exp(np.interp(vrect, levels, np.log(values))))
+
+
 def plusargs(params, vrect, **extra):
     bench = {
         "cp": conditions.HARVESTER_CAPACITANCE,
@@ -59,6 +68,7 @@ def plusargs(params, vrect, **extra):
         "cf": conditions.FLIP_CAPACITANCE,
         "esr": conditions.FLIP_RESISTANCE,
         "vrect": vrect,
+        "pmos_ron": pmos_ron(params, vrect),
     }
     values = {**params, **bench, **extra}
     return [f"+{name}={value:.10g}" if isinstance(value, float) else f"+{name}={value}"

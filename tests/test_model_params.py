@@ -18,6 +18,59 @@ def test_switch_staircase():
     assert len(values) == 5 * model_params.LEVELS
 
 
+def staircase_with(name, level, amps):
+    """The staircase record with one switch's current replaced over the sampling window of one level."""
+    record = waves.read(CASES / "model_switches.txt")
+    when = model_params.sample_times()[level]
+    # the rows about the window too, since the mean interpolates between them
+    window = (record.time >= when - model_params.SAMPLE - 3e-6) & (record.time <= when + 1e-6)
+    current = record[f"i(vi_{name})"].copy()
+    current[window] = amps
+    return waves.Waves({**record.columns, f"i(vi_{name})": current})
+
+
+def test_open_steps_read_the_ceiling():
+    values = model_params.on_resistances(staircase_with("short", 1, 0.0))
+    assert values["ron_short_1"] == model_params.OFF
+    values = model_params.on_resistances(staircase_with("top", 0, 1e-9))
+    assert values["ron_top_0"] == pytest.approx(5e7, rel=0.01)
+
+
+@pytest.mark.parametrize("name, level", [("bot2", 2), ("top", 2), ("short", 4), ("bot1", 0)])
+def test_a_closed_switch_without_current_raises(name, level):
+    with pytest.raises(WaveError, match=f"switch {name} at level {level}"):
+        model_params.on_resistances(staircase_with(name, level, 0.0))
+    with pytest.raises(WaveError, match=f"switch {name} at level {level}"):
+        model_params.on_resistances(staircase_with(name, level, -1e-9))
+
+
+def test_pmos_table_over_vrect():
+    printed = {f"pmos_current_{model_params.level_name(level)}": 1e-6 * level for level in model_params.PMOS_LEVELS}
+    table = model_params.pmos_table(printed)
+    assert table["pmos_ron_0v7"] == pytest.approx(0.01 / 0.7e-6)
+    assert table["pmos_ron_5v0"] == pytest.approx(2000)
+    assert list(table) == [name for name in model_params.names() if name.startswith("pmos_ron_")]
+    del printed["pmos_current_0v7"]
+    with pytest.raises(WaveError, match="pmos_current_0v7"):
+        model_params.pmos_table(printed)
+    printed["pmos_current_0v7"] = -1e-12
+    with pytest.raises(WaveError, match="vrect 0.7 V"):
+        model_params.pmos_table(printed)
+    printed["pmos_current_0v7"] = 1e-6
+    printed["pmos_current_0v4"] = 1e-12
+    with pytest.raises(WaveError, match="vrect 0.4 V"):
+        model_params.pmos_table(printed)
+
+
+def test_pmos_reads_the_ceiling_only_below_the_bridge():
+    printed = {f"pmos_current_{model_params.level_name(level)}": 1e-6 for level in model_params.PMOS_LEVELS}
+    printed["pmos_current_0v1"] = -3e-13
+    printed["pmos_current_0v3"] = 2e-10
+    table = model_params.pmos_table(printed)
+    assert table["pmos_ron_0v1"] == model_params.OFF
+    assert table["pmos_ron_0v3"] == pytest.approx(5e7)
+
+
 def test_phase_widths_and_gaps():
     values = model_params.phase_timing(waves.read(CASES / "model_phases.txt"), 0.9)
     assert values["phase_d1"] == pytest.approx(64e-6, abs=1e-9)

@@ -9,7 +9,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 @pytest.fixture(scope="module")
 def typical():
-    return model_run.read_params()
+    return model_run.read_params(CASES / "model_params_tt.txt")
 
 
 def test_ideal_network_gives_the_lossless_coefficient():
@@ -41,3 +41,28 @@ def test_missing_parameter_is_fatal():
 
 def test_bridge_above_the_open_circuit_voltage_harvests_nothing(typical):
     assert model_run.harvest_power(typical, 2.0, bridge=True) <= 0.0
+
+
+def test_pmos_resistance_between_levels():
+    params = {"pmos_ron_0v5": 1e6, "pmos_ron_0v7": 1e4, "pmos_ron_2v0": 2000.0, "zcd_delay": 1e-5}
+    assert model_run.pmos_ron(params, 0.6) == pytest.approx(1e5)
+    assert model_run.pmos_ron(params, 0.7) == pytest.approx(1e4)
+    assert model_run.pmos_ron(params, 0.3) == pytest.approx(1e6)
+    assert model_run.pmos_ron(params, 5.0) == pytest.approx(2000.0)
+    assert model_run.plusargs(params, 0.6)[-1] == "+pmos_ron=100000"
+
+
+def test_pmos_resistance_needs_its_table():
+    with pytest.raises(model_run.ModelError, match="PMOS"):
+        model_run.pmos_ron({"pmos_ron": 1624.0}, 3.3)
+    with pytest.raises(model_run.ModelError, match="PMOS"):
+        model_run.pmos_ron({"pmos_ron_0v5": 1e6, "pmos_ron_0v7": 0.0}, 0.6)
+
+
+
+def test_bridge_takes_the_pmos_at_its_own_vrect(typical):
+    # The PMOS reads about 112 kOhm at 0.6 V against 1.7 kOhm at 3.3 V, which costs the bridge about 6% there
+    flat = {name: (model_run.pmos_ron(typical, 3.3) if name.startswith("pmos_ron_") else value)
+            for name, value in typical.items()}
+    assert model_run.pmos_ron(typical, 0.6) > 50 * model_run.pmos_ron(typical, 3.3)
+    assert model_run.harvest_power(typical, 0.6, bridge=True) < 0.97 * model_run.harvest_power(flat, 0.6, bridge=True)
