@@ -178,6 +178,7 @@ module cessa_model (
   logic flip_sel;
   logic done = 1'b0;
   logic start_model;
+  int   stall_phase = 0;  // the bench may stall the chain in this phase, so that done never comes
 
   task automatic run_phases(input logic selection);
     flip_sel = selection;
@@ -185,6 +186,7 @@ module cessa_model (
     for (int k = 1; k <= 7; k++) begin
       phase = k;
       wait_fine(phase_width[k]);
+      while (k == stall_phase) wait_fine(phase_width[k]);
       phase = 0;
       if (k < 7) wait_fine(gap[k]);
     end

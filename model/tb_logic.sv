@@ -200,6 +200,49 @@ module tb_logic;
     verdict(first >= 0.0 && first <= release_at + allowed * period, {name, where(degrees)}, detail);
   endtask
 
+  // Watchdog: the chain stalls in d2 with a flip capacitor across the harvester, and done never
+  // comes. The flip must end within the bound, leave the chain at rest, and the controller fire again.
+  task automatic watchdog();
+    real rose, fell, cycles;
+    bit ok;
+    string detail;
+    begin_case(vrect + 0.3, 1'b1);
+    hold_reset_until(now_s() + 3 * CLOCK_NS * 1e-9, 1'b0);
+    steady_flipping(now_s(), 2, ok, detail);
+    steady_case = 1'b1;
+    if (!ok) begin
+      verdict(1'b0, {"flip watchdog, ", where(-1.0)}, {"not steady before the stall: ", detail});
+      steady_case = 1'b0;
+      return;
+    end
+    model.stall_phase = 2;
+    @(posedge model.start);
+    rose = now_s();
+    fork
+      @(negedge model.start);
+      #(5e6);
+    join_any
+    disable fork;
+    fell = now_s();
+    cycles = (fell - rose) / (CLOCK_NS * 1e-9);
+    model.stall_phase = 0;
+    #(CLOCK_NS / 2);
+    ok = model.start === 1'b0 && cycles > 24.0 && cycles < 34.0 && model.phase == 0 && model.done === 1'b0;
+    detail = $sformatf("start high for %.1f cycles, then phase %0d and done %b", cycles, model.phase, model.done);
+    if (ok) begin
+      fork
+        @(posedge model.start);
+        #(period * 1e9);
+      join_any
+      disable fork;
+      ok = model.start === 1'b1;
+      if (ok) detail = {detail, $sformatf(", fired again after %.2f periods", (now_s() - fell) / period)};
+      else detail = {detail, ", no flip within a period"};
+    end
+    verdict(ok, {"flip watchdog, ", where(-1.0)}, detail);
+    steady_case = 1'b0;
+  endtask
+
   // A disturbance at steady state: the controller must arm again and flip steadily
   task automatic recovery(input bit mirror);
     real crossing, disturbed, first;
@@ -251,6 +294,7 @@ module tb_logic;
       period = 1.0 / frequency;
       for (int n = 1; n <= 3; n++) steady[n] = plusarg($sformatf("steady_cf%0d", n));
       every_crossing();
+      watchdog();
       for (int degrees = 0; degrees < 360; degrees += 30) restart(degrees, 1'b1, 3);
       for (int degrees = 0; degrees < 360; degrees += 30) restart(degrees, 1'b0, 10);
       if (vrect >= 5.0) recovery(1'b0);
