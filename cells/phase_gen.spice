@@ -77,7 +77,7 @@ xbp b selb out vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 .ends phase_gen_mux
 
 
-* Top-plate enable of a d phase, behind its bottom plate
+* Enable that lags its phase: the top plate of a d phase, the bottom plate of a c phase
 * Between flips each flip capacitor's bottom plate follows the low terminal, so in a d phase
 * the bottom plate is closed first and the top plate after it. Closed the other way round, the
 * top plate's offset lifts the floating harvester and drives the low terminal below ground.
@@ -130,23 +130,29 @@ xsha shb esa vdd vss phase_gen_inv
 xshb shb esb vdd vss phase_gen_inv
 xc3n late4 earlyb5 c3b vdd vss phase_gen_nand
 xc3 c3b c3 vdd vss phase_gen_inv
+xc3l c3 c3b c3l vdd vss phase_gen_lag
 xc2n late5 earlyb6 c2b vdd vss phase_gen_nand
 xc2 c2b c2 vdd vss phase_gen_inv
+xc2l c2 c2b c2l vdd vss phase_gen_lag
 xc1n late6 earlyb7 c1b vdd vss phase_gen_nand
 xc1 c1b c1 vdd vss phase_gen_inv
+xc1l c1 c1b c1l vdd vss phase_gen_lag
 
 * switch decoding: sel = 0 takes dN to tp and bn, cN to tn and bp, the top plates of dN late
+* and the bottom plates of cN late. At the start of a c phase the floating bottom plate is
+* over a volt from its terminal and the top plate near its own, so a bottom plate that closed
+* first lifted the top plate 0.39 V above vhv before its switch conducted (tt, vrect 5 V).
 xe1tp d1t c1 sel selb e1tp vdd vss phase_gen_mux
-xe1bn d1 c1 sel selb e1bn vdd vss phase_gen_mux
+xe1bn d1 c1l sel selb e1bn vdd vss phase_gen_mux
 xe1tn c1 d1t sel selb e1tn vdd vss phase_gen_mux
-xe1bp c1 d1 sel selb e1bp vdd vss phase_gen_mux
+xe1bp c1l d1 sel selb e1bp vdd vss phase_gen_mux
 xe2tp d2t c2 sel selb e2tp vdd vss phase_gen_mux
-xe2bn d2 c2 sel selb e2bn vdd vss phase_gen_mux
+xe2bn d2 c2l sel selb e2bn vdd vss phase_gen_mux
 xe2tn c2 d2t sel selb e2tn vdd vss phase_gen_mux
-xe2bp c2 d2 sel selb e2bp vdd vss phase_gen_mux
+xe2bp c2l d2 sel selb e2bp vdd vss phase_gen_mux
 xe3tp d3t c3 sel selb e3tp vdd vss phase_gen_mux
-xe3bn d3 c3 sel selb e3bn vdd vss phase_gen_mux
+xe3bn d3 c3l sel selb e3bn vdd vss phase_gen_mux
 xe3tn c3 d3t sel selb e3tn vdd vss phase_gen_mux
-xe3bp c3 d3 sel selb e3bp vdd vss phase_gen_mux
+xe3bp c3l d3 sel selb e3bp vdd vss phase_gen_mux
 
 .ends phase_gen
