@@ -2,7 +2,7 @@
 
 * Bootstrapped bottom-plate switch from c (a flip capacitor's bottom plate) to t
 * (vp or vn), drawn once and placed six times. g is a port only so that benches
-* can watch it as g1bp ... g3bn. While off, g is grounded through mgc and mgd, bb through
+* can watch it as g1bp ... g3bn. While off, g is grounded through mgc and mgd (and mvc and mvd, below), bb through
 * mbl, and mch charges the boost capacitor to vdd. At turn-on mnk pulls q to bb,
 * mtg passes bt onto g, and mbs carries bb onto the switch source, so g
 * rides about vdd above it. Every device that meets g or bt stays within 5.5 V
@@ -11,6 +11,15 @@
 * to 0 V against terminals of at most vrect. While cb charges g at turn-on, bb
 * floats and would dip a diode drop below ground, putting 5.5 V on mnk, so cg
 * holds it up until mbs takes over.
+*
+* With vdd up and vhv still low (storage charged after vdd, or vrect sagging), neither
+* off nor the cascode mgc can hold g. The loop through mch and mtg then has a second
+* stable state with the switch on and g near vdd, which a gate lifted past about 0.8 V
+* by coupling or leakage falls into. So g has a second pull-down, mvc and mvd, that
+* needs only vdd: mhp and mhn invert on into h, and mvd holds g down whenever on is low.
+* Where the loop is strongest (ff, 70 C, g near 0.85 V) mvd sinks about three times what
+* the loop sources, so off is the only DC state. With its gate on vdd, mvc keeps mvd
+* within vdd, and its own gate-drain stays below t because the boost never exceeds vdd.
 
 .subckt boost_switch c t on off g vhv vdd vss
 xmn c g t vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ sized with mp on the dead zone near 0.5 vrect at 2 V and 1.7 V at 5 V, ss, 0 C
@@ -26,6 +35,10 @@ xmbs bb g t vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xmbl bb off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls bt down with g at turn-off
 xmgc g vhv gm vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, keeps mgd within 5.5 V
 xmgd gm off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate pull-down, slower than mbl so that bt leads g down
+xmhp h on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives only mvd
+xmhn h on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns mvd off as on rises with mnk
+xmvc g vdd gv vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on vdd, as mgc
+xmvd gv h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down from vdd, 40 uA against the loop's 12 uA at ff, 70 C
 .ends boost_switch
 
 .subckt switch_network vp vn cf1t cf1b cf2t cf2b cf3t cf3b on1tp off1tp on1tn off1tn on1bp off1bp on1bn off1bn on2tp off2tp on2tn off2tn on2bp off2bp on2bn off2bn on3tp off3tp on3tn off3tn on3bp off3bp on3bn off3bn onsa offsa onsb offsb vhv vdd vss

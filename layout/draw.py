@@ -90,13 +90,17 @@ BOOST = [
     ("xmbl", "n_w1", "vss", "off", "bb", "vss"),
     ("xmgd", "n_w0p42_l1", "vss", "off", "gm", "vss"),
     ("xmgc", "n_w1", "gm", "vhv", "g", "vss"),
+    ("xmvc", "n_w1", "gv", "vdd", "g", "vss"),
+    ("xmvd", "n_w0p42", "vss", "h", "gv", "vss"),
+    ("xmhn", "n_w0p42", "vss", "on", "h", "vss"),
+    ("xmhp", "p_w0p42", "vdd", "on", "h", "vdd"),
     ("xmch", "p_w1", "vdd", "g", "bt", "bt"),
     ("xmtg", "p_w2", "bt", "q", "g", "bt"),
     ("xmpq", "p_w0p42", "bt", "g", "q", "bt"),
     ("xmp", "p_w60", "t", "off", "c", "vhv"),
 ]
 BOOST_CAPS = [("xcb", "mim30", "bt", "bb"), ("xcg", "mim12", "bb", "vss")]  # top, bottom
-BOOST_TRACKS = ["c", "t", "g", "q", "gm", "on", "off", "vhv", "vdd", "vss", "bt", "bb"]
+BOOST_TRACKS = ["c", "t", "g", "q", "gm", "gv", "h", "on", "off", "vhv", "vdd", "vss", "bt", "bb"]
 WIDE = {"c": 1.6, "t": 1.6}
 
 
