@@ -29,8 +29,6 @@ rrst rsts rst_n 1k
 xdut vp vn cf1t cf1b cf2t cf2b cf3t cf3b vrect vhv vdd 0 clk rst_n cal_done cessa
 
 .ic v(vrect)={vrect} v(vp)={vrect*0.8} v(vn)={vrect*0.3} v(cf1t)={vrect} v(cf1b)={vrect*0.3} v(cf2t)={vrect} v(cf2b)={vrect*0.5} v(cf3t)={vrect} v(cf3b)={vrect*0.75}
-* bottom-plate switches off, as after power-up
-.ic v(xdut.xsw.g1bp)=0 v(xdut.xsw.g1bn)=0 v(xdut.xsw.g2bp)=0 v(xdut.xsw.g2bn)=0 v(xdut.xsw.g3bp)=0 v(xdut.xsw.g3bn)=0
 
 .option klu bypass=1 chgtol=1e-13
 

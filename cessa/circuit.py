@@ -39,7 +39,6 @@ xdut {pins} cessa
 
 {options}
 .ic v(vp)={vp} v(vn)={vn} v(vrect)={vrect} {capacitor_ic}
-.ic {boost_gates}
 
 .control
 set num_threads=1
@@ -52,11 +51,6 @@ wrdata {name}.txt {saved} i(vdds) i(vhvm)
 .endc
 .end
 """
-
-# Every bottom-plate switch starts off, as the power-up bench leaves it. With both rails up at the
-# operating point the boost loop also has a half-on solution (g near 0.6 V, its pass device on),
-# which held a switch on from time zero at ff_hot and vrect 2 V.
-BOOST_GATES = [f"xdut.xsw.g{capacitor}b{side}" for capacitor in flipping.CAPACITORS for side in "pn"]
 
 # Gear integration, since the trapezoidal rule rings on the floating nodes of the bootstrapped switches.
 # The charge tolerance stays at its default. At 0.1 pC, a level shifter's or a boost loop's few
@@ -83,7 +77,6 @@ def deck(name, vrect, presets, load, stop, logic="cessa_ctrl_cosim.spice", measu
         vp=f"{terminals[0]:.6g}", vn=f"{terminals[1]:.6g}", vrect=f"{vrect:.6g}", capacitor_ic=capacitor_ic,
         saved=" ".join(f"v({node})" for node in SAVED), stop=f"{stop:.6g}", pins=" ".join(PINS),
         measures="\n".join(measures), extra=" ".join(f"v({node})" for node in extra),
-        boost_gates=" ".join(f"v({node})=0" for node in BOOST_GATES),
     )
 
 

@@ -174,8 +174,6 @@ def deck(name, presets, stop):
         for number, volts in zip(flipping.CAPACITORS, preset.capacitors):
             values += [f"v({prefix}.cf{number}t)={low + volts:.6g}", f"v({prefix}.cf{number}b)={low:.6g}"]
         initial.append(".ic " + " ".join(values))
-        # Every bottom-plate switch starts off, as the power-up bench leaves it
-        initial.append(".ic " + " ".join(f"v({prefix}.xsw.g{number}b{side})=0" for number in flipping.CAPACITORS for side in "pn"))
         saved += [f"v({prefix}.{node})" for node in SAVED_NODES]
     return DECK.format(
         vrects=", ".join(f"{vrect:g}" for vrect, _ in presets), header=os.environ["SIGNOFF_HEADER"],

@@ -29,11 +29,8 @@ def initial(text, node):
     return float(re.search(rf"v\({re.escape(node)}\)=(\S+)", text)[1])
 
 
-def test_every_boost_gate_starts_off(monkeypatch):
-    text = deck(monkeypatch)
-    assert len(circuit.BOOST_GATES) == 6
-    for node in circuit.BOOST_GATES:
-        assert initial(text, node) == 0
+def test_no_boost_gate_is_preset(monkeypatch):
+    assert ".xsw.g" not in deck(monkeypatch)
 
 
 def test_reverse_run_starts_with_vn_high(monkeypatch):
