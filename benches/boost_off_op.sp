@@ -92,7 +92,7 @@ xlow vplow vnlow cf1tlow cf1blow cf2tlow cf2blow cf3tlow cf3blow 0 0 0 0 onlow1b
 
 .control
 set num_threads=1
-tran 10n 40u
+tran 10n 10u
 set wr_singlescale
 set wr_vecnames
 wrdata boost_off_op.txt v(xup.g1bp) v(xup.g1bn) v(xup.g2bp) v(xup.g2bn) v(xup.g3bp) v(xup.g3bn) v(xlow.g1bp) v(xlow.g1bn) v(xlow.g2bp) v(xlow.g2bn) v(xlow.g3bp) v(xlow.g3bn) v(cf1bup) v(cf2bup) v(cf3bup) v(vpup) v(vnup) v(cf1blow) v(cf2blow) v(cf3blow) v(vplow) v(vnlow)

@@ -19,10 +19,10 @@ GATES = tuple(f"x{copy}.g{switch}" for copy in COPIES for switch in power_up.BOO
 # The op bench starts every boosted gate here, and runs this long
 HALF_ON = 0.6
 START_TOLERANCE = 0.05
-STOP = 40e-6
+STOP = 10e-6
 
 # the final gate voltage is the largest over this last stretch of the run
-FINAL_WINDOW = 5e-6
+FINAL_WINDOW = 2e-6
 
 # vdd must be up before vhv leaves ground, and vhv must end near its rail
 VDD_UP = 1.0

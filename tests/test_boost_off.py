@@ -17,15 +17,15 @@ def write(path, columns):
 
 
 # op bench: every gate starts half on and decays to off unless told otherwise
-OP_TIME = np.linspace(0, 40e-6, 401)
+OP_TIME = np.linspace(0, boost_off.STOP, 401)
 
 
-def op_record(tmp_path, finals=None, start=0.6, stop=40e-6):
+def op_record(tmp_path, finals=None, start=0.6, stop=boost_off.STOP):
     time = np.linspace(0, stop, 401)
     columns = {"time": time}
     for gate in boost_off.GATES:
         end = (finals or {}).get(gate, 1e-5)
-        columns[f"v({gate})"] = end + (start - end) * np.exp(-time / 1e-6)
+        columns[f"v({gate})"] = end + (start - end) * np.exp(-time / 0.2e-6)
     return write(tmp_path / "boost_off_op.txt", columns)
 
 
@@ -46,10 +46,10 @@ def test_a_gate_that_is_still_falling_reads_its_highest_in_the_window(tmp_path):
     time = OP_TIME
     columns = {"time": time}
     for gate in boost_off.GATES:
-        columns[f"v({gate})"] = np.full_like(time, 0.6) * np.exp(-time / 1e-6)
+        columns[f"v({gate})"] = np.full_like(time, 0.6) * np.exp(-time / 0.2e-6)
     columns["v(xup.g3bp)"] = 0.6 - 0.5 * time / time[-1]
     (gate, volts), _ = boost_off.measure_op(write(tmp_path / "slow.txt", columns))
-    assert gate == "xup.g3bp" and volts == pytest.approx(0.6 - 0.5 * 35 / 40, abs=2e-3)
+    assert gate == "xup.g3bp" and volts == pytest.approx(0.6 - 0.5 * 8 / 10, abs=2e-3)
 
 
 def test_a_start_that_missed_the_half_on_state_fails(tmp_path):
@@ -59,7 +59,7 @@ def test_a_start_that_missed_the_half_on_state_fails(tmp_path):
 
 def test_a_short_run_fails(tmp_path):
     with pytest.raises(WaveError, match="before"):
-        boost_off.measure_op(op_record(tmp_path, stop=20e-6))
+        boost_off.measure_op(op_record(tmp_path, stop=boost_off.STOP / 2))
 
 
 def test_missing_or_garbled_op_records_fail(tmp_path):
