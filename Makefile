@@ -11,7 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_DIR := build/layout
 LAYOUT_PLOT ?= doc/layout.png
 
-.PHONY: all logic layout harvest flow model logic-bench restart test pytest signoff clean
+.PHONY: all logic layout harvest flow model logic-bench noload restart test pytest signoff clean
 
 all: logic
 
@@ -31,21 +31,26 @@ build/logic/cessa_ctrl.spice: build/logic/cessa_ctrl.v scripts/verilog_to_spice.
 # Real-number model with its benches, and the logic bench around it
 MODEL_SOURCES := rtl/cessa_ctrl.sv model/cessa_model.sv
 
-model: build/model/tb_run.vvp build/model/tb_logic.vvp
+model: build/model/tb_run.vvp build/model/tb_logic.vvp build/model/tb_climb.vvp
 
 build/model/%.vvp: model/%.sv $(MODEL_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(MODEL_SOURCES) $<
 
-logic-bench:
-	$(PYTHON) -m cessa.logic_bench
+# The logic bench extracts the model's parameters at its corner first
+logic-bench: logic layout
+	signoff sim signoff/cessa.toml logic --corner $(CORNER) --out build/logic_bench
+
+# vrect climbing from 5 V with no load on the model at typical, outside CI (about 3 CPU-minutes)
+noload: logic layout
+	signoff sim signoff/cessa.toml noload --corner tt --out build/noload
 
 # The drawn switch network and driver (kit generators in Magic, wires in klayout.db), and their plot
 layout:
 	mkdir -p $(LAYOUT_DIR)
 	$(LAYOUT_PYTHON) layout/draw.py $(LAYOUT_DIR) --plot $(LAYOUT_PLOT)
 
-harvest: logic
+harvest: logic layout
 	signoff sim signoff/cessa.toml harvest --corner $(CORNER) --at vrect=$(VRECT)
 	$(PYTHON) -m cessa.plot_flip build/signoff/cessa.sim.harvest doc/flip.png
 
@@ -73,7 +78,7 @@ test: logic pytest signoff
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 .PHONY: crossings
-crossings: logic
+crossings: logic layout
 	$(PYTHON) -m cessa.crossings
 
 clean:

@@ -67,7 +67,6 @@ vin inp 0 pulse(0 {{vdd}} {on:.6g} 20n 20n 1 2)
 vheld held 0 pwl({staircase})
 vfed fedx held 0.05
 {tests}
-.ic {gates}
 
 .control
 set num_threads=1
@@ -95,7 +94,7 @@ def sample_times():
 
 
 def switch_deck(head, vrect):
-    tests, columns, gates = [], [], []
+    tests, columns = [], []
     for name, (driver, held, fed) in SWITCH_TESTS.items():
         pins = {port: f"{name}_idle" for port in SWITCH_PORTS}
         pins[held] = "held"
@@ -116,9 +115,8 @@ def switch_deck(head, vrect):
             f"xs_{name} {' '.join(pins[port] for port in SWITCH_PORTS)} {' '.join(gate_pins)} vhv vdd 0 switch_network",
         ]
         columns += [f"v({name}_b)", f"i(vi_{name})"]
-        gates += [f"v(xs_{name}.g{n}b{side})=0" for n in "123" for side in "pn"]
     points, stop = staircase(vrect)
-    return SWITCHES.format(head=head, on=SWITCH_ON, staircase=points, tests="\n".join(tests), gates=" ".join(gates),
+    return SWITCHES.format(head=head, on=SWITCH_ON, staircase=points, tests="\n".join(tests),
                            stop=stop, columns=" ".join(columns))
 
 
@@ -162,7 +160,6 @@ xrect vp vn vrect 0 rectifier
 {drivers}
 {switch_network}
 {pins}
-.nodeset {gates}
 
 .control
 set num_threads=1
@@ -180,9 +177,8 @@ def capacitance_deck(head):
         measures += [f"alter @vs_{other}[acmag] = {int(other == pin)}" for other in PINS]
         measures += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"let c_{pin} = -imag(i(vs_{pin})) / (2 * pi * {FREQUENCY:g})",
                      f"echo c_{pin} = $&c_{pin}"]
-    gates = " ".join(f"v(xsw.g{n}b{side})=0" for n in "123" for side in "pn")
     return CAPACITANCE.format(head=head, drivers=drivers, switch_network=switch_network("vrect"), pins=pins,
-                              gates=gates, measures="\n".join(measures))
+                              measures="\n".join(measures))
 
 
 # Comparator: the search by operating points at ratio 0 with the input grounded, then DC sweeps of
