@@ -45,7 +45,10 @@ xn2n on on1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * off driver, follows na
 xp1f off1 na vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage, light load on the latch
 xn1f off1 na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage
-xp2f off off1 vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper of four, drives the PMOS switch gate
+* The off pull-up is weak on purpose, so that a PMOS switch turns off over tens of ns and its
+* channel charge goes to the terminal side rather than onto a floating flip-capacitor plate.
+* A fast turn-off lifted a floating capacitor 0.34 V, its top plate above vhv (tt, vrect 3.3 V).
+xp2f off off1 vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow turn-off, within the 1 us edge at vrect 2 V, ss
 xn2f off off1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of four
 
 .ends ls_driver

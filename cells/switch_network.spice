@@ -46,15 +46,15 @@ xmvd gv h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 * top-plate switches, PMOS with wells on vhv
 * In a c phase the flip capacitor discharges into the harvester, whose high terminal the
 * rectifier holds at vrect, so the top plate rises above vrect by the drop across its switch
-* while that switch's gate is at 0 V. At 100 um the switch took 40% of the loop's drop, and the
-* plate reached 5.53 V at vrect 5 V. At 150 um it takes about a third, and the 600 Ohm needed at
-* 0.8 vrect, vrect 2 V, ss, 0 C is met with more margin.
-xmt1tp cf1t off1tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
-xmt1tn cf1t off1tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
-xmt2tp cf2t off2tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
-xmt2tn cf2t off2tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
-xmt3tp cf3t off3tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
-xmt3tn cf3t off3tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ a third of the flip loop's drop in a c phase at vrect 5 V
+* while that switch's gate is at 0 V. At 150 um that switch took about a third of the loop's
+* drop, and the plate reached 0.47 V above vhv at vrect 5 V, tt, past the pins' 0.35 V. At
+* 300 um it takes about a fifth.
+xmt1tp cf1t off1tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ a fifth of the flip loop's drop in a c phase, plate within 0.3 V of vhv
+xmt1tn cf1t off1tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ a fifth of the flip loop's drop in a c phase, plate within 0.3 V of vhv
+xmt2tp cf2t off2tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ a fifth of the flip loop's drop in a c phase, plate within 0.3 V of vhv
+xmt2tn cf2t off2tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ a fifth of the flip loop's drop in a c phase, plate within 0.3 V of vhv
+xmt3tp cf3t off3tp vp vhv sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ a fifth of the flip loop's drop in a c phase, plate within 0.3 V of vhv
+xmt3tn cf3t off3tn vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ a fifth of the flip loop's drop in a c phase, plate within 0.3 V of vhv
 
 * short switches, two mirrored halves
 xmsa vp offsa vn vhv sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pair below 600 Ohm down to 0.7 vrect at vrect 2 V, ss, 0 C

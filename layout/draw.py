@@ -35,8 +35,8 @@ VARIANTS = {
     "n_w0p42": (N5, 0.42, 0.5, 1), "n_w60": (N5, 10, 0.5, 6),
     "p_w0p42_l2": (P5, 0.42, 2, 1), "p_w2": (P5, 2, 0.5, 1), "p_w0p42_l8": (P5, 0.42, 8, 1),
     "p_w0p42_l1": (P5, 0.42, 1, 1), "p_w1": (P5, 1, 0.5, 1), "p_w4": (P5, 4, 0.5, 1),
-    "p_w0p42": (P5, 0.42, 0.5, 1), "p_w60": (P5, 10, 0.5, 6), "p_w150": (P5, 10, 0.5, 15),
-    "p_w80": (P5, 10, 0.5, 8),
+    "p_w0p42": (P5, 0.42, 0.5, 1), "p_w60": (P5, 10, 0.5, 6),
+    "p_w80": (P5, 10, 0.5, 8), "p_w300": (P5, 10, 0.5, 30),
     "mim30": (MIM, 30, 30, 0), "mim12": (MIM, 12, 12, 0), "mim4": (MIM, 4, 4, 0),
 }
 
@@ -63,7 +63,7 @@ DRIVER = [
     ("xn1f", "n_w0p5", "vss", "na", "off1", "vss"),
     ("xp1f", "p_w1", "vhv", "na", "off1", "vhv"),
     ("xn2f", "n_w2", "vss", "off1", "off", "vss"),
-    ("xp2f", "p_w4", "vhv", "off1", "off", "vhv"),
+    ("xp2f", "p_w0p42_l2", "vhv", "off1", "off", "vhv"),
     ("xn1n", "n_w0p5", "vss", "nb", "on1", "vss"),
     ("xp1n", "p_w1", "vhv", "nb", "on1", "vhv"),
     ("xn2n", "n_w2", "vss", "on1", "on", "vss"),
@@ -382,7 +382,7 @@ def draw_switch_network(dr):
     blocks = {
         "boost_switch": channel_block(dr, "boost_switch", BOOST, BOOST_TRACKS,
                                       ["t", "on", "off", "vhv", "vdd", "vss"], ["c"], BOOST_CAPS),
-        "top_switch": channel_block(dr, "top_switch", [("xm", "p_w150", "t", "off", "c", "vhv")],
+        "top_switch": channel_block(dr, "top_switch", [("xm", "p_w300", "t", "off", "c", "vhv")],
                                     ["c", "t", "off", "on", "vhv"], ["t", "off", "on", "vhv"], ["c"]),
         "short_switch": channel_block(dr, "short_switch", [("xm", "p_w80", "t", "off", "c", "vhv")],
                                       ["c", "t", "off", "on", "vhv"], ["t", "off", "on", "vhv"], ["c"]),
