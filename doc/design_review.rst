@@ -25,15 +25,17 @@ First review
      - blocker
      - The comparator fires at about -150 mV, set by the operating ratio after the search.
      - harvest (``fire_delay_us`` from each source zero crossing), offset (operating
-       threshold). The model's agreement is still to come.
+       threshold), model_agreement (the model holds the transistors' coefficient within
+       0.0006 at every corner).
    * - R2
      - A missed or wrong-polarity flip leaves the harvester swinging 3 V inside a bridge that
        needs 4.6 V or more, so harvesting stops for good.
      - blocker
      - The probe repeats until a terminal reads below threshold, and a restart flip is fired
        when nothing arms within a measured half period.
-     - ``tests/logic/tb_cessa_ctrl.sv`` (restart, probe with nothing conducting). The cases
-       around the model and a restart on transistors are still to come.
+     - ``tests/logic/tb_cessa_ctrl.sv`` (restart, probe with nothing conducting), the logic
+       bench's restart and recovery cases around the model at each corner (restart rows, in
+       ``signoff/pending``), and ``make restart`` on transistors (``doc/restart.md``).
    * - R3
      - At ss, 0 C and 2 V no plain NMOS, PMOS or transmission gate conducts from about 0.8 to
        1.15 V, so capacitor 2 stalls in c2.
@@ -114,8 +116,10 @@ Second review
      - The restart timer runs during the probe from a default half period (745 cycles) plus a
        sixteenth, so the attempts sweep the source phase, and each attempt fires with the
        selection that the probe holds.
-     - ``tests/logic/tb_cessa_ctrl.sv`` (probe with nothing conducting). A whole-circuit case
-       from reset with a free-running harvester and empty flip capacitors is still to come.
+     - ``tests/logic/tb_cessa_ctrl.sv`` (probe with nothing conducting), and the logic bench's
+       empty-capacitor cases around the model (restart_empty, in ``signoff/pending``). On
+       transistors ``make restart`` covers a reset with the flip capacitors charged; no run
+       with empty ones was made.
    * - S3
      - The trimmed offset read at the search ratio passes while the operating threshold is off
        by several mV, since the ratio devices bring mismatch that the search never saw.
@@ -126,10 +130,11 @@ Second review
    * - S4
      - A restart that toggles sel fires the wrong polarity twice in a row at vrect 5 V.
      - serious
-     - A restart fires with the present selection and lets done toggle it. After four restarts
-       in a row without arming, the polarity slips once.
-     - ``tests/logic/tb_cessa_ctrl.sv`` (restart keeps the selection, one slip in five). An
-       unarmed half cycle at vrect 5 V on transistors is still to come.
+     - Taken over by the restart schedule (review of the restart): each restart takes the
+       opposite selection of the one before, and the probe reads both terminals after it.
+     - ``tests/logic/tb_cessa_ctrl.sv`` (restarts alternate their selection), the logic bench's
+       recovery cases, and the unarmed half cycle at vrect 5 V on transistors
+       (``make restart``, ``doc/restart.md``, at ae60302, before cd60c5a changed the logic)
 
 Review of the first circuit
 ---------------------------
@@ -250,11 +255,10 @@ whole-circuit and power benches, the open items) and run from a clean clone.
        whole-circuit run at ff_hot and vrect 2 V found that state for one switch, which held
        the low terminal near ground, so the logic armed late and missed its flips.
      - serious
-     - The whole-circuit runs start from the power-up state, every bottom-plate gate at 0 V.
-       The static pull-down of the gate is still weaker than the loop at vrect 2 V, so the
-       off state rests on power-up and on each turn-off. This stands in ``signoff/pending``
-       (boost_off_state).
-     - power_up (own row, now at vrect 2 and 5 V), harvest at ff_hot and vrect 2 V
+     - A second gate pull-down that needs only vdd makes off the only DC state (T1 below), so
+       the whole-circuit runs no longer preset the gates.
+     - power_up (own row, now at vrect 2 and 5 V), boost_off_op and boost_off_power (own rows),
+       harvest at ff_hot and vrect 2 V
 
 Review of the restart
 ---------------------
@@ -332,8 +336,113 @@ behavioural model of their own.
 
 With the change, the logic bench around the model misses 1 of 36 charged restarts at 22 Hz
 (5 V, released at a crossing), 14 of 36 empty ones (every phase at 5 V, two at 3.3 V) and 1 of
-4 recoveries (a wrong polarity at 5 V); the logic before the change missed 3, 17 and 2 of them
-(``signoff sim signoff/cessa.toml logic`` on this revision, and the same bench on the logic
-of commit 1968054, both with the model's parameters extracted at tt). Meeting every case needs the source
+4 recoveries (a wrong polarity at 5 V) at tt (``signoff sim signoff/cessa.toml logic`` at
+8946deb, the parameters extracted at tt). At ff_hot it misses 3 charged restarts. The logic
+before the change missed 3, 17 and 2 of them at tt (the same bench on the logic of commit
+1968054, with the parameters then extracted at tt). Meeting every case needs the source
 phase while nothing conducts, and those rows stay in ``signoff/pending``.
 
+Review of the landed tree
+-------------------------
+
+The landed tree of commit 01bb652 was read again (every cell, the layout script, the model, the
+logic and their benches) and run from a clean clone. It found ways the silicon could fail that no
+bench showed, and binding figures whose evidence was not what their row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With vdd up while vhv is still low, neither ``off`` nor the cascoded pull-down holds a
+       bottom-plate gate, and the boost loop has a second stable state with the switch on
+       (g at 1.11 V at ss_cold to 1.58 V at ff_hot). The whole-circuit runs hid it by starting
+       with the gates at 0 V.
+     - serious
+     - A second gate pull-down from vdd alone: mhp and mhn invert ``on`` into h, and mvd under
+       the cascode mvc sinks about 40 uA against the loop's 12 uA at ff, 70 C. The
+       whole-circuit, model-flip and calibration decks no longer preset the gates.
+     - boost_off_op (own row, from the half-on state with vhv up and at 0 V, ss_cold and
+       ff_hot, vrect 2 and 5 V), boost_off_power (own row, vhv ramping 1 us and 1 ms after
+       vdd), harvest at every point without the preset
+   * - T2
+     - In each conduction window the input device pulls ``ntrim`` to -0.13 V at ff_hot, so
+       1.8 V devices of the trim DAC and the comparator saw up to 2.08 V. The gate-oxide row
+       covered only the 5 V devices.
+     - serious
+     - The DAC's switches sit at the units' sources and the comparator's first output PMOS is a
+       5 V device. The run then found 1.8 V nodes kicked past the rails by fast edges: the late
+       detector node of the phase generator (a slower ramp reset) and the inverters behind the
+       logic's trim bits and sel (35 fF on each output).
+     - oxide_1v8 (own row, every 1.8 V device in the whole-circuit runs, kit cells included,
+       every corner and vrect): met at tt and ss_cold; at ff_hot vdd is the limit itself and
+       edge overshoot passes it, so the row stands in ``signoff/pending``
+   * - T3
+     - No row held the harvester terminals and flip-capacitor plates inside the ports' range,
+       and top plates went up to 0.50 V above vhv (tt, vrect 3.3 V), where the top switch's
+       drain-well junction conducts.
+     - serious
+     - A slow off pull-up in the driver, the bottom plate of a c phase closing behind its top
+       plate, and 300 um top-plate switches (``doc/failures.md``).
+     - pin_range (own row, every whole-circuit run): met at eight of the nine points; 0.398 V
+       at ss_cold and vrect 5 V stands in ``signoff/pending``
+   * - T4
+     - The logic waited for ``done`` without limit, so a lost ``done`` would hold a flip
+       capacitor across the harvester for ever.
+     - serious
+     - A flip that returns no ``done`` within 32 cycles (977 us, against at most 0.63 ms for
+       the longest flip over mismatch at ss_cold) is ended, the phase generator resets with
+       ``start`` low, and the probe reads the polarity again.
+     - ``tests/logic/tb_cessa_ctrl.sv`` (done never comes), the logic bench's watchdog cases
+       around the model (the chain stalled in d2), logic_steady
+   * - T5
+     - With a light load the flips pump vrect past 5 V while ``rst_n`` is high.
+     - serious
+     - None in the IP. The power chip must clamp vrect or hold ``rst_n`` low before it passes
+       5 V (datasheet, ports).
+     - ``make noload`` (model, tt): from 5 V, 5.5 V after 2.7 s, 6 V after 6.2 s, 7.59 V at
+       most after 49 s
+   * - T6
+     - The power figure was idle power from two windows plus twice one flip's energy, not the
+       mean over a source period.
+     - serious
+     - The power bench measures a whole source period at steady state in two runs on
+       transistors, each part by rail (``cessa/power_bench.py``).
+     - power (``power_nw``, by rail and part)
+   * - T7
+     - Each sample's trim search and its trip ramps ran in separate ngspice runs, and nothing
+       showed that both drew the same mismatch.
+     - minor
+     - One run a sample: the logic searches in d_cosim, then the bench takes the trim lines and
+       ramps the input at the code found and at mid-code.
+     - offset (``offset_trimmed_mv``, ``offset_untrimmed_mv``)
+   * - T8
+     - The logic bench read parameters extracted at tt, though the comparator's threshold and
+       delay, the phases and the diode law move with the corner.
+     - serious
+     - The bench extracts its parameters at its own corner.
+     - logic_steady and the restart rows at tt, ss_cold and ff_hot
+   * - T9
+     - A switch that carried no current entered the model as 1 GOhm without a message, and the
+       bridge's PMOS was read at the corner's vrect and reused near 0.67 V.
+     - minor
+     - Only the switches meant to be open may read open, and the PMOS is read at twenty levels
+       of vrect.
+     - ``tests/test_model_params.py``, model bench
+   * - T10
+     - Figures named runs that had not made them, and several documents said "on this
+       revision" or "still to come" of runs done since.
+     - minor
+     - Each figure names its run and view.
+     - README, ``doc/datasheet.md``, this review
+   * - T11
+     - On a fresh clone ``make harvest`` stopped at once for want of the drawn core, and so did
+       ``make crossings``.
+     - minor
+     - Every target that simulates builds the logic and the layout it needs.
+     - the README's commands run on a fresh clone

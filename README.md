@@ -66,9 +66,9 @@ On the extracted core the comparator fires 0.07 ms after the source zero crossin
 
 | Port | Range | Function |
 |---|---|---|
-| vp, vn | −0.35 to 5.35 V | Harvester terminals |
-| cf1t, cf1b, cf2t, cf2b, cf3t, cf3b | 0 to 5.35 V | Flip capacitor terminals (t holds the higher voltage) |
-| vrect | 2.0 to 5.0 V | Rectified output, storage capacitor and load |
+| vp, vn | −0.35 V to vhv + 0.35 V | Harvester terminals |
+| cf1t, cf1b, cf2t, cf2b, cf3t, cf3b | −0.35 V to vhv + 0.35 V | Flip capacitor terminals (t holds the higher voltage) |
+| vrect | 2.0 to 5.0 V | Rectified output, storage capacitor and load; the power chip must hold it at or below 5 V (see the datasheet) |
 | vhv | = vrect | Driver rail, a separate pad so that its current is measured |
 | vdd | 1.6 to 1.95 V | Control rail |
 | vss | 0 V | Ground and substrate |
@@ -84,9 +84,9 @@ On the extracted core the comparator fires 0.07 ms after the source zero crossin
 | zcd | cells/zcd.spice | Common-gate comparator on the low terminal, with select, cal switch and the switched operating ratio |
 | trim_dac | cells/trim_dac.spice | 5-bit binary current DAC into the comparator's input branch, zero at code 16 during the search, with a half-LSB unit added once the cal switch opens |
 | bias | cells/bias.spice | Beta-multiplier nanoamp reference with start-up, sinking izcd and idac, and giving its gate lines nb and pb to the phase generator's tails and loads |
-| phase_gen | cells/phase_gen.spice | Current-starved delays giving the seven non-overlapping flip phases, decoded with sel into 14 enables, the top plate of each d phase closed after its bottom plate |
-| ls_driver | cells/ls_driver.spice, drawn by layout/draw.py | Level shifter from vdd to vhv with tapered outputs, a capacitor on each latch node and a power-on clamp, one cell for all fourteen switches |
-| switch_network | cells/switch_network.spice, drawn by layout/draw.py | Six top-plate and two short PMOS switches, and one bootstrapped bottom-plate switch (`boost_switch`) placed six times |
+| phase_gen | cells/phase_gen.spice | Current-starved delays giving the seven non-overlapping flip phases, decoded with sel into 14 enables, the top plate of each d phase closed after its bottom plate and the bottom plate of each c phase after its top plate |
+| ls_driver | cells/ls_driver.spice, drawn by layout/draw.py | Level shifter from vdd to vhv with tapered outputs, a slow off pull-up, a capacitor on each latch node and a power-on clamp, one cell for all fourteen switches |
+| switch_network | cells/switch_network.spice, drawn by layout/draw.py | Six 300 um top-plate and two short PMOS switches, and one bootstrapped bottom-plate switch (`boost_switch`, held off from vdd alone) placed six times |
 | cessa_ctrl | rtl/cessa_ctrl.sv | Reset, trim search, probe, arming, firing and restart, all on one clock |
 
 The top level `cells/cessa.spice` holds the leaves, the kit buffers on the logic's ports and the logic (`cessa_ctrl`). Benches include it with either `cells/cessa_ctrl_cosim.spice` (the RTL in Icarus through ngspice's d_cosim) or `build/logic/cessa_ctrl.spice` (the synthesised kit-cell netlist on transistors). Every output that reaches an analog block passes a kit buffer. The clock's buffer is the root of the logic's clock tree and sits in the kit-cell view, since in the d_cosim view only the input bridge reads the clock.
@@ -101,8 +101,10 @@ The switch network and the driver are drawn by `layout/draw.py`, which places th
 
 | Cell | Size | Devices | Extracted wiring |
 |---|---|---|---|
-| switch_network | 167.9 × 315.3 um | 86 | vp and vn 359.6 fF each, top plates 80.0 fF, bottom plates 81.9 fF |
-| ls_driver | 122.5 × 26.1 um | 24 | 178.8 fF in all |
+| switch_network | 208.4 × 320.7 um | 110 | vp and vn 485.7 fF each, top plates 143.2 fF, bottom plates 91.8 fF |
+| ls_driver | 123.9 × 26.1 um | 24 | 178.6 fF in all |
+
+The sizes come from `make layout` and the wiring from `signoff extract signoff/cessa_core.toml` at commit 0ff8aff, as the sum of the extracted capacitances on each net.
 
 ![Layout of the switch network and the driver](doc/layout.png)
 

@@ -25,9 +25,9 @@ The three flip capacitors are 47 nF ceramics with at most 1 Ohm of series resist
 
 | Port | Range | Function |
 |---|---|---|
-| vp, vn | −0.35 to 5.35 V | Harvester terminals |
-| cf1t, cf1b, cf2t, cf2b, cf3t, cf3b | 0 to 5.35 V | Flip capacitor terminals, t holding the higher voltage |
-| vrect | 2.0 to 5.0 V | Rectified output to the storage capacitor and load |
+| vp, vn | −0.35 V to vhv + 0.35 V | Harvester terminals |
+| cf1t, cf1b, cf2t, cf2b, cf3t, cf3b | −0.35 V to vhv + 0.35 V | Flip capacitor terminals, t holding the higher voltage |
+| vrect | 2.0 to 5.0 V | Rectified output to the storage capacitor and load; the power chip must hold it at or below 5 V |
 | vhv | = vrect | Driver and level-shifter rail |
 | vdd | 1.6 to 1.95 V | Control rail |
 | vss | 0 V | Ground and substrate |
@@ -47,6 +47,8 @@ The three flip capacitors are 47 nF ceramics with at most 1 Ohm of series resist
 | Flip capacitors | | 47 | | nF |
 
 Restart is held at 22 Hz only. The restart schedule counts the default half period of 22 Hz until two armed flips in a row have measured the source's own, so at 15 and 30 Hz its phase steps fall elsewhere and many of the restart cases miss (see Known limits). Flipping at steady state measures the period and holds at 15, 22 and 30 Hz around the model.
+
+Cessa keeps flipping while `rst_n` is high, and the flips pump charge into vrect whatever the load takes. With no load the model at tt (`make noload` at 8946deb) takes vrect from 5 V at 0.20 V/s, to 5.5 V in 2.7 s and 6 V in 6.2 s, and it settles near 7.6 V after about 50 s, where the harvester's Rp draws what the flips deliver and the comparator no longer arms. Above 5.5 V the 5 V devices are past their rating. The power chip must therefore hold vrect at or below 5 V, with a shunt or a load it switches in, or hold `rst_n` low while vrect is above 5 V, which stops the flips and leaves the harvester to the rectifier alone.
 
 ## Electrical characteristics
 
@@ -107,7 +109,7 @@ The harvester voltage over a harvest run at tt and vrect 3.3 V, and one flip clo
 
 ![Layout of the switch network and the driver](layout.png)
 
-The drawn switch network (167.9 × 315.3 um) and one driver cell (122.5 × 26.1 um), from `make layout`.
+The drawn switch network (208.4 × 320.7 um) and one driver cell (123.9 × 26.1 um), from `make layout` at 0ff8aff.
 
 ## Logic
 

@@ -12,9 +12,11 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Low terminal below ground at d1 (5.64 V on a top-plate switch at vrect 5 V).** Between flips the off bottom-plate NMOS switches leak while their terminal sits a diode drop below ground (about 3 nA at Vgs = 0.24 V), and a flip capacitor's common mode has only its plates' few picofarads to ground, so within a millisecond every bottom plate follows the low terminal and each top plate sits 1.4 V below the high terminal. The top plate closed a few nanoseconds before the bottom plate, so d1 lifted the plate's offset onto the floating harvester and pulled the low terminal to -0.62 V. The bottom plate of a d phase now closes first (the phase generator starts the top plate's enable 0.05 to 1.6 us later), so the plate that moves is the one already at its terminal.
 - **Gate resistance on the top-plate switches.** A 190 kOhm poly resistor in each top-plate gate delayed the top plate by only a few nanoseconds at ff (5.63 V), and with 0.8 pF added the c phases closed bottom plate first too, which lifted the top plates to 5.8 V, a forward-biased drain-well junction. The order is needed in the d phases only, so it moved into the phase generator's decode.
 - **Level-shifter nodes kicked below ground.** An input edge couples through the 4 um pull-down's gate overlap into na or nb, which dipped to -0.6 V at ff with 0.3 ns edges and put 5.56 V across the latch's gates at vrect 5 V. A 35 fF MIM capacitor on each node holds the dip near 0.2 V.
-- **A bottom-plate switch held on from time zero (ff_hot, vrect 2 V, extracted core).** With both rails up, the boost loop of a bottom-plate switch has a second operating point while `off` is asserted: the gate near 0.6 V, q low and mtg on, so the switch conducts and mbs ties its terminal to bb, which mbl holds at ground. ngspice's initial operating point found it for switch 1bn, the low terminal stayed within 0.1 V of ground, and the logic armed late or not at all. The current it carried also held the time step near 2 us while the rectifier conducted (480 points a millisecond against 143). The power-up bench, which ramps vdd with vhv up, leaves every gate below 25 mV at vrect 2 and 5 V, so the whole-circuit runs now start with the six gates at 0 V. With that start the point flips at 0.710 (`signoff sim signoff/cessa.toml harvest --corner ff_hot --at vrect=2.0`, extracted core). The gate's static pull-down (mgc and mgd, gated from vhv) is weaker than mtg at vrect 2 V, so the off state rests on power-up and on each turn-off, and this stands in `signoff/pending`.
+- **A bottom-plate switch held on from time zero (ff_hot, vrect 2 V, extracted core).** With both rails up, the boost loop of a bottom-plate switch has a second operating point while `off` is asserted: the gate near 0.6 V, q low and mtg on, so the switch conducts and mbs ties its terminal to bb, which mbl holds at ground. ngspice's initial operating point found it for switch 1bn, the low terminal stayed within 0.1 V of ground, and the logic armed late or not at all. The current it carried also held the time step near 2 us while the rectifier conducted (480 points a millisecond against 143). The power-up bench, which ramps vdd with vhv up, leaves every gate below 25 mV at vrect 2 and 5 V, so the whole-circuit runs now start with the six gates at 0 V. With that start the point flips at 0.710 (`signoff sim signoff/cessa.toml harvest --corner ff_hot --at vrect=2.0`, extracted core). The cell now has a gate pull-down from vdd alone, so the decks no longer preset the gates (next entry).
+- **The off state held only from vhv.** With vdd up and vhv at 0 V, the boost loop had a second stable state with the switch on (g at 1.11 V at ss_cold to 1.58 V at ff_hot on the extracted core), which a gate lifted past about 0.8 V falls into, and a vdd ramp with vhv low lifted the gates by 0.20 to 0.22 V. With `off` asserted and both rails up, a sweep of the cell alone found no second state (about 20 uA of pull-down at every gate voltage), so the whole-circuit operating point of the entry above came from the solver's path to it, which was not traced. A starved recharge device barely cut the loop at ff_hot and added 14 mV on mnk's oxide, so it was dropped. mhp and mhn now invert on into h, and mvd under the cascode mvc (gate on vdd) sinks about 40 uA against the loop's 12 uA at ff, 70 C. boost_off_op reads at most 15 uV and boost_off_power at most 0.061 V (`signoff sim signoff/cessa.toml boost_off_op` and `boost_off_power` at d100b4f, extracted core).
 - **Level-shifter capacitors left out of the cell (5.64 V on the extracted core).** The capacitors of the entry above never reached `cells/ls_driver.spice` or the drawn driver. `signoff sim signoff/cessa.toml harvest --corner tt --at vrect=5.0` on the extracted core at commit 761674a put 5.637 V on the latch PMOS xpb and the first off-stage PMOS xp1f of a top-plate driver, whose gates sit on na. A scratch deck of the extracted driver alone, fed through an inverter and a transmission gate like the phase generator's mux, showed na at -0.64 V at tt and at ff_hot. When the input falls, na is left floating low while nb falls through the latch PMOS that is still on and over the drawn na-nb wire (2.8 fF), and the input edge couples through the pull-down's overlap. With 20 ns input edges the dip was only 0.11 V. Both capacitors are now in the cell and drawn above the driver's channel. In the same deck the dip is 0.20 to 0.24 V over the corners, and the same harvest run at commit 7f98177 put its worst figure, 5.561 V, on a top-plate switch.
 - **Top plate above vrect in the c phases (5.56 V on a top-plate switch at vrect 5 V).** With the driver fixed, the harvest run at tt found 5.561 V across the top-plate switch of capacitor 2 to vn at the start of c2, and 5.54 V across the rectifier's native diode xdn at the end of c3. The rectifier's PMOS holds the high terminal at vrect through most of a flip, and two effects lift nodes above it. The harvester and flip capacitors float with only a few picofarads to ground, so the gate charge of a switch edge moved the whole group by about 0.5 V, and a turn-off drove vn to 5.54 V. In a c phase the flip capacitor also discharges into the held terminal, so its top plate rises above vrect by the drop across its top switch, whose gate is at 0 V. At 100 um that switch took about 40% of the loop's 1.35 V. In scratch copies of the harvest deck cut after the first flip (tt, extracted core), 10 pF from each terminal to vss gave 5.528 V, top switches about 1.4 times wider gave 5.592 V (their larger edges kicked vn to 5.59 V), 30 pF gave 5.568 V, and 10 pF with the wider switches 5.425 V. The rectifier now has 11 pF from each terminal to vss and the top-plate switches are 150 um, drawn as 15 fingers. `signoff sim signoff/cessa.toml harvest --at vrect=5.0` at commit 426eb04 gave 5.409 V at tt, 5.350 V at ss_cold and 5.441 V at ff_hot (extracted core), with the flipping coefficient unchanged at 0.710 to 0.712 and no missed crossing.
+- **Flip-capacitor plates above vhv (pin_range, 0.50 V at tt, vrect 3.3 V).** The new pin row found top plates up to 0.50 V above vhv (tt, 3.3 V) and 0.46 V (tt, 5 V), where the top switch's drain-well junction starts to conduct. Three causes were found in scratch copies of the harvest deck (tt, commit 64e1e59, figures from the harvest bench's pin measure). At the end of a d phase the top switch's fast turn-off put its channel charge onto the now floating capacitor and lifted both plates by 0.34 V, its top plate sitting at vhv. Weakening the driver's off pull-up to 1/0.5 um left 0.50 V, and to 0.42/2 um cut the lift to 0.10 V and the row's figure at 3.3 V to 0.343 V, with the floating plates still rising about 0.1 V with each step of the other terminal through the off switches. At 5 V that driver still gave 0.46 V. At the start of a c phase the bottom plate, more than a volt from its terminal, closed a few nanoseconds ahead of the top plate and lifted it 0.39 V above vhv before its switch conducted. Then, with both closed, the top plate sits above the held terminal by the drop across its switch. 10 pF from each plate to vss (0.27 V on the plates) drove the low terminal to -0.42 V at d1 instead, and was dropped. Top switches of 300 um alone gave 0.44 V, the bottom plate closing behind the top plate in c phases alone 0.47 V, and the two together 0.29 V on the plates. The design now has all three: the slow off pull-up, the c-phase order in the phase generator and 300 um top-plate switches, drawn as 30 fingers.
 
 ## Layout
 
@@ -28,6 +30,8 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **cmp chatter.** On a slow falling ramp at ss_cold the output stages kicked ntrim back by about 6 mV as they switched. An 8 fF capacitor from cmp to ntrim gives positive feedback only while cmp moves.
 - **A fixed centring current is trimmed out.** A half-LSB current that is always on moves every code's trip by the same amount, so the search simply ends one code away and the residual stays 0 to 1 LSB above zero. The centring unit is switched on by cal going low, after the search.
 - **Operating threshold following izcd.** In 20 samples at ss_cold the trimmed operating threshold moved with izcd, whose mismatch spread was 13 to 16% (sigma) with 1 um wide bias devices. The bias devices are 4 um wide now (see the phase generator below).
+- **1.8 V gates past their rating in conduction (2.08 V at ff_hot).** While the rectifier conducts, the watched terminal sits near -0.3 V and the input device pulls ntrim to -0.13 V at ff, 70 C, so the trim DAC's clear-bit switches (gate at vdd, drain on ntrim), its fixed copy and the first PMOS of the output stage saw up to 2.08 V. The DAC's switches now sit at the units' sources, where no switch gate faces the output, and the output stage's first PMOS is a 5 V device. The zcd_trip bench is unchanged (LSB 1.93 mV, range 74.7 mV at ff_hot, schematic).
+- **Trim-bit inverters kicked past the rails.** With the DAC fixed, the whole-circuit run at tt and vrect 3.3 V still put 2.02 V on the DAC's switch gates: a trim bit from the logic arrives through a kit buffer with a sub-nanosecond edge, far faster than the minimum inverters that drive tn, and their gate-drain overlap kicked tn 0.22 V past the rails. The comparator's sel inverter did the same (1.96 V). A 35 fF MIM capacitor on each tn and on seln holds the kick to a few tens of millivolts, and the same run then read 1.945 V at vrect 5 V (scratch copy, tt, commit 8ce3988 cells).
 
 ## Phase generator
 
@@ -40,6 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Larger mirror of its own, too slow to settle (attempt).** The bias devices were made 8 by 16 um, iphase four units (36 nA), the phase generator's mirror 16 um2 units, and pb and nb were pulled to the rails between flips so that every flip would start alike. pb then took 10 to 15 us to come down from vdd, and iphase overshot by 30% at the start of each flip and took about 150 us to settle, since the four output drains of the bias jump from 0 V to pb and the larger core recovers slowly. The first two phases came out 3% short to 9% long against the later ones (phase_timing deck at tt and ss_cold on these trial cells, schematic, not committed). Dropped.
 - **Larger bias core under the tails, too slow to settle (attempt).** With the tails and loads on the bias core's gate lines and the core at 8 by 16 um, izcd was still 21 nA (against 18 nA) when the first flip started 200 us after the rail, and each flip's end, where every ramp is reset to vdd while its tail switch still conducts, kicked izcd from 18.4 to 27.6 nA, still 21.8 nA at the next flip 100 us later. d1 was 12 to 15% short of the later phases (70.2 against 82.4 us at tt, `signoff sim signoff/cessa.toml phase_timing --corner tt,ss_cold,ff_hot --samples 0` on the trial cells, schematic, not committed). With the core back at 4 by 8 um it recovers within microseconds and d1 is within 2.5% of the others.
 - **Phase widths following the bias (fix).** Each tail is now a copy of the bias diode (4 by 8 um) on the bias core's nb, and each detector load a quarter of its PMOS on pb. Both lines are settled long before a flip, so the phase generator has no mirror of its own, nothing in it floats between flips, and stage 1 has the same capacitor as the others. The phases within one sample now agree to about 3%, and what is left follows izcd one for one (see doc/mismatch.md). The early detector has two units and the late one fourteen, which with 9.14 um of MIM sets the phase and the gap in the middle of their limits. With thirteen units and 9.5 um the shortest gap over the samples was 3.17 us. d1 runs about 3% short of the other phases. A 3% larger stage-1 capacitor brought it level in a nominal run, but it was not carried into the mismatch run, since the phase rows have about 18% to spare.
+- **Late detector node kicked above vdd.** When go falls the ramp is reset to vdd and rises through the detectors' gate overlap before they conduct, with their loads already off, which kicked xl to 0.20 V above vdd at tt and 0.23 V at ff_hot (2.18 V) in the phase_timing deck. Reset pull-downs on xe and xl, gated by gob, removed the kick but pulled the nodes down so fast that the inverters behind them dipped to -0.30 V at tt (attempt 1). With weak pull-downs (l = 4 um) kicks and dips stayed within 0.07 and 0.10 V, but the enable e1bp then pulsed to 1.08 V during a 1 us vdd ramp (attempt 2). The fix is a slow ramp reset (0.42/8 um), during which the detectors' own subthreshold current bleeds the kick: xl reaches 1.88 V at tt and 2.04 V at ff_hot, with no dip and no pulse at power-up, and every phase_timing row holds (`signoff sim signoff/cessa.toml phase_timing --corner tt,ss_cold,ff_hot` at 64e1e59, schematic).
 
 ## Logic
 
@@ -73,3 +78,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Flip preset with the flip capacitors' plates in the wrong place.** With each top plate preset at vrect and the bottom plate below it, the flip at tt and vrect 2 V read 0.696, and capacitor 3 ended at 0.581 V against its preset of 0.507 V, while 3.3 V and 5 V read 0.713 and 0.712. Between flips each bottom plate follows the low terminal, as the phase generator's lag cell says. With the bottom plates preset at the low terminal the flip at 2 V reads 0.713. What carried the charge was not traced.
 - **Model read a PMOS switch at the wrong end.** The model bench at ss_cold read the model's flip at vrect 2 V as -0.22 against 0.7127 on transistors (`signoff sim signoff/cessa.toml model --corner ss_cold,ff_hot` at 42f3549). The model took each switch's resistance at the terminal it meets, and after the short both terminals sit near the middle of the swing, where a top-plate or short PMOS reads megohms. A PMOS switch conducts by its higher end and an NMOS by its lower, and the model now reads them there; flip_error at ss_cold is 0.0007.
 - **Restart runs classified wrongly.** The first `make restart` runs counted every flip as a restart, armed ones too, since the bench took a flip as armed only if the low terminal had risen back through -0.1 V before it, and the logic fires as the terminal passes the comparator's threshold near -0.14 V. A flip now counts as armed if the rectifier conducted within 3 ms before it, and the saved waveforms were read again (doc/restart.md).
+- **A switch without current read as open.** A switch that carried no current in the model bench's staircase entered the model as 1 GOhm without a message. Only the top-plate and short switches at the two lowest steps may read that ceiling now, and any other such reading stops the extraction.
+- **Bridge PMOS taken at the corner's vrect.** The rectifier PMOS was read once at the corner's vrect (1.62 kOhm at tt) and reused near the bridge's optimum, where it reads 34 kOhm at 0.7 V (118 kOhm at ss_cold). It is now read at 20 levels from 0.1 to 6 V and taken at each run's own vrect. The bridge's optimum moved to 0.70 to 0.76 V and the harvest gain to 6.21, 6.52 and 5.48 at tt, ss_cold and ff_hot (`signoff sim signoff/cessa.toml model --corner tt,ss_cold,ff_hot` at 8946deb, extracted core).
+- **Logic bench at tt only.** The logic bench read committed parameters extracted at tt, though the comparator's threshold and delay, the phase widths and the diode law all move with the corner (the comparator fires at -129.6 mV at ss_cold and -156.4 mV at ff_hot against -139.6 mV at tt). It now extracts them itself at each corner. The calibration, every-crossing and watchdog cases pass at all three, and ff_hot loses two more charged restarts at 5 V than tt.
+- **1.8 V devices at ff_hot, where vdd is the rating itself.** With the comparator, the trim DAC and the phase generator mended, the 1.8 V devices stay within 1.943 V at tt and 1.738 V at ss_cold in every whole-circuit run, but at ff_hot vdd is 1.95 V, the limit itself, and 527 of the 1014 gate-to-terminal pairs go past it by the few tens of millivolts that every CMOS node overshoots a rail at a fast edge, the kit buffers' own nodes included. The worst is 2.09 V on the comparator's select gate, where a kit buffer's sel edge undershoots ground (`signoff sim signoff/cessa.toml harvest --corner tt,ss_cold,ff_hot` at 0ff8aff, extracted core). Three recorded attempts (the DAC's switches moved to the units' sources with a 5 V output PMOS, the slow ramp reset in the phase generator, and capacitors on the inverters behind the logic's trim bits and sel) met the row at tt and ss_cold. At ff_hot it stays open, since a limit equal to the supply leaves no room for any overshoot.

@@ -1,6 +1,6 @@
 # Real-number model
 
-The model in `model/cessa_model.sv` holds the harvester, the rectifier, the flip network, the comparator and the phase generator as real-number SystemVerilog around the controller's RTL (`rtl/cessa_ctrl.sv`, instantiated unchanged and clocked at 32.768 kHz). It runs in Icarus (`iverilog -g2012`). Every parameter arrives as a plusarg in SI units, and a missing one stops the run with a fatal error. The model bench writes one parameter file per corner. `model/typical.txt`, which the logic bench reads, is its extraction at tt.
+The model in `model/cessa_model.sv` holds the harvester, the rectifier, the flip network, the comparator and the phase generator as real-number SystemVerilog around the controller's RTL (`rtl/cessa_ctrl.sv`, instantiated unchanged and clocked at 32.768 kHz). It runs in Icarus (`iverilog -g2012`). Every parameter arrives as a plusarg in SI units, and a missing one stops the run with a fatal error. The model bench and the logic bench each write their own parameter file at their corner, from their own extraction.
 
 ## Equations
 
@@ -77,7 +77,9 @@ A first run at ss_cold read the model's flip at vrect 2 V as -0.22. The model to
 | Unarmed half cycle, vrect 5 V | cmp held high over one conduction window at steady state | An armed flip within three periods, then four crossings flipped |
 | Wrong polarity | After a flip at steady state, harvester and source mirrored about the vp–vn axis, so the controller watches the high terminal | An armed flip within three periods, then four crossings flipped |
 
-With the restart schedule reviewed in `doc/design_review.rst` and the model's parameters extracted at tt (`model/typical.txt`), `signoff sim signoff/cessa.toml logic --out build/logic_sim` on this revision passes 186 of 246 cases and the reset test finds no unknown output. Every calibration and every-crossing case passes. The logic before the change failed 73 cases with the same model and parameters.
+The logic bench extracts the model's parameters at its own corner first, as the model bench does, and then runs every case on them. With the restart schedule reviewed in `doc/design_review.rst`, `signoff sim signoff/cessa.toml logic --corner tt,ss_cold,ff_hot` at 8946deb (extracted switch network and drivers) fails 61, 64 and 77 of 255 cases, and the reset test finds no unknown output. Every calibration, every-crossing and watchdog case passes at each corner. The misses are restart and recovery cases: at 22 Hz 1, 1 and 3 charged restarts, 14 empty ones and 1 recovery at each corner, and the rest at 15 and 30 Hz. The logic before the change failed 73 of the 246 cases it then had, with the model's parameters extracted at tt. Each corner took about 2 CPU-minutes, two fifths of it the extraction.
+
+The watchdog case stalls the model's phase chain in d2 with a flip capacitor across the harvester, so done never comes. It passes if start falls 24 to 34 cycles after it rose, the chain is back at rest with done low, and the controller fires again within one source period.
 
 | Failing case, 22 Hz | Points failing |
 |---|---|
