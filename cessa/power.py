@@ -1,10 +1,4 @@
-"""Mean power over a source period, from the idle power and the energy of each flip.
-
-A source period holds two flips and idle time in between, and the idle power
-is the same from one period to the next once calibration is over. So a run that
-covers idle time on both sides of one flip gives the mean over a period as the
-idle power plus twice the flip's extra energy over the period.
-"""
+"""Mean power over a source period, split into idle power and the extra energy of each flip."""
 
 import math
 
@@ -23,63 +17,63 @@ def energy(time, values, start, stop):
     return waves.mean(time, values, start, stop) * (stop - start)
 
 
-def idle_power(time, values, windows):
-    """Time-weighted mean over the idle windows."""
-    if not windows or any(stop <= start for start, stop in windows):
-        raise WaveError("idle power needs windows of positive length")
-    total = sum(energy(time, values, start, stop) for start, stop in windows)
-    return total / sum(stop - start for start, stop in windows)
+def split(total, flips, length, flip_lengths):
+    """(mean power, idle power, [extra energy of each flip]) from the energy over a period and over each flip window.
 
-
-def period_power(time, values, idle_windows, flip_window, period, flips=2):
-    """(mean power over a period, idle power, extra energy of one flip)."""
-    if period <= 0 or flip_window[1] <= flip_window[0]:
-        raise WaveError("period power needs a positive period and flip window")
-    idle = idle_power(time, values, idle_windows)
-    extra = energy(time, values, *flip_window) - idle * (flip_window[1] - flip_window[0])
-    return idle + flips * extra / period, idle, extra
-
-
-def windows_around(flip_start, flip_end, calibrated, stop, margin=20e-6, tail=200e-6, settle=500e-6, period=None):
-    """Idle windows before and after one flip, and the flip's own window.
-
-    With a clock period, every window holds a whole number of clock periods, so
-    that each holds as many clock edges as its length is worth.
+    The idle power is the mean over the period less the flip windows, and a flip's extra
+    energy is what its own window drew above that idle power.
     """
-    before = (calibrated + settle, flip_start - margin)
-    window = (flip_start - margin, flip_end + tail)
-    if period:
-        before = whole_cycles(*before, period)
-        window = (window[0], window[0] + math.ceil((window[1] - window[0]) / period) * period)
-    after = (window[1], stop)
-    if period:
-        after = whole_cycles(*after, period)
-    if before[1] <= before[0] or after[1] <= after[0]:
-        raise WaveError("the run leaves no idle time on both sides of the flip")
-    return [before, after], window
+    if length <= 0 or any(flip_length <= 0 for flip_length in flip_lengths):
+        raise WaveError("the period and every flip window need a positive length")
+    idle_time = length - sum(flip_lengths)
+    if idle_time <= 0:
+        raise WaveError("the flip windows leave no idle time")
+    idle = (total - sum(flips)) / idle_time
+    extra = [flip - idle * flip_length for flip, flip_length in zip(flips, flip_lengths)]
+    return total / length, idle, extra
 
 
-def whole_cycles(start, stop, period):
-    """The longest window from start that holds a whole number of periods."""
-    count = math.floor((stop - start) / period + 1e-9)
-    if count < 1:
-        raise WaveError(f"the window {start:g} to {stop:g} s holds no whole period of {period:g} s")
-    return start, start + count * period
+def period_split(time, values, window, flip_windows):
+    """split() of a waveform over the window, with the flip windows inside it."""
+    start, stop = window
+    if stop <= start:
+        raise WaveError("the period window has no length")
+    for flip_start, flip_stop in flip_windows:
+        if not start <= flip_start < flip_stop <= stop:
+            raise WaveError(f"the flip window {flip_start:g} to {flip_stop:g} s does not lie inside the period")
+    ordered = sorted(flip_windows)
+    if any(later[0] < earlier[1] for earlier, later in zip(ordered, ordered[1:])):
+        raise WaveError("the flip windows overlap")
+    total = energy(time, values, start, stop)
+    flips = [energy(time, values, *flip) for flip in flip_windows]
+    return split(total, flips, stop - start, [flip_stop - flip_start for flip_start, flip_stop in flip_windows])
 
 
 def check_finite(*values):
-    if not np.all(np.isfinite(values)):
+    if not all(np.isfinite(value) for value in values):
         raise WaveError("a power figure is not finite")
 
 
-def cycles_until(time, clock, level, release, event):
+def rising_edges(first, period, start, stop):
+    """Rising clock edges first + k period that lie in (start, stop]."""
+    if period <= 0:
+        raise WaveError("the clock period must be positive")
+    count = max(0, math.floor((start - first) / period) + 1)
+    edges = []
+    while first + count * period <= stop:
+        edges.append(first + count * period)
+        count += 1
+    return edges
+
+
+def cycles_until(edges, release, event):
     """Rising clock edges after the reset release, up to the one that made event."""
     if event <= release:
         raise WaveError(f"the event at {event:g} s does not follow the reset release at {release:g} s")
-    edges = [edge for edge in waves.crossings(time, clock, level, +1) if release < edge <= event]
-    if not edges:
+    counted = [edge for edge in edges if release < edge <= event]
+    if not counted:
         raise WaveError("no clock edge between the reset release and the event")
-    return len(edges)
+    return len(counted)
 
 
 def check_flips(zero_crossings, starts, flips, longest_delay):

@@ -1,131 +1,176 @@
-"""Power bench: the whole circuit on transistors with the logic as its kit-cell netlist, from reset through one flip.
+"""Power bench: mean power from vdd and vhv over one source period at steady state.
 
-One run covers the reset, the trim search, idle time, the flip at the first zero
-crossing and idle time after it, so the logic's own clocking is in the idle
-power and the flip is fired by the kit cells. The bench fails unless cal_done
-rises once, at cycle 53 from the reset release, and the one zero crossing gets
-exactly one complete flip that starts after it.
+Three runs make the figure. The preset run is the harvest bench's: one flip from reset gives
+the flip capacitors' steady-state charge and the load that holds vrect. The period run is
+the whole circuit from reset with that preset and the logic's RTL in d_cosim. It covers one
+source period that starts once the probe has armed after calibration, so it holds both
+flips, both conduction windows and both idle stretches. Every analog block and the logic's
+port buffers are on transistors there, and its vdd and vhv currents are the analog part.
 
-The run keeps the harvest runs' tolerances, the default charge tolerance and
-reltol 1e-3, for the analog blocks and the kit cells alike. At 0.1 pC a kit
-flip-flop was mis-solved as the analog latches had been: the done synchroniser
-took a 1 with its input at 0 V and no clock edge, so the logic ended the flip
-in c1 and done never rose.
+d_cosim draws nothing from vdd, so the replay runs the logic's kit-cell netlist on
+transistors, fed the period run's comparator output and done (cessa/power_replay.py). A
+kit-cell cycle costs about 3 s of CPU and the period holds about 1490 of them, so the replay
+keeps the run up to the period's start whole and, inside the period, only these cycles: those
+around each change of cmp or done, each flip from its window's start until the watch can arm
+again, and one block of 32 quiet cycles. They are joined end to end at cuts where the clock is
+low and both inputs hold still. In a cycle left out the logic only counts, and it is charged
+the quiet block's mean cycle. The logic's part is its own rail and the charge that the input
+buffers give its pins, since the buffers' own supply is already in the period run.
 
-The clock is a PWL source with a corner at each end of every 0.1 ns edge, and
-every breakpoint is kept (minbreak of 1 ps). ngspice 45 drops the breakpoint at
-the start of some periods of a pulse source with sub-nanosecond edges, and a
-single step of a few hundred nanoseconds then crossed a rising edge, so a
-flip-flop took its data after that data had changed and the timer lost counts.
+Two things differ from a whole replay. The kit cells' timer falls behind the RTL's by the
+cycles left out, and inside the period only the half-period measurement at the second flip
+reads it, so the kit cells skip that write (at steady state it changes a bit or two of the
+register). The replay also cuts the kit's transistor models to the bins that its cells use.
+Each instance picks the same bin as before, and ngspice's setup falls from about 300 s to a
+few seconds.
 
-The idle power is lower after the flip, while the harvester swings towards the
-other rail and neither terminal conducts, than before it, while the rectifier
-conducts. The windows weight the two by their lengths, about two to one. At
-typical the harvester conducts for a little over half of each half period, so
-the mean errs high by a few nW.
+Both parts are split alike. A flip window runs from 20 us before start rises to 200 us after
+the flip ends. The idle power is a part's energy outside the flip windows over the time outside
+them, and a flip's extra energy is what its window drew above that idle power. The bench prints
+each part by rail, their sum as power_nw, the idle power and the mean extra energy of a flip.
 
-The flip capacitors start from the lossless flip's ideal preset and no preset
-run is made. A flip moves charge between the harvester and the capacitors, not
-from the rails. ngspice spends about 5 CPU minutes expanding the kit-cell netlist
-before the first step and the run takes about 18 in all, which leaves no room
-for a preset run in the bench's budget of 20.
+The bench fails unless the RTL raises cal_done once, at cycle 53 from the reset release, the
+probe has armed before the period, and each zero crossing in the period gets one complete flip
+that starts after it. The kit cells must calibrate at cycle 53 too, reach the RTL's trim, and
+move start and sel where the RTL did (within a cycle), each edge inside a kept stretch.
 """
 
 import os
+import resource
 import sys
 from pathlib import Path
 
 from . import circuit
 from . import conditions as bench
 from . import flips as flipping
-from . import power, waves
+from . import power, power_replay, waves
 from .report import figure
 
 CAL_CYCLES = 53
 LONGEST_DELAY = 0.5e-3
-FAST_EDGE = 0.1e-9
-OPTIONS = ".option klu bypass=1 method=gear minbreak=1e-12"
+PERIOD = 1 / bench.FREQUENCY
 
-
-def corner_clock(stop):
-    """The clock as a PWL source with a corner at each end of every edge, up to stop."""
-    corners = ["0 0"]
-    start = 10e-6
-    while start < stop:
-        high = start + bench.CLOCK_PERIOD / 2
-        corners += [f"{start:.12g} 0", f"{start + FAST_EDGE:.12g} {{vdd}}", f"{high:.12g} {{vdd}}", f"{high + FAST_EDGE:.12g} 0"]
-        start += bench.CLOCK_PERIOD
-    return "vclk clks 0 pwl(" + " ".join(corners) + ")"
-
-
-# The logic calibrates at 1.69 ms and arms by about 2 ms, and the source current crosses zero at 2.53 ms.
+# The logic calibrates at 1.69 ms and arms by about 2 ms, and the source current crosses
+# zero at 2.53 ms. At typical the flip ends about 0.6 ms after its crossing.
 PHASE = 160.0
-AFTER_CROSSING = 1.6e-3
-SETTLE = 200e-6
+PRESET_AFTER = 1.2e-3
+
+# The period starts 10 cycles after calibration, once the probe has armed. A probe
+# changes sel every 8 cycles, so a steady sel for 9 cycles before the period shows it armed.
+WINDOW_CYCLES = 10
+PROBE_CYCLES = 9
+
+FLIP_MARGIN = 20e-6
+FLIP_TAIL = 200e-6
+
+FIRST_EDGE = power_replay.FIRST_EDGE
+CMP = power_replay.CMP
+SEL = power_replay.SEL
+TRIMS = power_replay.TRIMS
 
 
-def power_deck(vrect, stop):
-    height = vrect + 2 * bench.DIODE_DROP
-    presets = [fraction * height for fraction in circuit.IDEAL_FRACTIONS]
-    text = circuit.deck("power", vrect, presets, circuit.first_load(vrect), stop, "logic.spice", phase=PHASE, smooth=False,
-                        options=OPTIONS, extra=["clk"], measures=["wrdata power_clock.txt v(clk)"])
-    if text.count(bench.PULSE_CLOCK) != 1:
-        raise ValueError("the whole-circuit deck no longer holds the pulse clock that this bench replaces")
-    return text.replace(bench.PULSE_CLOCK, corner_clock(stop))
+def cycle_edge(cycle):
+    """The rising clock edge that is the given cycle after the reset release."""
+    edges = power.rising_edges(FIRST_EDGE, bench.CLOCK_PERIOD, bench.RESET_RELEASE, bench.RESET_RELEASE + (cycle + 1) * bench.CLOCK_PERIOD)
+    return edges[cycle - 1]
+
+
+def period_window():
+    start = cycle_edge(CAL_CYCLES + WINDOW_CYCLES)
+    return start, start + PERIOD
+
+
+def period_deck(vrect, preset, stop):
+    saved = [CMP, SEL] + TRIMS
+    return circuit.deck("power", vrect, preset.capacitors, preset.load, stop, phase=PHASE, extra=saved,
+                        measures=["wrdata power_logic.txt " + " ".join(f"v({node})" for node in saved)])
+
+
+def check_calibration(time, cal_done, level, edges):
+    rises = waves.crossings(time, cal_done, level, +1)
+    falls = waves.crossings(time, cal_done, level, -1)
+    if len(rises) != 1 or falls:
+        raise waves.WaveError(f"cal_done rose {len(rises)} times and fell {len(falls)} times, and it must rise once")
+    cycles = power.cycles_until(edges, bench.RESET_RELEASE + bench.EDGE, rises[0])
+    if cycles != CAL_CYCLES:
+        raise waves.WaveError(f"cal_done rose at cycle {cycles}, not at cycle {CAL_CYCLES}")
+    return rises[0], cycles
+
+
+def check_armed(time, sel, level, window_start, first_start):
+    """No change of sel from a probe's dwell before the period up to the first flip."""
+    since = window_start - PROBE_CYCLES * bench.CLOCK_PERIOD
+    changes = [edge for edge in waves.crossings(time, sel, level) if since <= edge <= first_start]
+    if changes:
+        raise waves.WaveError(f"sel changed at {changes[0] * 1e3:.4f} ms, so the probe had not armed before the period")
+
+
+def cpu_seconds():
+    """User and system time of the finished simulations so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vrect = float(os.environ["SIGNOFF_VRECT"])
     level = float(os.environ["SIGNOFF_VDD"]) / 2
+    circuit.link_logic(folder)
+    preset = circuit.steady_preset(folder, vrect, level, phase=PHASE, after=PRESET_AFTER)
+    cpu = {"preset": cpu_seconds()}
 
-    logic = Path("build/logic/cessa_ctrl.spice").resolve()
-    if not logic.is_file():
-        raise FileNotFoundError(f"{logic} is not built; run make logic")
-    (folder / "logic.spice").write_text(f'.include "{logic}"\n')
-    crossings = flipping.source_zero_crossings(PHASE, bench.FREQUENCY, 1.0)
-    stop = crossings[0] + AFTER_CROSSING
-    crossings = [crossing for crossing in crossings if crossing <= stop]
-    record = circuit.simulate(folder, "power", power_deck(vrect, stop))
-    clock = waves.read(folder / "power_clock.txt")
+    # One source period with the logic in d_cosim
+    window = period_window()
+    record = circuit.simulate(folder, "power", period_deck(vrect, preset, window[1]))
+    logic = waves.read(folder / "power_logic.txt")
+    cpu["period"] = cpu_seconds() - cpu["preset"]
+    edges = power.rising_edges(FIRST_EDGE, bench.CLOCK_PERIOD, 0, window[1])
+    calibrated, cycles = check_calibration(record.time, record["cal_done"], level, edges)
+    print(f"cal_done at cycle {cycles}, {calibrated * 1e3:.4f} ms (RTL)")
 
-    # Calibration at cycle 53
-    rises = waves.crossings(record.time, record["cal_done"], level, +1)
-    falls = waves.crossings(record.time, record["cal_done"], level, -1)
-    if len(rises) != 1 or falls:
-        raise waves.WaveError(f"cal_done rose {len(rises)} times and fell {len(falls)} times, and it must rise once")
-    cycles = power.cycles_until(clock.time, clock["clk"], level, bench.RESET_RELEASE + bench.EDGE, rises[0])
-    print(f"cal_done at cycle {cycles}, {rises[0] * 1e3:.4f} ms")
-    if cycles != CAL_CYCLES:
-        raise waves.WaveError(f"cal_done rose at cycle {cycles}, not at cycle {CAL_CYCLES}")
-
-    # Exactly one flip, after its zero crossing
+    crossings = flipping.source_zero_crossings(PHASE, bench.FREQUENCY, window[1])
     starts = waves.crossings(record.time, record[circuit.START], level, +1)
     found = flipping.find_flips(record, level, circuit.START, circuit.DONE)
     delays = power.check_flips(crossings, starts, found, LONGEST_DELAY)
+    check_armed(logic.time, logic[SEL], level, window[0], found[0].start)
     for flip, delay in zip(found, delays):
         print(f"flip at {flip.start * 1e3:.4f} ms, {delay * 1e6:.1f} us after its zero crossing, "
-              f"{flip.before:.4f} V to {flip.after:.4f} V")
+              f"{flip.before:.4f} V to {flip.after:.4f} V, capacitors {flipping.drift(preset.capacitors, flip.capacitors):.3f}% from the preset")
 
-    # Mean over a source period, from the idle power and one flip's energy
-    idle, window = power.windows_around(found[0].start, found[0].end, rises[0], record.time[-1], settle=SETTLE,
-                                        period=bench.CLOCK_PERIOD)
-    print("idle windows " + ", ".join(f"{start * 1e3:.4f} to {end * 1e3:.4f} ms" for start, end in idle)
-          + f", flip window {window[0] * 1e3:.4f} to {window[1] * 1e3:.4f} ms")
-    figures = {}
+    flip_windows = [(flip.start - FLIP_MARGIN, flip.end + FLIP_TAIL) for flip in found]
+    print(f"period {window[0] * 1e3:.4f} to {window[1] * 1e3:.4f} ms, flip windows "
+          + ", ".join(f"{start * 1e3:.4f} to {stop * 1e3:.4f} ms" for start, stop in flip_windows))
+    parts = {}
     for rail, values in zip(("vdd", "vhv"), power.drawn(record)):
-        figures[rail] = power.period_power(record.time, values, idle, window, 1 / bench.FREQUENCY)
-    power.check_finite(*(value for values in figures.values() for value in values))
-    for rail, (_, idle_power, extra) in figures.items():
-        print(f"{rail}: idle {idle_power * 1e9:.3f} nW, {extra * 1e12:.2f} pJ a flip")
-    for start, end in idle:
-        drawn = sum(power.idle_power(record.time, values, [(start, end)]) for values in power.drawn(record))
-        print(f"idle {start * 1e3:.4f} to {end * 1e3:.4f} ms: {drawn * 1e9:.3f} nW")
-    figure("power_vdd_nw", figures["vdd"][0] * 1e9)
-    figure("power_vhv_nw", figures["vhv"][0] * 1e9)
-    figure("idle_power_nw", sum(values[1] for values in figures.values()) * 1e9)
-    figure("flip_energy_nj", sum(values[2] for values in figures.values()) * 1e9)
-    figure("power_nw", sum(values[0] for values in figures.values()) * 1e9)
+        parts[f"analog blocks, {rail}"] = power.period_split(record.time, values, window, flip_windows)
+
+    # The logic on kit cells, fed the comparator output and done of the run above
+    replayed = power_replay.run(folder, record, logic, window, [(flip.start, flip_window) for flip, flip_window in zip(found, flip_windows)], level)
+    cpu["replay"] = cpu_seconds() - cpu["preset"] - cpu["period"]
+    if replayed.cal_cycles != CAL_CYCLES:
+        raise waves.WaveError(f"cal_done on kit cells rose at cycle {replayed.cal_cycles}, not at cycle {CAL_CYCLES}")
+    print(f"kit cells: cal_done at cycle {replayed.cal_cycles}, trim {replayed.trim}, {replayed.cycles} cycles replayed, "
+          f"{replayed.cycle * 1e12:.4f} pJ a quiet cycle")
+    parts["logic, vdd"] = (replayed.power, replayed.idle, replayed.flips)
+
+    for name, (mean, idle, extra) in parts.items():
+        print(f"{name}: {mean * 1e9:.3f} nW, idle {idle * 1e9:.3f} nW, " + ", ".join(f"{value * 1e12:.2f} pJ" for value in extra) + " a flip")
+    analog_vdd, from_vhv, from_logic = (parts[name][0] for name in ("analog blocks, vdd", "analog blocks, vhv", "logic, vdd"))
+    idle = sum(values[1] for values in parts.values())
+    flip_energy = [sum(values) for values in zip(*(values[2] for values in parts.values()))]
+    power.check_finite(analog_vdd, from_vhv, from_logic, idle, *flip_energy)
+    figure("cal_cycles", replayed.cal_cycles)
+    figure("flips", len(found))
+    figure("power_analog_vdd_nw", analog_vdd * 1e9)
+    figure("power_logic_nw", from_logic * 1e9)
+    figure("power_vdd_nw", (analog_vdd + from_logic) * 1e9)
+    figure("power_vhv_nw", from_vhv * 1e9)
+    figure("idle_power_nw", idle * 1e9)
+    figure("flip_energy_nj", sum(flip_energy) / len(flip_energy) * 1e9)
+    figure("power_nw", (analog_vdd + from_logic + from_vhv) * 1e9)
+    for name, seconds in cpu.items():
+        figure(f"cpu_{name}_s", seconds)
+    figure("cpu_s", sum(cpu.values()))
     return 0
 
 

@@ -5,30 +5,35 @@ from cessa import power
 from cessa.waves import WaveError
 
 
-def test_idle_plus_two_flips_over_the_period():
-    time = np.linspace(0, 10e-3, 100001)
+def test_period_split_of_idle_power_and_two_flips():
+    time = np.linspace(0, 50e-3, 500001)
     values = np.full_like(time, 200e-9)
-    values[(time >= 4e-3) & (time < 4.5e-3)] += 2e-6  # 1 nJ of extra energy in the flip
-    mean, idle, extra = power.period_power(time, values, [(0.5e-3, 3.9e-3), (5e-3, 9.9e-3)], (3.9e-3, 5e-3), 45.45e-3)
-    assert idle == pytest.approx(200e-9, rel=1e-6)
-    assert extra == pytest.approx(1e-9, rel=1e-3)
-    assert mean == pytest.approx(200e-9 + 2e-9 / 45.45e-3, rel=1e-3)
+    values[(time >= 4e-3) & (time < 4.5e-3)] += 2e-6  # 1 nJ above idle in each flip
+    values[(time >= 27e-3) & (time < 27.5e-3)] += 2e-6
+    mean, idle, extra = power.period_split(time, values, (2e-3, 47.45e-3), [(3.9e-3, 5e-3), (26.9e-3, 28e-3)])
+    assert idle == pytest.approx(200e-9, rel=1e-4)
+    assert extra == pytest.approx([1e-9, 1e-9], rel=1e-3)
+    assert mean == pytest.approx(200e-9 + 2e-9 / 45.45e-3, rel=1e-4)
 
 
-def test_idle_power_weights_windows_by_length_in_either_order():
-    time = np.linspace(0, 4, 4001)
-    values = np.where(time < 1, 1.0, 3.0)
-    assert power.idle_power(time, values, [(0, 1), (1, 4)]) == pytest.approx(2.5, rel=1e-3)
-    assert power.idle_power(time, values, [(1, 4), (0, 1)]) == pytest.approx(2.5, rel=1e-3)
-
-
-def test_windows_need_idle_time_on_both_sides():
-    idle, flip = power.windows_around(5e-3, 5.5e-3, 1e-3, 9e-3)
-    assert idle[0][0] < idle[0][1] <= flip[0] < flip[1] <= idle[1][0] < idle[1][1]
+def test_split_counts_activity_outside_the_flips_as_idle():
+    mean, idle, extra = power.split(10e-9, [3e-9, 2e-9], 50e-3, [1e-3, 1e-3])
+    assert mean == pytest.approx(200e-9)
+    assert idle == pytest.approx(5e-9 / 48e-3)
+    assert extra == pytest.approx([3e-9 - idle * 1e-3, 2e-9 - idle * 1e-3])
     with pytest.raises(WaveError):
-        power.windows_around(5e-3, 5.5e-3, 4.8e-3, 9e-3)
+        power.split(1e-9, [1e-9], 1e-3, [1e-3])
+
+
+def test_flip_windows_lie_apart_inside_the_period():
+    time = np.linspace(0, 1, 1001)
+    values = np.ones_like(time)
     with pytest.raises(WaveError):
-        power.period_power(np.linspace(0, 1, 11), np.ones(11), [], (0.2, 0.3), 1.0)
+        power.period_split(time, values, (0.2, 0.8), [(0.1, 0.3)])
+    with pytest.raises(WaveError):
+        power.period_split(time, values, (0.1, 0.9), [(0.2, 0.4), (0.3, 0.5)])
+    with pytest.raises(WaveError):
+        power.period_split(time, values, (0.5, 0.5), [])
 
 
 def test_supply_signs():
@@ -40,22 +45,34 @@ def test_supply_signs():
     assert from_vhv[0] == pytest.approx(6.6e-9)
 
 
-def clock_wave(period=30.5e-6, stop=2e-3):
-    time = np.arange(0, stop, period / 40)
-    return time, np.where(((time - 10e-6) % period < period / 2) & (time >= 10e-6), 1.8, 0.0)
+def test_rising_edges_in_a_half_open_span():
+    period = 30.5e-6
+    edges = power.rising_edges(10e-6, period, 10e-6, 10e-6 + 3 * period)
+    assert edges == pytest.approx([10e-6 + period, 10e-6 + 2 * period, 10e-6 + 3 * period])
+    assert power.rising_edges(10e-6, period, 0, 5e-6) == []
+    with pytest.raises(WaveError):
+        power.rising_edges(10e-6, 0, 0, 1)
 
 
 def test_cycles_count_the_edges_after_release():
     period = 30.5e-6
-    time, clock = clock_wave(period)
+    edges = power.rising_edges(10e-6, period, 0, 2e-3)
     release = 3 * period
     event = 10e-6 + 55 * period + 1e-6
-    assert power.cycles_until(time, clock, 0.9, release, event) == 53
-    assert power.cycles_until(time, clock, 0.9, release, event - period) == 52
+    assert power.cycles_until(edges, release, event) == 53
+    assert power.cycles_until(edges, release, event - period) == 52
     with pytest.raises(WaveError):
-        power.cycles_until(time, clock, 0.9, event, release)
+        power.cycles_until(edges, event, release)
     with pytest.raises(WaveError):
-        power.cycles_until(time, np.zeros_like(time), 0.9, release, event)
+        power.cycles_until([], release, event)
+
+
+def test_period_starts_on_the_clock_edge_ten_cycles_after_calibration():
+    from cessa import conditions, power_bench
+    start, stop = power_bench.period_window()
+    edges = power.rising_edges(power_bench.FIRST_EDGE, conditions.CLOCK_PERIOD, 0, start + 1e-9)
+    assert power.cycles_until(edges, conditions.RESET_RELEASE + conditions.EDGE, start + 1e-9) == 63
+    assert stop - start == pytest.approx(1 / conditions.FREQUENCY)
 
 
 def test_flips_follow_their_zero_crossings():
@@ -79,40 +96,3 @@ def test_flips_follow_their_zero_crossings():
     kept = [Flip(3.1e-3, 3.7e-3, 3.9, 0.5, (0, 0, 0)), good[1]]
     with pytest.raises(WaveError):
         power.check_flips(crossings, starts, kept, 0.5e-3)
-
-
-def test_windows_of_whole_clock_periods_take_the_clock_energy_exactly():
-    period = 30.5e-6
-    index = np.arange(int(6e-3 / period * 200))
-    time = index * period / 200
-    values = np.where(index % 200 < 10, 2.1e-6, 100e-9)  # a burst at each clock edge, half of the idle power
-    idle, flip = power.windows_around(3.01e-3, 3.6e-3, 1.0e-3, 5.99e-3, settle=0.2e-3, period=period)
-    for start, stop in idle + [flip]:
-        assert (stop - start) / period == pytest.approx(round((stop - start) / period), abs=1e-6)
-    assert flip[1] == idle[1][0]
-    assert power.idle_power(time, values, idle) == pytest.approx(200e-9, rel=2e-3)
-    assert power.period_power(time, values, idle, flip, 45.45e-3)[2] == pytest.approx(0, abs=2e-13)
-    with pytest.raises(WaveError):
-        power.whole_cycles(1e-3, 1e-3 + period / 2, period)
-
-
-def test_power_deck_keeps_the_default_charge_tolerance(monkeypatch):
-    from cessa import conditions, power_bench
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    text = power_bench.power_deck(3.3, 3.8e-3)
-    assert power_bench.corner_clock(3.8e-3) in text and conditions.PULSE_CLOCK not in text and "pulse(" not in text
-    assert "minbreak=1e-12" in text and "chgtol" not in text
-    assert "wrdata power_clock.txt v(clk)" in text and "v(clk)" in text.split("save", 1)[1].split("\n", 1)[0]
-    monkeypatch.setattr(conditions, "clock_and_reset", lambda smooth=True, release=None: conditions.SMOOTH_CLOCK)
-    with pytest.raises(ValueError):
-        power_bench.power_deck(3.3, 3.8e-3)
-
-
-def test_clock_has_a_corner_at_each_end_of_every_edge():
-    from cessa import conditions, power_bench
-    words = power_bench.corner_clock(1e-3).split("pwl(", 1)[1].rstrip(")").split()
-    times = [float(word) for word in words[::2]]
-    assert len(times) == 1 + 4 * 33 and times == sorted(times)
-    assert times[2] - times[1] == pytest.approx(power_bench.FAST_EDGE)
-    assert times[5] - times[1] == pytest.approx(conditions.CLOCK_PERIOD)
