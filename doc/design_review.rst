@@ -411,9 +411,14 @@ bench showed, and binding figures whose evidence was not what their row says.
      - The power figure was idle power from two windows plus twice one flip's energy, not the
        mean over a source period.
      - serious
-     - The power bench measures a whole source period at steady state in two runs on
-       transistors, each part by rail (``cessa/power_bench.py``).
-     - power (``power_nw``, by rail and part)
+     - The power bench measures one whole source period at steady state: the analog blocks
+       with the RTL in d_cosim, then the kit-cell logic on transistors fed that run's cmp and
+       done. The replay holds every input change and each flip until the logic can arm, and
+       charges the quiet cycles left out at a measured quiet cycle. At tt it reads 200.6 nW
+       (167.4 nW analog from vdd, 8.1 nW from vhv, 25.2 nW logic), idle 195.0 nW, 127 pJ a
+       flip, with the logic calibrated at cycle 53 on the RTL and the kit cells and both flips
+       after their crossings (commit f38e84e).
+     - power (``power_nw`` by part and rail, ``idle_power_nw``, ``flip_energy_nj``)
    * - T7
      - Each sample's trim search and its trip ramps ran in separate ngspice runs, and nothing
        showed that both drew the same mismatch.

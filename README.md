@@ -56,7 +56,7 @@ The project's own rows:
 
 ![Harvester voltage over a harvest run and one flip close up](doc/flip.png)
 
-The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`) is the measured run of the harvest bench at tt with vrect 3.3 V in the same clean-clone run, with the switch network and drivers extracted: one zero crossing from reset, and its flip with the three flip-capacitor voltages through its seven phases.
+The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`) is the measured run of the harvest bench at tt with vrect 3.3 V, from `make harvest` on a fresh clone of commit 0d8e897, with the switch network and drivers extracted: one zero crossing from reset, and its flip with the three flip-capacitor voltages through its seven phases.
 
 Each harvest point makes two runs from reset. The preset run takes the flip capacitors from the lossless preset through one zero crossing and fits their fixed point, and the measured run starts half a source period later from that fixed point, so its zero crossing has the other polarity. Both count towards the missed flips, and the measured run's flip gives the coefficient only if its capacitors stay within 0.5% of the preset, as five flips would show it. Every run starts with the bottom-plate switches off, as the power-up bench leaves them.
 

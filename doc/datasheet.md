@@ -105,7 +105,7 @@ The worst offset of each of the 40 mismatch draws over both selections, before a
 
 ![One flip](flip.png)
 
-The harvester voltage over a harvest run at tt and vrect 3.3 V, and one flip close up with the three flip capacitors through its seven phases (`make harvest`).
+The harvester voltage over a harvest run at tt and vrect 3.3 V, and one flip close up with the three flip capacitors through its seven phases (`make harvest` on a fresh clone of 0d8e897, extracted switch network and drivers).
 
 ![Layout of the switch network and the driver](layout.png)
 
@@ -116,8 +116,8 @@ The drawn switch network (208.4 × 320.7 um) and one driver cell (123.9 × 26.1 
 | Figure | Value | Run |
 |---|---|---|
 | Flip-flops | 40, all on the one clock | `logic/synth.tcl` at ee768c9 |
-| Reset test, unknown outputs after reset | 0 | Icarus, `signoff sim ... logic` on this revision |
-| Calibration and every-crossing cases | 0 failures | the same |
+| Reset test, unknown outputs after reset | 0 | Icarus, `signoff sim ... logic --corner tt,ss_cold,ff_hot` at 8946deb |
+| Calibration, every-crossing and watchdog cases | 0 failures at each corner | the same |
 | Routed in the stock flow, violations | 0 | `make flow` at ee768c9 |
 | Setup and hold slack, slow and fast corners, 5% derate | 30503 ns, 0.160 ns | the same |
 
@@ -126,10 +126,11 @@ The drawn switch network (208.4 × 320.7 um) and one driver cell (123.9 × 26.1 
 | Limit | Best figure | Why |
 |---|---|---|
 | Restart with the flip capacitors empty, ten source periods | misses 14 of 36 cases at 22 Hz: every phase at vrect 5 V, two at 3.3 V | While nothing conducts the comparator sees no event, so every restart is a blind flip at an unknown phase of the source. A harvester swinging 1.5 V is not pumped to the 5.3 V conduction level before the capacitors charge. Three attempts are recorded in `doc/failures.md`. |
-| Restart with the flip capacitors charged, three source periods | misses 1 of 36 at 22 Hz (vrect 5 V, reset released at a zero crossing) | The same. |
+| Restart with the flip capacitors charged, three source periods | misses 1 of 36 at 22 Hz at tt and ss_cold (vrect 5 V, reset released at a zero crossing), 3 of 36 at ff_hot | The same. |
 | Recovery from a wrong polarity, three source periods | misses at vrect 5 V | The same. |
-| Restart at 15 and 30 Hz | 44 of 152 cases miss | The schedule counts the 22 Hz half period until a period is measured. |
+| Restart at 15 and 30 Hz | 45 of 152 cases miss at tt, 48 at ss_cold, 59 at ff_hot | The schedule counts the 22 Hz half period until a period is measured. |
 | Run budgets | a harvest point 7.5 to 9.5 core-minutes against 6, the power run 30.6 against 20, CI 68 minutes against 30 | Each whole-circuit run spends 47 s expanding the kit's device subcircuits and about 100 s on its flip (`doc/failures.md`). |
-| Off state of a bottom-plate switch | held by power-up and each turn-off, not statically | The gate's pull-down is weaker than the boost loop's pass device at vrect 2 V (`doc/design_review.rst`, L12). |
+| 1.8 V devices within 1.95 V | 2.09 V at ff_hot; 1.943 V at tt and 1.738 V at ss_cold | At ff_hot vdd is 1.95 V, the limit itself, and the overshoot of a fast edge passes it on half the devices, the kit buffers' own included (`doc/failures.md`). |
+| Pins within vhv + 0.35 V | 0.398 V at ss_cold and vrect 5 V; within 0.345 V at the other eight points | A flip capacitor left floating at vhv rises with the moving terminal through the drawn top switch's drain-source stripes (`doc/failures.md`). |
 
-The restart misses come from the logic bench around the model (`signoff sim signoff/cessa.toml logic` on this revision, the model's parameters extracted at tt). Meeting them needs the source phase while nothing conducts, from a slope detector or a level referred to vrect, which would be a new block.
+The restart misses come from the logic bench around the model (`signoff sim signoff/cessa.toml logic --corner tt,ss_cold,ff_hot` at 8946deb, the model's parameters extracted at each corner). Meeting them needs the source phase while nothing conducts, from a slope detector or a level referred to vrect, which would be a new block.

@@ -61,7 +61,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 ## Whole-circuit runs
 
 - **Kit-cell logic miscounting.** In the power run with the logic as kit cells the search ended at about cycle 32 under the clocked runs' charge tolerance of 0.1 pC, and had not ended by 2 ms under ngspice's default of 10 fC: the timer skipped and lost counts. With the bench's 20 ns clock edge the clock root switched inside a step of a few nanoseconds, so a flip-flop could take its data after that data had changed. Edges of 0.2 ns alone did not cure it. Their two breakpoints lay closer than ngspice's minimum breakpoint spacing (5e-5 of the longest step, 1 ns here), and where one was dropped a single step of 0.87 us crossed the whole edge. The power run then drove the clock with 0.1 ns edges and set `minbreak=1e-12`, and at 0.1 pC the search ended at cycle 53, but only by chance, since the pulse source still lost rising edges (see "Pulse clock losing edges" below). A run at 1 fC (`chgtol=1e-15`) had used more than 10 CPU minutes for the first 2 ms when it was stopped.
-- **Setup cost of the kit-cell netlist.** ngspice spends about 300 s of CPU expanding the kit-cell netlist before the first step, since each kit transistor is a subcircuit holding every bin of its model, and the run holds 2.9 GB. Two such runs were killed for memory while other runs filled the machine. The power bench therefore makes one run and no preset run.
+- **Setup cost of the kit-cell netlist.** ngspice spends about 300 s of CPU expanding the kit-cell netlist before the first step, since each kit transistor is a subcircuit holding every bin of its model, and the run holds 2.9 GB. Two such runs were killed for memory while other runs filled the machine. The power bench then made one run and no preset run (the replay below cuts the models instead).
 - **Trapezoidal ringing on floating nodes.** With the trapezoidal rule and long steps, the floating nodes of the bootstrapped switches rang to 10 to 20 V in whole-circuit runs, which the gate-oxide measure reported. The whole-circuit runs use Gear integration, which gave the same flipping coefficient to 1e-5.
 - **Preset run too late at vrect 5 V.** Starting the preset run at 150 degrees, conduction at ff_hot and 5 V ended (Rp takes the source current about 8 degrees before it reverses) before the logic had finished its search, so the first zero crossing went unflipped. Later starts at 135 and then 120 degrees, tried to shorten the runs, left too little source current when the logic was ready to arm, and on the extracted core at ff_hot with vrect 2 V the low terminal never reached the operating threshold (it got to -151 mV), so nothing armed. Both runs went back to 100 degrees, and that point still armed late. The cause was a bottom-plate switch held half on from time zero (see the switch network above); with it fixed the runs start at 120 degrees.
 - **Preset extrapolated capacitor by capacitor.** The first preset search took each capacitor's own ratio of successive steps. The capacitors are coupled through the harvester (the lossless map's modes relax by 0.88, 0.67 and 0.53 a flip), so capacitor 2's step grew from one flip to the next and its extrapolated preset came out at 1.27 V against about 1.63 V. The search now fits the fixed point of all three together, with the lossless flip's own map, and the two steps of the first run agree within 1 mV.
@@ -73,7 +73,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Power run at the default charge tolerance.** To rule out the c1 hazard in the power run, it was run once with the default charge tolerance in place of 0.1 pC (clock edges of 0.1 ns, minbreak kept). The kit-cell logic then raised cal_done at cycle 83 instead of 53, which the bench caught, after about 20 CPU-minutes. The bench kept 0.1 pC until the two entries below found the causes.
 - **No whole flip in the power run on the merged circuit.** On the extracted core with the reworked phase generator, the power run at 0.1 pC calibrated at cycle 53 and started a flip at 2.848 ms, and start fell 488 us later while done stayed at 0 V. With the phase generator's nodes saved, d1 to c2 ran in turn for 65 to 67 us each, and c1 began at 3.277 ms. At 3.2770 ms, 1.6 us after a rising clock edge and with no edge in between, the kit-cell done synchroniser (`done_sync_0`) went from 0 to 1.8 V in one step of 0.1 us while its input `done_l` sat at 0 V. The logic took that as done, so start fell at 3.3364 ms, 59 us into c1, and stage 7's ramp (down to 0.45 V) never reached its taps. The phase generator and its done path were right; the flip-flop was mis-solved under 0.1 pC, as the analog latches had been. The power run now keeps the default charge tolerance.
 - **Pulse clock losing edges.** The miscount at the default charge tolerance came from the clock, not from the tolerance. In a deck of the pulse source and an RC alone, under the power run's options, ngspice 45 stepped over 6 of 138 rising edges of 0.1 ns in 4.2 ms, each in one step of about 370 ns, and 7 to 9 with edges of 0.2, 0.5 and 2 ns (none with 1 ns), while every falling edge kept its breakpoints. The breakpoint lost is the one at the start of a period. The 0.1 pC run above had stepped over 8 of 112 rising edges too (steps up to 0.81 us) and reached cycle 53 only by chance. The kit-cell logic alone at the default tolerance with the pulse clock calibrated at cycle 67, and with device bypass off it had not calibrated by 1.8 ms, its timer held between 4 and 7 for twelve edges. A PWL source with a corner at each end of every edge kept all edges in the same RC deck, so the power run now drives the clock that way.
-- **Power run at the default tolerance with the PWL clock.** The kit-cell logic calibrated at cycle 53, the zero crossing got one complete flip (3.433 V to -2.708 V) and the power row read 196.3 nW at tt, in 18.3 CPU minutes against the bench's budget of 20. As a cross-check the same sequence was split in two runs at the same tolerances, the whole circuit with the logic in d_cosim and then the kit-cell logic alone, fed the first run's comparator output and done. The logic alone calibrated at cycle 53 as well, and the two gave 196.27 nW (22.4 nW of it the logic's) in 14.1 CPU minutes. The bench keeps the single run, which needs no replay.
+- **Power run at the default tolerance with the PWL clock.** The kit-cell logic calibrated at cycle 53, the zero crossing got one complete flip (3.433 V to -2.708 V) and the power row read 196.3 nW at tt, in 18.3 CPU minutes against the bench's budget of 20. As a cross-check the same sequence was split in two runs at the same tolerances, the whole circuit with the logic in d_cosim and then the kit-cell logic alone, fed the first run's comparator output and done. The logic alone calibrated at cycle 53 as well, and the two gave 196.27 nW (22.4 nW of it the logic's) in 14.1 CPU minutes. The bench kept the single run, which needed no replay, until the row was read over a whole period (next entries).
 - **Bottom-plate switch missed in a flip from a preset.** The model bench's flip on transistors (bias, phase generator, extracted drivers and switch network, rectifier, no logic) first ran with a longest step of 4 us and read 0.570 at tt and vrect 3.3 V. In c1 the bottom-plate switch of capacitor 1 never closed: its enable rose inside one accepted step of 0.3 us, in which mnk and mpq settled with q and bb both at 1.8 V, so the boost capacitor was emptied and g stayed at 0 V. Without the logic's clock nothing else in that run kept the step short. At 0.5 us tt read 0.713 at all three vrect, but at ss_cold and vrect 2 V the bottom-plate switches of all three c phases stayed open and the flip read 0.270. The same deck read 0.273 with chgtol=1e-15 and 0.676 without device bypass, and 0.7146 both with a longest step of 0.2 us and with trtol=1 at 0.5 us. The bench now runs at 0.2 us (94 s of CPU for that flip, against 45 s at 0.5 us) with the whole-circuit options unchanged, and prints any plate that has not reached its terminal by the end of its phase.
 - **Flip preset with the flip capacitors' plates in the wrong place.** With each top plate preset at vrect and the bottom plate below it, the flip at tt and vrect 2 V read 0.696, and capacitor 3 ended at 0.581 V against its preset of 0.507 V, while 3.3 V and 5 V read 0.713 and 0.712. Between flips each bottom plate follows the low terminal, as the phase generator's lag cell says. With the bottom plates preset at the low terminal the flip at 2 V reads 0.713. What carried the charge was not traced.
 - **Model read a PMOS switch at the wrong end.** The model bench at ss_cold read the model's flip at vrect 2 V as -0.22 against 0.7127 on transistors (`signoff sim signoff/cessa.toml model --corner ss_cold,ff_hot` at 42f3549). The model took each switch's resistance at the terminal it meets, and after the short both terminals sit near the middle of the swing, where a top-plate or short PMOS reads megohms. A PMOS switch conducts by its higher end and an NMOS by its lower, and the model now reads them there; flip_error at ss_cold is 0.0007.
@@ -82,3 +82,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Bridge PMOS taken at the corner's vrect.** The rectifier PMOS was read once at the corner's vrect (1.62 kOhm at tt) and reused near the bridge's optimum, where it reads 34 kOhm at 0.7 V (118 kOhm at ss_cold). It is now read at 20 levels from 0.1 to 6 V and taken at each run's own vrect. The bridge's optimum moved to 0.70 to 0.76 V and the harvest gain to 6.21, 6.52 and 5.48 at tt, ss_cold and ff_hot (`signoff sim signoff/cessa.toml model --corner tt,ss_cold,ff_hot` at 8946deb, extracted core).
 - **Logic bench at tt only.** The logic bench read committed parameters extracted at tt, though the comparator's threshold and delay, the phase widths and the diode law all move with the corner (the comparator fires at -129.6 mV at ss_cold and -156.4 mV at ff_hot against -139.6 mV at tt). It now extracts them itself at each corner. The calibration, every-crossing and watchdog cases pass at all three, and ff_hot loses two more charged restarts at 5 V than tt.
 - **1.8 V devices at ff_hot, where vdd is the rating itself.** With the comparator, the trim DAC and the phase generator mended, the 1.8 V devices stay within 1.943 V at tt and 1.738 V at ss_cold in every whole-circuit run, but at ff_hot vdd is 1.95 V, the limit itself, and 527 of the 1014 gate-to-terminal pairs go past it by the few tens of millivolts that every CMOS node overshoots a rail at a fast edge, the kit buffers' own nodes included. The worst is 2.09 V on the comparator's select gate, where a kit buffer's sel edge undershoots ground (`signoff sim signoff/cessa.toml harvest --corner tt,ss_cold,ff_hot` at 0ff8aff, extracted core). Three recorded attempts (the DAC's switches moved to the units' sources with a 5 V output PMOS, the slow ramp reset in the phase generator, and capacitors on the inverters behind the logic's trim bits and sel) met the row at tt and ss_cold. At ff_hot it stays open, since a limit equal to the supply leaves no room for any overshoot.
+- **Power as idle windows and one flip.** The power figure was idle power from two windows (207.4 nW and 172.7 nW, 17% apart) plus twice one flip's energy, not the mean over a source period. A whole period on kit cells does not fit the budget: a kit-cell clock cycle costs 2.8 to 3 s of CPU (about 69 time points of 4.6 Newton iterations over 3778 transistors, half of them spent growing the step back after each edge), and the 1556 cycles up to the end of a period would take about 75 CPU-minutes. Trapezoidal integration (64 s for 20 cycles against 66 s) and bypass off (91 s) did not help. The bench now runs the analog blocks with the RTL in d_cosim over one whole period at steady state, then replays the kit-cell logic on that run's comparator output and done, holding everything up to the period's start, every input change in it and each flip until the logic can arm again, and charging the quiet cycles left out at a measured quiet cycle.
+- **Replay inputs losing their edges.** The replay's PWL inputs kept a corner only where a recorded input had moved 50 mV since the last kept one, so a step after a still stretch became a ramp from that corner. done rose over 0.62 ms instead of 75 ns, and the kit-cell logic took it eight cycles into the first flip and ended the flip there. The replay's edge match against the RTL caught it. The sample before each kept corner is now kept as well.
+- **Replay ending short of its last cut.** wrdata writes time to 11 digits, so the record ended just before the last kept span's end and that span's energy could not be read. The replay now runs 2 us past its last cut, while the clock is low.
+- **Setup cost of the kit-cell netlist, cut.** The replay includes a copy of the header's `models_fet.spice` cut to the bins that the placed kit cells' sizes fall in, written into its run folder. A 20-cycle run gave the same waveform to the last printed digit, with 6.6 s of setup and 280 MB against 335 s and 3.3 GB, and 59 s of transient against 91 s. The power bench reads 200.63 nW at tt in 13.5 core-minutes (`signoff sim signoff/cessa.toml power --corner tt` at f38e84e, extracted core).
