@@ -92,12 +92,9 @@ def figures(run):
 
 def extracted():
     """The model's parameters from the block decks at the corner that signoff gives."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    params, _, cpu = model_params.extract(folder, float(os.environ["SIGNOFF_VRECT"]), float(os.environ["SIGNOFF_VDD"]),
-                                          float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
-                                          os.environ["SIGNOFF_NETLIST"])
-    print(f"cpu of the extraction {sum(cpu.values()):.1f} s")
-    return model_params.ordered(params)
+    params, cpu = model_params.extract_at_corner(Path(os.environ["SIGNOFF_DIR"]))
+    print(f"cpu of the extraction {cpu:.1f} s")
+    return params
 
 
 def main():

@@ -124,7 +124,8 @@ After `rst_n` rises the logic closes the cal switch and waits 12 cycles, then se
 The project needs the `signoff` command, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and Icarus, Yosys with `read_slang`, Magic and the klayout Python module (`$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt`.
 
 - `make harvest` runs the whole circuit at one corner and one vrect (`CORNER=tt VRECT=3.3` by default), prints its figures and writes `doc/flip.png`.
-- `make model` compiles the real-number model (`model/`) with its benches, and `make logic-bench` runs the logic bench around it (`python3 -m cessa.logic_bench`, about 4.5 CPU-minutes). `cessa/model_run.py` gives the flipping coefficient, the steady preset and the harvest sweep (see `doc/model.md`).
+- `make model` compiles the real-number model (`model/`) with its benches, and `make logic-bench` runs the logic bench around it at one corner (`CORNER=tt` by default), which first extracts the model's parameters at that corner (about 2 CPU-minutes). It ends with make's error while the restart rows are missed. `cessa/model_run.py` gives the flipping coefficient, the steady preset and the harvest sweep (see `doc/model.md`).
+- `make noload` runs the model at tt with no load from vrect 5 V, to show how fast the flips pump vrect up (about 3 CPU-minutes).
 - `make flow` takes the logic through the kit's stock OpenROAD flow for sky130hd and times it at the slow and fast corners (`doc/flow.md`, about 6 CPU-minutes).
 - `make restart` runs the two restart cases on transistors at typical (`doc/restart.md`, outside CI, about 38 CPU-minutes each).
 - `make layout` draws the switch network and the driver into `build/layout/` and writes `doc/layout.png`.
