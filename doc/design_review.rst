@@ -451,3 +451,11 @@ bench showed, and binding figures whose evidence was not what their row says.
      - minor
      - Every target that simulates builds the logic and the layout it needs.
      - the README's commands run on a fresh clone
+   * - T12
+     - The run-cost row quoted 61 minutes and 260 CPU-minutes from a loaded machine, while a
+       clean clone of the same tree took 27 minutes and 113 CPU-minutes.
+     - minor
+     - The budgets stand. The power bench replays the kit-cell logic with its models cut to
+       the bins it uses, and the harvest, model and logic benches fit their budgets.
+     - the clean-clone ``.ci/run`` of 5ce1750: 28.3 minutes on 8 cores and 138 CPU-minutes in
+       all, a harvest point at most 3.5 minutes, the power run 13.1 CPU-minutes

@@ -23,36 +23,40 @@ Cessa is the piezoelectric harvesting front end of a leadless pacemaker's power 
 
 ## Results
 
-The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column comes from `signoff run` on both configurations in a clean-clone `.ci/run` of commit a8981c8, whose circuits, logic, model and benches are those of this revision. That run ended SIGNOFF FAIL on two items fixed since: the flow's floorplan was too small for the larger restart logic, and the planted logic fault's patch no longer applied. The flow's figures come from `make flow` on this revision (`doc/flow.md`). The rows of the phase generator, the bias, the offset and the rectifier are on schematics there. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row with the logic as its kit-cell netlist on transistors.
+The switch network and its drivers are drawn, and every bench of `signoff/cessa.toml` simulates their extracted netlists (capacitance only) with the other blocks as schematics. The "now" column comes from `signoff run` on both configurations in the clean-clone `.ci/run` of commit 5ce1750, whose circuits, logic, model and benches are those of this revision. That run ended SIGNOFF PASS on `signoff/cessa_core.toml` and SIGNOFF OPEN on `signoff/cessa.toml`, every failing row on `signoff/pending`. The rows of the phase generator, the bias, the offset and the rectifier are on schematics there. The "schematic" column is the clean-clone `.ci/run` at commit 7b17697, before anything was drawn. The whole circuit runs with the logic's RTL in Icarus through d_cosim, and the power row adds the logic as its kit-cell netlist on transistors, replayed on the whole-circuit run's inputs.
 
 | Row | Limit | Schematic, 7b17697 | Now, worst over the corners |
 |---|---|---|---|
-| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.710 to 0.714 | 0.7097 (extracted core, ff_hot, vrect 2 V); 0.7097 to 0.7153 at the nine points |
+| Flipping coefficient, vrect 2, 3.3, 5 V | at least 0.60 | 0.710 to 0.714 | 0.7091 (extracted core, ff_hot, vrect 2 V); 0.7091 to 0.7151 at the nine points |
 | Flipping coefficient at typical (stretch) | at least 0.65 | 0.713 | 0.712 (extracted core) |
 | Zero crossings without a flip, from reset | 0 | 0 at all nine points | 0 at all nine points, one crossing of each polarity a point |
-| Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV (−1.28 to 3.58 mV before trim) | −1.07 to 1.69 mV (schematic; −2.51 to 2.53 mV before trim) |
+| Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV (−1.28 to 3.58 mV before trim) | −1.28 to 1.95 mV (schematic; −2.26 to 2.51 mV before trim) |
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
-| Mean power from vdd and vhv | at most 400 nW | not measured | 200.0 nW (extracted core): 194.2 nW from vdd, 5.8 nW from vhv; idle 195.8 nW, 94 pJ a flip |
+| Mean power from vdd and vhv over a source period | at most 400 nW | not measured | 200.6 nW (extracted core): 167.4 nW analog and 25.2 nW logic from vdd, 8.1 nW from vhv; idle 195.0 nW, 127 pJ a flip |
 | Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 92.9 us (schematic, ss_cold, 1 us ramp) |
-| Harvest gain over a full bridge, model | at least 4 | not built | 5.41 (model, ff_hot); 6.08 at tt, 6.16 at ss_cold |
-| Model against transistors, flipping coefficient | within 0.03 | not built | 0.0007 (ss_cold, vrect 2 V); 0.0003 at tt, 0.0002 at ff_hot |
-| Logic bench, failures | 0 | not built | 60 of 246 cases, every one a restart or recovery case (open, see below) |
+| Harvest gain over a full bridge, model | at least 4 | not built | 5.48 (model, ff_hot); 6.21 at tt, 6.52 at ss_cold |
+| Model against transistors, flipping coefficient | within 0.03 | not built | 0.0007 (ss_cold); 0.0003 at tt, 0.0002 at ff_hot |
+| Logic bench, failures | 0 | not built | 61 of 255 cases at tt, every one a restart or recovery case (open, see below) |
 | Logic reset test, unknown outputs | 0 | not built | 0 |
-| Flow: violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | not built | 0, 30503 ns, 0.160 ns (`make flow`, `doc/flow.md`) |
+| Flow: violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | not built | 0, 30503.7 ns, 0.159 ns (`doc/flow.md`) |
 
 The project's own rows:
 
 | Row | Limit | Schematic, 7b17697 | Now |
 |---|---|---|---|
 | Switch on-resistance over its swing, vrect 2, 3.3, 5 V | at most 600 Ohm | 314 Ohm | 309 Ohm (extracted, ss_cold, vrect 2 V) |
-| Driver output edge | at most 1 us | | 3.5 ns (extracted, ss_cold) |
-| Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.479 V (extracted core, ff_hot); 5.447 V at tt, 5.353 V at ss_cold |
-| Switch drive while vdd ramps, vrect 2 and 5 V | at most 0.2 V | 4.2 uV | 20 mV (extracted, tt, 1 us ramp) |
-| Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.999 (extracted) |
-| Restarts with the flip capacitors charged, reset at every 30 degrees, vrect 2, 3.3, 5 V, 22 Hz | armed flip within 3 periods | | 1 of 36 miss (model; open) |
-| The same with the flip capacitors empty | within 10 periods | | 14 of 36 miss (model; open) |
-| One unarmed half cycle at 5 V, a wrong polarity at 2, 3.3, 5 V | within 3 periods | | 1 of 4 miss (model; open); on transistors at tt the reset case recovers in 1.92 periods and the unarmed half cycle in 0.49 (`doc/restart.md`) |
-| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 53.6 to 71.4 us, 3.96 to 6.58 us (schematic); over 20 samples 48.3 to 84.0 us and 3.42 to 7.37 us (see doc/mismatch.md) |
+| Driver output edge | at most 1 us | | 0.21 us (extracted, ss_cold; the off output's slow pull-up) |
+| Largest gate-oxide voltage, vrect 5 V | at most 5.5 V | 5.64 V (missed) | 5.493 V (extracted core, ff_hot); 5.454 V at tt, 5.422 V at ss_cold |
+| Largest gate voltage of a 1.8 V device, every point | at most 1.95 V | | 2.091 V at ff_hot (open); 1.943 V at tt, 1.738 V at ss_cold |
+| Pins beyond vss or vhv, every point | at most 0.35 V | | 0.398 V at ss_cold, vrect 5 V (open); 0.338 to 0.345 V at the other points |
+| Switch drive while vdd ramps, vrect 2 and 5 V | at most 0.2 V | 4.2 uV | 19 mV (extracted, tt, 1 us ramp) |
+| Bottom-plate gate from the half-on state | at most 0.1 V | | 13 uV (extracted, ff_hot, vrect 5 V) |
+| Bottom-plate drive while vhv ramps after vdd | at most 0.2 V | | 66 mV (extracted, ss_cold, 1 us ramp) |
+| Boosted drive kept through a 100 us phase, ff_hot | at least 0.9 | | 0.997 (extracted) |
+| Restarts with the flip capacitors charged, reset at every 30 degrees, vrect 2, 3.3, 5 V, 22 Hz | armed flip within 3 periods | | 1 of 36 miss at tt and ss_cold, 3 at ff_hot (model; open) |
+| The same with the flip capacitors empty | within 10 periods | | 14 of 36 miss at each corner (model; open) |
+| One unarmed half cycle at 5 V, a wrong polarity at 2, 3.3, 5 V | within 3 periods | | 1 of 4 miss at each corner (model; open); on transistors at tt the reset case recovered in 1.92 periods and the unarmed half cycle in 0.49 (`doc/restart.md`, at ae60302, before the logic of cd60c5a) |
+| Flip phases, and the gap between them | 40 to 100 us, 3 to 8 us | 50.2 to 80.3 us, 5.12 to 5.80 us | 54.4 to 72.4 us, 3.89 to 6.59 us (schematic); over 20 samples 49.1 to 85.2 us and 3.46 to 7.41 us (see doc/mismatch.md) |
 
 ![Harvester voltage over a harvest run and one flip close up](doc/flip.png)
 
@@ -60,7 +64,7 @@ The plot (`doc/flip.png`, written by `make harvest` through `cessa/plot_flip.py`
 
 Each harvest point makes two runs from reset. The preset run takes the flip capacitors from the lossless preset through one zero crossing and fits their fixed point, and the measured run starts half a source period later from that fixed point, so its zero crossing has the other polarity. Both count towards the missed flips, and the measured run's flip gives the coefficient only if its capacitors stay within 0.5% of the preset, as five flips would show it. Every run starts with the bottom-plate switches off, as the power-up bench leaves them.
 
-On the extracted core the comparator fires 0.07 ms after the source zero crossing at typical with vrect 3.3 V, 1.3 ms after it at ss_cold with vrect 2 V (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 2.0 to 2.6 ms before it at ff_hot. Rp alone would end conduction 0.4 to 0.9 ms early there. The rest is probably leakage at 70 C, which was not looked into further. In the clean-clone run a harvest point took 7.5 to 9.5 core-minutes with eight runs beside it, the power run 30.6 (the kit-cell logic has grown from 257 to 400 cells with the restart schedule), and the model bench about 7 a corner. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
+On the extracted core the comparator fires 0.16 ms after the source zero crossing at typical with vrect 3.3 V (0.41 ms after it at 2 V and 0.17 ms before it at 5 V), 0.83 to 1.39 ms after it at ss_cold (the low terminal leaves the diode drop only as fast as the harvester's Rp and the reversed source current lift it), and 1.9 to 2.6 ms before it at ff_hot. Rp alone would end conduction 0.4 to 0.9 ms early there. The rest is probably leakage at 70 C, which was not looked into further. In the clean-clone run (28.3 minutes on 8 cores, 138 CPU-minutes for the whole `.ci/run`) a harvest point took 2.5 to 3.5 minutes from its first file to its last, one ngspice run at a time, the power run 13.1 CPU-minutes (1.3 for the preset, 2.7 for the period, 9.1 for the kit-cell replay), the model bench about 2 minutes a corner and the logic bench 1.5. The corner crossings are in `doc/crossings.md` and the mismatch of the phase generator, the bias and the trim in `doc/mismatch.md`. What is not met stands in `signoff/pending` with its reason.
 
 ## Ports
 

@@ -52,36 +52,40 @@ Cessa keeps flipping while `rst_n` is high, and the flips pump charge into vrect
 
 ## Electrical characteristics
 
-Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.6 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.95 V, 70 C, low resistance and capacitance). "Extracted" means the switch network and drivers as drawn, with capacitance-only extraction, and the other blocks as schematics; "schematic" means no block drawn. Runs are named by their command and commit; a8981c8 is the clean-clone `.ci/run` whose circuits, logic and benches are those of this revision.
+Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.6 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.95 V, 70 C, low resistance and capacitance). "Extracted" means the switch network and drivers as drawn, with capacitance-only extraction, and the other blocks as schematics; "schematic" means no block drawn. Runs are named by their command and commit; 5ce1750 is the clean-clone `.ci/run` whose circuits, logic and benches are those of this revision.
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | View, run |
 |---|---|---|---|---|---|---|
-| Flipping coefficient | vrect 2, 3.3, 5 V, each corner | 0.7097 | 0.7121 | 0.7153 | | extracted, whole circuit, `signoff run` at a8981c8 |
-| Zero crossings without a flip | from reset, each corner and vrect | | 0 | 0 | | extracted, a8981c8 |
-| Comparator offset after trim | ss, 0 and 70 C, 20 samples each | −1.07 | | 1.69 | mV | schematic, a8981c8 |
-| Comparator offset before trim | the same | −2.51 | | 2.53 | mV | schematic, a8981c8 |
-| Trim step (LSB) | at the input, tt | | 1.74 | | mV | schematic, model bench at bcb38f6 |
-| Operating threshold | tt | | −139.6 | | mV | schematic, model bench at bcb38f6 |
+| Flipping coefficient | vrect 2, 3.3, 5 V, each corner | 0.7091 | 0.7122 | 0.7151 | | extracted, whole circuit, `signoff run` at 5ce1750 |
+| Zero crossings without a flip | from reset, each corner and vrect | | 0 | 0 | | extracted, 5ce1750 |
+| Comparator offset after trim | ss, 0 and 70 C, 20 samples each | −1.28 | | 1.95 | mV | schematic, 5ce1750 |
+| Comparator offset before trim | the same | −2.26 | | 2.51 | mV | schematic, 5ce1750 |
+| Trim step (LSB) | at the input, tt | | 1.74 | | mV | schematic, model bench at 5ce1750 |
+| Operating threshold | tt | | −139.6 | | mV | schematic, model bench at 5ce1750 |
 | Comparator input-referred noise | tt, at the operating threshold, estimate from `.noise` | | 31 | | uV rms | schematic, `signoff sim ... zcd_noise` at 58b9fb9 |
-| Comparator delay | 90 V/s ramp through the threshold, tt | | 56 | | us | schematic, model bench at bcb38f6 |
-| Calibration | cycles from reset to cal_done, each corner | 53 | 53 | 53 | cycles | schematic, a8981c8 |
-| Mean power, vdd and vhv | tt, vrect 3.3 V, one source period | | 200.0 | 400 (limit) | nW | extracted, logic as kit cells, a8981c8 |
-| Idle power, energy a flip | the same | | 195.8, 94 | | nW, pJ | extracted, a8981c8 |
-| Bias settling | 1 us and 1 ms vdd ramps, each corner | | 77.7 | 92.9 | us | schematic, a8981c8 |
-| Flip phase width | each corner | 53.6 | 64.1 to 66.2 | 71.4 | us | schematic, a8981c8 |
-| Gap between phases | each corner | 3.96 | 5.07 | 6.58 | us | schematic, a8981c8 |
-| Flip phases over 20 mismatch samples | ss_cold and ff_hot | 48.3 | | 84.0 | us | schematic, a8981c8 |
-| Switch on-resistance, worst over its swing | vrect 2, 3.3, 5 V, each corner | 88 | 103 to 225 | 309 | Ohm | extracted, cessa_core at a8981c8 |
-| Driver output edge | each corner | 1.6 | 1.8 | 3.5 | ns | extracted, cessa_core at a8981c8 |
-| Largest gate-oxide voltage | vrect 5 V, each corner | 5.35 | 5.45 | 5.48 | V | extracted, a8981c8 |
-| Switch drive while vdd ramps | vrect 2 and 5 V, 1 us and 1 ms | | | 20 | mV | extracted, a8981c8 |
-| Rectifier diode drop | 2 uA, each corner | 238 | 266 | 292 | mV | schematic, a8981c8 |
-| Harvest gain over a full bridge | model, each at its optimum vrect, each corner | 5.41 | 6.08 | 6.16 | | model, `signoff sim ... model` at bcb38f6 |
-| Harvest gain net of 400 nW | the same | 4.44 | 5.08 | 5.10 | | model, bcb38f6 |
-| Optimum vrect, flipping / bridge | tt | | 3.81 / 0.67 | | V | model, bcb38f6 |
-| Model against transistors, flipping coefficient | vrect 2, 3.3, 5 V, each corner | | | 0.0007 | | model and extracted, bcb38f6 |
-| Restart after a reset with nothing conducting | tt, vrect 3.3 V | | 1.92 | 3 | source periods | extracted, `make restart` at ae60302 |
-| Recovery from one unarmed half cycle | tt, vrect 5 V | | 0.49 | 3 | source periods | extracted, `make restart` at ae60302 |
+| Comparator delay | the model bench's ramp through the threshold, tt | | 111 | | us | schematic, model bench at 5ce1750 |
+| Calibration | cycles from reset to cal_done, each corner | 53 | 53 | 53 | cycles | schematic, 5ce1750 |
+| Mean power over a source period, vdd and vhv | tt, vrect 3.3 V, steady state | | 200.6 | 400 (limit) | nW | extracted, logic as kit cells replayed on the period run, 5ce1750 |
+| The same by part | analog from vdd, logic from vdd, vhv | | 167.4, 25.2, 8.1 | | nW | the same |
+| Idle power, energy a flip | the same | | 195.0, 127 | | nW, pJ | the same |
+| Bias settling | 1 us and 1 ms vdd ramps, each corner | | 77.7 | 92.9 | us | schematic, 5ce1750 |
+| Flip phase width | each corner | 54.4 | 65.2 to 67.3 | 72.4 | us | schematic, 5ce1750 |
+| Gap between phases | each corner | 3.89 | 4.97 | 6.59 | us | schematic, 5ce1750 |
+| Flip phases over 20 mismatch samples | ss_cold and ff_hot | 49.1 | | 85.2 | us | schematic, 5ce1750 |
+| Switch on-resistance, worst over its swing | vrect 2, 3.3, 5 V, each corner | 90 | 106 to 225 | 309 | Ohm | extracted, cessa_core at 5ce1750 |
+| Driver output edge | each corner | 0.065 | 0.090 | 0.206 | us | extracted, cessa_core at 5ce1750 |
+| Largest gate-oxide voltage, 5 V devices | vrect 5 V, each corner | 5.42 | 5.45 | 5.49 | V | extracted, 5ce1750 |
+| Largest gate voltage, 1.8 V devices | each corner and vrect | 1.73 | 1.94 | 2.09 | V | extracted, 5ce1750; limit 1.95 V, open at ff_hot |
+| Pins beyond vss or vhv | each corner and vrect | 0.338 | 0.343 | 0.398 | V | extracted, 5ce1750; limit 0.35 V, open at ss_cold, 5 V |
+| Switch drive while vdd ramps | vrect 2 and 5 V, 1 us and 1 ms | | | 19 | mV | extracted, 5ce1750 |
+| Bottom-plate drive while vhv ramps after vdd | vrect 2 and 5 V, 1 us and 1 ms | 19 | 47 | 66 | mV | extracted, 5ce1750 |
+| Rectifier diode drop | 2 uA, each corner | 238 | 266 | 292 | mV | schematic, 5ce1750 |
+| Harvest gain over a full bridge | model, each at its optimum vrect, each corner | 5.48 | 6.21 | 6.52 | | model, `signoff run` at 5ce1750 |
+| Harvest gain net of 400 nW | the same | 4.50 | 5.18 | 5.40 | | model, 5ce1750 |
+| Optimum vrect, flipping / bridge | tt | | 3.81 / 0.71 | | V | model, 5ce1750 |
+| Model against transistors, flipping coefficient | vrect 2, 3.3, 5 V, each corner | | | 0.0007 | | model and extracted, 5ce1750 |
+| Restart after a reset with nothing conducting | tt, vrect 3.3 V | | 1.92 | 3 | source periods | extracted, `make restart` at ae60302, before the logic of cd60c5a |
+| Recovery from one unarmed half cycle | tt, vrect 5 V | | 0.49 | 3 | source periods | extracted, `make restart` at ae60302, before the logic of cd60c5a |
 
 The comparator's noise is an estimate. ngspice has no periodic noise analysis, so the figure is the integrated output noise of a `.noise` run at the operating threshold, referred to the input by the DC gain. At 31 uV it is about 2% of the trim step and 1% of the offset limit.
 
@@ -89,19 +93,19 @@ The comparator's noise is an estimate. ngspice has no periodic noise analysis, s
 
 ![Flipping coefficient against vrect at the three corners](coefficient.png)
 
-The flipping coefficient against vrect at each corner, extracted switch network and drivers (`python3 -m cessa.datasheet_plots` on the spec folder of the named run).
+The flipping coefficient against vrect at each corner, extracted switch network and drivers (`python3 -m cessa.datasheet_plots` on the spec folder of the clean-clone `.ci/run` of 5ce1750).
 
 ![Harvested power against vrect on the model](harvest.png)
 
-Harvested power against vrect on the model at tt, for the flipping circuit and for a full bridge of the same rectifier devices (`python3 -m cessa.plot_harvest` with the tt extraction).
+Harvested power against vrect on the model at tt, for the flipping circuit and for a full bridge of the same rectifier devices (`python3 -m cessa.plot_harvest` with the tt extraction of the clean-clone `.ci/run` of 5ce1750).
 
 ![Power by rail, and as idle power and flips](power.png)
 
-Mean power by rail, and as idle power plus flips at 44 flips a second.
+Mean power over a source period by rail, and as idle power plus flips at 44 flips a second (the same run).
 
 ![Offset before and after trim over the 40 draws](offset.png)
 
-The worst offset of each of the 40 mismatch draws over both selections, before and after trim.
+The worst offset of each of the 40 mismatch draws over both selections, before and after trim (the same run, schematic).
 
 ![One flip](flip.png)
 
@@ -129,7 +133,6 @@ The drawn switch network (208.4 × 320.7 um) and one driver cell (123.9 × 26.1 
 | Restart with the flip capacitors charged, three source periods | misses 1 of 36 at 22 Hz at tt and ss_cold (vrect 5 V, reset released at a zero crossing), 3 of 36 at ff_hot | The same. |
 | Recovery from a wrong polarity, three source periods | misses at vrect 5 V | The same. |
 | Restart at 15 and 30 Hz | 45 of 152 cases miss at tt, 48 at ss_cold, 59 at ff_hot | The schedule counts the 22 Hz half period until a period is measured. |
-| Run budgets | a harvest point 7.5 to 9.5 core-minutes against 6, the power run 30.6 against 20, CI 68 minutes against 30 | Each whole-circuit run spends 47 s expanding the kit's device subcircuits and about 100 s on its flip (`doc/failures.md`). |
 | 1.8 V devices within 1.95 V | 2.09 V at ff_hot; 1.943 V at tt and 1.738 V at ss_cold | At ff_hot vdd is 1.95 V, the limit itself, and the overshoot of a fast edge passes it on half the devices, the kit buffers' own included (`doc/failures.md`). |
 | Pins within vhv + 0.35 V | 0.398 V at ss_cold and vrect 5 V; within 0.345 V at the other eight points | A flip capacitor left floating at vhv rises with the moving terminal through the drawn top switch's drain-source stripes (`doc/failures.md`). |
 

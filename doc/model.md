@@ -42,25 +42,25 @@ The fixed point comes from four flips, one from a base preset and three with one
 
 ## Results
 
-From the model bench at each corner (`signoff sim signoff/cessa.toml model --corner tt,ss_cold,ff_hot --out build/model_all`, commit bcb38f6, parameters extracted on the extracted switch network and drivers), the model and the transistors from the same preset:
+From the model bench at each corner in the clean-clone `.ci/run` of commit 5ce1750 (`signoff run signoff/cessa.toml`, parameters extracted on the extracted switch network and drivers), the model and the transistors from the same preset:
 
 | Corner | vrect 2 V, model / transistors | 3.3 V | 5 V | flip_error |
 |---|---|---|---|---|
-| tt | 0.71199 / 0.71233 | 0.71178 / 0.71191 | 0.71161 / 0.71167 | 0.00034 |
-| ss_cold | 0.71195 / 0.71267 | 0.71183 / 0.71212 | 0.71164 / 0.71180 | 0.00072 |
-| ff_hot | 0.71187 / 0.71168 | 0.71175 / 0.71160 | 0.71164 / 0.71151 | 0.00019 |
+| tt | 0.71200 / 0.71230 | 0.71173 / 0.71188 | 0.71160 / 0.71166 | 0.00031 |
+| ss_cold | 0.70573 / 0.70640 | 0.71182 / 0.71212 | 0.71162 / 0.71179 | 0.00068 |
+| ff_hot | 0.71187 / 0.71171 | 0.71174 / 0.71161 | 0.71163 / 0.71151 | 0.00016 |
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| harvest_gain | 6.08 | 6.16 | 5.41 |
-| harvest_gain_net (less 400 nW) | 5.08 | 5.10 | 4.44 |
-| vrect_opt_flip | 3.81 V | 3.78 V | 3.57 V |
-| vrect_opt_bridge | 0.67 V | 0.66 V | 0.69 V |
-| power_flip_nw | 2412 nW | 2327 nW | 2228 nW |
-| power_bridge_nw | 396 nW | 378 nW | 412 nW |
-| timing_loss_nw | 3.1 nW | 62.8 nW | 134.8 nW |
+| harvest_gain | 6.21 | 6.52 | 5.48 |
+| harvest_gain_net (less 400 nW) | 5.18 | 5.40 | 4.50 |
+| vrect_opt_flip | 3.81 V | 3.78 V | 3.58 V |
+| vrect_opt_bridge | 0.71 V | 0.76 V | 0.70 V |
+| power_flip_nw | 2410 nW | 2323 nW | 2237 nW |
+| power_bridge_nw | 388 nW | 356 nW | 409 nW |
+| timing_loss_nw | 4.5 nW | 67.7 nW | 128.0 nW |
 
-The timing loss follows the comparator's firing: at tt it fires close to the source's zero crossing, at ss_cold late and at ff_hot early. The whole bench took 6.4 to 7.0 CPU-minutes a corner (extraction 106 to 120 s, the three transistor flips 174 to 273 s, the model 32 to 37 s).
+The timing loss follows the comparator's firing: at tt it fires close to the source's zero crossing, at ss_cold late and at ff_hot early. The whole bench took about 2.5 CPU-minutes a corner in that run (extraction 57 to 59 s, the three transistor flips 73 to 85 s, the model 11 to 15 s). The bridge's PMOS is read at twenty levels of vrect and taken at each run's own, so the bridge's optimum sits at 0.70 to 0.76 V (it was 0.66 to 0.69 V with the PMOS read at the corner's vrect).
 
 A first run at ss_cold read the model's flip at vrect 2 V as -0.22. The model took each switch's resistance at the voltage of the terminal it meets, and after the short the terminals sit near the middle of the swing, where a top-plate or short PMOS with its gate at 0 V reads megohms. A PMOS switch conducts by the higher of its two ends and an NMOS by the lower, and the model now reads them there.
 

@@ -12,4 +12,6 @@ With the logic before the change, the restarts came 24.2 ms apart. The first too
 
 The runs were classified again from their saved waveforms after a fix to the bench. It first took a flip as armed only if the low terminal had risen back through -0.1 V before the flip began. The logic fires as the terminal rises through the comparator's threshold near -0.14 V, which can come first, so every flip read as a restart. A flip now counts as armed if the low terminal was below -0.1 V within 3 ms before it, and the runs' figures above come from that rule.
 
+These runs are of the logic at ae60302 and of the circuits of that commit. The logic has changed twice since (cd60c5a, the probe's 32-cycle wait only after a restart flip, and 44db9de, the flip watchdog), and so have the switch network, the driver, the phase generator and the comparator, and the two runs were not made again, since each takes about 38 CPU-minutes.
+
 Around the model the logic bench covers the rest: resets at every 30 degrees with the capacitors charged and empty, at vrect 2, 3.3 and 5 V, and the recoveries. Its misses stand in `signoff/pending` (`doc/design_review.rst`, review of the restart).
