@@ -133,7 +133,7 @@ The drawn switch network (208.4 × 320.7 um) and one driver cell (123.9 × 26.1 
 | Restart with the flip capacitors charged, three source periods | misses 1 of 36 at 22 Hz at tt and ss_cold (vrect 5 V, reset released at a zero crossing), 3 of 36 at ff_hot | The same. |
 | Recovery from a wrong polarity, three source periods | misses at vrect 5 V | The same. |
 | Restart at 15 and 30 Hz | 45 of 152 cases miss at tt, 48 at ss_cold, 59 at ff_hot | The schedule counts the 22 Hz half period until a period is measured. |
-| 1.8 V devices within 1.95 V | 2.09 V at ff_hot; 1.943 V at tt and 1.738 V at ss_cold | At ff_hot vdd is 1.95 V, the limit itself, and the overshoot of a fast edge passes it on half the devices, the kit buffers' own included (`doc/failures.md`). |
+| 1.8 V devices within 1.95 V | 2.09 V at ff_hot; 1.943 V at tt and 1.738 V at ss_cold | At ff_hot vdd is 1.95 V, the limit itself, and the overshoot of a fast edge passes it on 410 of 507 gate-to-terminal pairs, the kit buffers' own included (`doc/failures.md`). |
 | Pins within vhv + 0.35 V | 0.398 V at ss_cold and vrect 5 V; within 0.345 V at the other eight points | A flip capacitor left floating at vhv rises with the moving terminal through the drawn top switch's drain-source stripes (`doc/failures.md`). |
 
 The restart misses come from the logic bench around the model (`signoff sim signoff/cessa.toml logic --corner tt,ss_cold,ff_hot` at 8946deb, the model's parameters extracted at each corner). Meeting them needs the source phase while nothing conducts, from a slope detector or a level referred to vrect, which would be a new block.

@@ -81,7 +81,7 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **A switch without current read as open.** A switch that carried no current in the model bench's staircase entered the model as 1 GOhm without a message. Only the top-plate and short switches at the two lowest steps may read that ceiling now, and any other such reading stops the extraction.
 - **Bridge PMOS taken at the corner's vrect.** The rectifier PMOS was read once at the corner's vrect (1.62 kOhm at tt) and reused near the bridge's optimum, where it reads 34 kOhm at 0.7 V (118 kOhm at ss_cold). It is now read at 20 levels from 0.1 to 6 V and taken at each run's own vrect. The bridge's optimum moved to 0.70 to 0.76 V and the harvest gain to 6.21, 6.52 and 5.48 at tt, ss_cold and ff_hot (`signoff sim signoff/cessa.toml model --corner tt,ss_cold,ff_hot` at 8946deb, extracted core).
 - **Logic bench at tt only.** The logic bench read committed parameters extracted at tt, though the comparator's threshold and delay, the phase widths and the diode law all move with the corner (the comparator fires at -129.6 mV at ss_cold and -156.4 mV at ff_hot against -139.6 mV at tt). It now extracts them itself at each corner. The calibration, every-crossing and watchdog cases pass at all three, and ff_hot loses two more charged restarts at 5 V than tt.
-- **1.8 V devices at ff_hot, where vdd is the rating itself.** With the comparator, the trim DAC and the phase generator mended, the 1.8 V devices stay within 1.943 V at tt and 1.738 V at ss_cold in every whole-circuit run, but at ff_hot vdd is 1.95 V, the limit itself, and 527 of the 1014 gate-to-terminal pairs go past it by the few tens of millivolts that every CMOS node overshoots a rail at a fast edge, the kit buffers' own nodes included. The worst is 2.09 V on the comparator's select gate, where a kit buffer's sel edge undershoots ground (`signoff sim signoff/cessa.toml harvest --corner tt,ss_cold,ff_hot` at 0ff8aff, extracted core). Three recorded attempts (the DAC's switches moved to the units' sources with a 5 V output PMOS, the slow ramp reset in the phase generator, and capacitors on the inverters behind the logic's trim bits and sel) met the row at tt and ss_cold. At ff_hot it stays open, since a limit equal to the supply leaves no room for any overshoot.
+- **1.8 V devices at ff_hot, where vdd is the rating itself.** With the comparator, the trim DAC and the phase generator mended, the 1.8 V devices stay within 1.943 V at tt and 1.738 V at ss_cold in every whole-circuit run, but at ff_hot vdd is 1.95 V, the limit itself, and 410 of the 507 gate-to-terminal pairs go past it by the few tens of millivolts to 0.14 V that a CMOS node overshoots a rail at a fast edge, the kit buffers' own nodes included. The worst, 2.09 V, is between the logic's sel line and the comparator's switch-gate node gn (`signoff sim signoff/cessa.toml harvest --corner tt,ss_cold,ff_hot` at 0ff8aff and the clean-clone `.ci/run` of 5ce1750, extracted core). Three recorded attempts (the DAC's switches moved to the units' sources with a 5 V output PMOS, the slow ramp reset in the phase generator, and capacitors on the inverters behind the logic's trim bits and sel) met the row at tt and ss_cold. At ff_hot it stays open, since a limit equal to the supply leaves no room for any overshoot.
 - **Power as idle windows and one flip.** The power figure was idle power from two windows (207.4 nW and 172.7 nW, 17% apart) plus twice one flip's energy, not the mean over a source period. A whole period on kit cells does not fit the budget: a kit-cell clock cycle costs 2.8 to 3 s of CPU (about 69 time points of 4.6 Newton iterations over 3778 transistors, half of them spent growing the step back after each edge), and the 1556 cycles up to the end of a period would take about 75 CPU-minutes. Trapezoidal integration (64 s for 20 cycles against 66 s) and bypass off (91 s) did not help. The bench now runs the analog blocks with the RTL in d_cosim over one whole period at steady state, then replays the kit-cell logic on that run's comparator output and done, holding everything up to the period's start, every input change in it and each flip until the logic can arm again, and charging the quiet cycles left out at a measured quiet cycle.
 - **Replay inputs losing their edges.** The replay's PWL inputs kept a corner only where a recorded input had moved 50 mV since the last kept one, so a step after a still stretch became a ramp from that corner. done rose over 0.62 ms instead of 75 ns, and the kit-cell logic took it eight cycles into the first flip and ended the flip there. The replay's edge match against the RTL caught it. The sample before each kept corner is now kept as well.
 - **Replay ending short of its last cut.** wrdata writes time to 11 digits, so the record ended just before the last kept span's end and that span's energy could not be read. The replay now runs 2 us past its last cut, while the clock is low.
