@@ -9,12 +9,12 @@ from pathlib import Path
 
 from . import conditions as bench
 from . import flips as flipping
-from . import oxide, waves
+from . import oxide, pins, waves
 
 START = "xdut.xcontrol.start"
 DONE = "xdut.xcontrol.done"
-PINS = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", "0", "clk", "rst_n", "cal_done"]
-SAVED = ["vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b", "vrect", "vhv", "vdd", START, DONE, "cal_done"]
+PINS = [*pins.PINS, "vrect", "vhv", "vdd", "0", "clk", "rst_n", "cal_done"]
+SAVED = [*pins.PINS, "vrect", "vhv", "vdd", START, DONE, "cal_done"]
 # Both runs start 60 degrees before a zero crossing of the source current. At ff_hot the
 # rectifier stops conducting about 20 degrees before it, and the logic needs about 16 degrees
 # from reset to calibrate and arm.
@@ -195,6 +195,7 @@ class Preset:
     load: float
     crossings: list
     flips: list
+    record: waves.Waves
 
 
 def steady_preset(folder, vrect, level, measures=(), extra=(), phase=PRESET_PHASE, after=AFTER_LAST_CROSSING):
@@ -216,4 +217,4 @@ def steady_preset(folder, vrect, level, measures=(), extra=(), phase=PRESET_PHAS
     presets = list(flipping.coupled_fixed_point([presets, found[0].capacitors], jacobian))
     load = first_load(vrect, found[0].coefficient)
     print(f"preset from the first run: {', '.join(f'{value:.4f} V' for value in presets)}, load {load / 1e6:.3f} MOhm")
-    return Preset(presets, load, crossings, found)
+    return Preset(presets, load, crossings, found, record)

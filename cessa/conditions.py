@@ -18,6 +18,7 @@ STORAGE_CAPACITANCE = 2.1e-6
 CLOCK_PERIOD = 1 / 32768
 EDGE = 20e-9
 RESET_RELEASE = 3 * CLOCK_PERIOD
+FIRST_EDGE = 10e-6
 
 # tanh spans 10% to 90% over 2.2, so this gives the sine's zero crossing a 20 ns edge
 EDGE_SHARPNESS = 2.2 / (EDGE * 2 * math.pi / CLOCK_PERIOD)
@@ -33,6 +34,17 @@ SMOOTH_CLOCK_STEP = 12e-6
 PULSE_CLOCK = f"vclk clks 0 pulse(0 {{vdd}} 10u {EDGE:.3g} {EDGE:.3g} {CLOCK_PERIOD / 2 - EDGE:.6g} {CLOCK_PERIOD:.9g})"
 
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def clock_corners(stop, edge=EDGE):
+    """PWL corners of the clock, a corner at each end of every edge, over the periods that start before stop."""
+    corners = ["0 0"]
+    start = FIRST_EDGE
+    while start < stop:
+        high = start + CLOCK_PERIOD / 2
+        corners += [f"{start:.12g} 0", f"{start + edge:.12g} {{vdd}}", f"{high:.12g} {{vdd}}", f"{high + edge:.12g} 0"]
+        start += CLOCK_PERIOD
+    return " ".join(corners)
 
 
 def clock_and_reset(smooth=True, release=RESET_RELEASE):

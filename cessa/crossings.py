@@ -2,11 +2,12 @@
 
 import argparse
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .report import children_cpu
 
 CONFIG = "benches/crossings.toml"
 CORNERS = ("ss_cold_rc_low", "ff_hot_1v6_rc_high")
@@ -131,8 +132,7 @@ def run_all(cores):
         text = result.stdout + result.stderr
         (OUT / f"{call.name}.log").write_text(text)
         done.append((call, text))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    cpu = children_cpu()
     (OUT / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
     return done, cpu
 

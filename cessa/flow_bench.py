@@ -6,14 +6,13 @@ Run by signoff as a command bench (in $SIGNOFF_DIR), or by `make flow` (in build
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from .report import figure
+from .report import children_cpu, figure
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "logic" / "flow"
@@ -225,11 +224,10 @@ def main(argv=None):
         results = figures(orfs, work)
     except (FlowError, OSError) as error:
         sys.exit(f"flow: {error}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for name, value in results.items():
         figure(name, value)
-    figure("cpu_s", used.ru_utime + used.ru_stime)
+    figure("cpu_s", children_cpu())
     figure("wall_s", time.monotonic() - start)
     return 0
 

@@ -8,7 +8,7 @@ from . import circuit
 from . import conditions as bench
 from . import flips as flipping
 from . import oxide, pins, waves
-from .report import figure
+from .report import children_cpu, figure
 
 # The steady-state gate holds the capacitor drift to 0.5% as five flips from the preset would show it.
 HELD_PERCENT = 0.5
@@ -39,8 +39,7 @@ def main():
     print(f"largest gate-oxide voltage {stress:.3f} V on {device}")
     thin, thin_device = max(oxide.worst(circuit.measured(folder, run), thin_names) for run in ("preset", "harvest"))
     print(f"largest gate-oxide voltage of a 1.8 V device {thin:.3f} V on {thin_device}")
-    records = [waves.read(folder / "preset.txt"), record]
-    excursion, pin = max(pins.excursion(run) for run in records)
+    excursion, pin = max(pins.excursion(run) for run in (preset.record, record))
     print(f"largest pin excursion beyond the rails {excursion:.3f} V on {pin}")
     found = flipping.find_flips(record, level, circuit.START, circuit.DONE)
     for flip in preset.flips + found:
@@ -67,6 +66,7 @@ def main():
         else:
             print(f"no flip_coefficient: a capacitor drifted {drift:.3f}% from its preset in {len(found)} flips, "
                   f"{held:.3f}% as {HELD_FLIPS} flips would show it, more than {HELD_PERCENT}%")
+    figure("cpu_s", children_cpu())
     return 0
 
 

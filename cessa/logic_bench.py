@@ -3,14 +3,13 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import model_params, model_run
-from .report import figure
+from .report import children_cpu, figure
 from .waves import WaveError
 
 ROOT = model_run.ROOT
@@ -66,16 +65,9 @@ def restart_misses(verdicts):
     return counts
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def corner_params():
     """The model's parameters from the block decks at the corner that signoff gives."""
-    params, cpu = model_params.extract_at_corner(folder())
-    print(f"cpu of the extraction {cpu:.1f} s")
-    return params
+    return model_params.extract_at_corner(folder())[0]
 
 
 def main():

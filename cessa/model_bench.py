@@ -3,22 +3,16 @@
 import importlib
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
 from . import conditions as bench
 from . import model_flip, model_params
-from .report import figure
+from .report import children_cpu, figure
 
 MODEL = "cessa.model_run"
 MODEL_FIGURES = ("harvest_gain", "harvest_gain_net", "vrect_opt_flip", "vrect_opt_bridge", "power_flip_nw",
                  "power_bridge_nw", "timing_loss_nw")
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def load_model():
@@ -64,7 +58,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # Block extraction
-    params, extraction_cpu = model_params.extract_at_corner(folder)
+    params = model_params.extract_at_corner(folder)[0]
 
     # Flips on transistors
     model, missing = load_model()
@@ -76,7 +70,7 @@ def main():
         print(f"transistors at vrect {point:g} V: {flip.before:.4f} V to {flip.after:.4f} V, capacitors after "
               f"{', '.join(f'{value:.4f}' for value in flip.capacitors)} V")
         figure(f"coefficient_transistors_{label(point)}", flip.coefficient)
-    print(f"cpu of the extraction {extraction_cpu:.1f} s, of the transistor flips {flips_cpu:.1f} s")
+    print(f"cpu of the transistor flips {flips_cpu:.1f} s")
     if model is None:
         print(f"model bench: {missing}, so the model's flips and harvest sweep can't run", file=sys.stderr)
         return 1

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import conditions, model_params, model_run
-from .report import figure
+from .report import children_cpu, figure
 
 START = 5.0
 MARKS = (5.5, 6.0)
@@ -18,11 +17,6 @@ PERIODS = 1800
 RATE_PERIODS = 20
 TAIL_PERIODS = 200
 COLUMNS = ("seconds", "vrect", "flips", "armed", "restarted")
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def climb(params, start=START, periods=PERIODS, load=0.0):
@@ -90,20 +84,16 @@ def figures(run):
     return values
 
 
-def extracted():
-    """The model's parameters from the block decks at the corner that signoff gives."""
-    params, cpu = model_params.extract_at_corner(Path(os.environ["SIGNOFF_DIR"]))
-    print(f"cpu of the extraction {cpu:.1f} s")
-    return params
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", type=Path, help="a params.txt of a model or logic bench run, in place of the extraction")
     parser.add_argument("--periods", type=int, default=PERIODS, help="source periods to run the climb for")
     parser.add_argument("--trajectory", type=Path, help="write vrect and the flip counts at each period's end here")
     arguments = parser.parse_args()
-    params = model_params.read(arguments.params) if arguments.params else extracted()
+    if arguments.params:
+        params = model_params.read(arguments.params)
+    else:
+        params = model_params.extract_at_corner(Path(os.environ["SIGNOFF_DIR"]))[0]
 
     before = children_cpu()
     run = climb(params, periods=arguments.periods)

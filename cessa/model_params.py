@@ -562,6 +562,7 @@ def extract_at_corner(folder):
         print(f"extraction note {name} {value:.6g}")
     for name, seconds in cpu.items():
         print(f"cpu of the {name} deck {seconds:.1f} s")
+    print(f"cpu of the extraction {sum(cpu.values()):.1f} s")
     return params, sum(cpu.values())
 
 

@@ -15,12 +15,14 @@ from pathlib import Path
 
 from . import waves
 from .circuit import link_logic, simulate
-from .conditions import CLOCK_PERIOD, EDGE, KIT_CELLS, RESET_RELEASE
-from .report import figure
+from .conditions import CLOCK_PERIOD, EDGE, KIT_CELLS, RESET_RELEASE, clock_corners
+from .report import children_cpu, figure
 from .waves import WaveError
 
-# The logic raises cal_done at cycle 53, about 1.72 ms after reset.
+# The logic raises cal_done at cycle 53, about 1.72 ms after reset. The clock's last period
+# starts before CLOCK_STOP, so that it ends 20 us before the take-over.
 TAKE_OVER = 2.0e-3
+CLOCK_STOP = TAKE_OVER - 20e-6 - CLOCK_PERIOD
 SETTLE = 2e-3
 
 # (ratio, from, to) of each ramp in volts, and its slope in V/s
@@ -103,17 +105,6 @@ wrdata {name}.txt v(vp) v(vn) v(cmp) v(cal_done) v(trim4_b) v(trim3_b) v(trim2_b
 """
 
 
-def clock_corners(stop):
-    """The clock as PWL corners with 20 ns edges from 10 us, up to stop, then low."""
-    corners = ["0 0"]
-    start = 10e-6
-    while start + CLOCK_PERIOD < stop:
-        high = start + CLOCK_PERIOD / 2
-        corners += [f"{start:.9g} 0", f"{start + EDGE:.9g} {{vdd}}", f"{high:.9g} {{vdd}}", f"{high + EDGE:.9g} 0"]
-        start += CLOCK_PERIOD
-    return " ".join(corners)
-
-
 def take_over(line, switch):
     """The line's two 1 kOhm paths: from the logic's buffer until switch rises, then from the bench."""
     return "\n".join([
@@ -173,7 +164,7 @@ def offset_deck(name, header, plan, vdd, high):
     take = [take_over(line, "take") for line in CONTROL] + [take_over(line, "taketrim") for line in TRIM]
     text = DECK.format(
         name=name, header=header, netlist=os.environ["SIGNOFF_NETLIST"], kit=os.path.expandvars(KIT_CELLS), root=os.getcwd(),
-        clock=clock_corners(TAKE_OVER - 20e-6), release=RESET_RELEASE, released=RESET_RELEASE + EDGE,
+        clock=clock_corners(CLOCK_STOP), release=RESET_RELEASE, released=RESET_RELEASE + EDGE,
         take_control=TAKE_OVER, take_control_end=TAKE_OVER + 1e-6, take_trim=take_trim, take_trim_end=take_trim + 1e-6,
         take="\n".join(take), digital="\n".join(digital_source(line, parts, vdd) for line, parts in segments.items()),
         vn_points=pwl(terminals["vn"]), vp_points=pwl(terminals["vp"]), stop=f"{start:.6g}")
@@ -256,6 +247,7 @@ def main():
         figure(f"trimmed_operating_sel{selection}_mv", (value - plain_value) * 1e3)
     figure("izcd_na", izcd * 1e9)
     figure("izcd_nominal_na", izcd_nominal * 1e9)
+    figure("cpu_s", children_cpu())
     return 0
 
 

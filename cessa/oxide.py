@@ -15,7 +15,7 @@ LOW_VOLTAGE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.I)
 
 
 def subcircuits(text):
-    """{name: (ports, [(instance, nodes, cell)])} of every .subckt in a SPICE text."""
+    """{name: (ports, [(instance, nodes, cell, {parameter: text})])} of every .subckt in a SPICE text."""
     text = re.sub(r"\n\+", " ", text)
     found, current = {}, None
     for raw in text.split("\n"):
@@ -31,7 +31,8 @@ def subcircuits(text):
             current = None
         elif current is not None and head.startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
-            current[1].append((words[0].lower(), nodes[:-1], nodes[-1].lower()))
+            parameters = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+            current[1].append((words[0].lower(), nodes[:-1], nodes[-1].lower(), parameters))
     return found
 
 
@@ -54,7 +55,7 @@ def devices(text, instance, cell, nets, kind=HIGH_VOLTAGE):
                 return local[node]
             return "0" if node in ("0", "gnd") else f"{path}.{node}"
 
-        for child, nodes, model in children:
+        for child, nodes, model, _ in children:
             if kind.match(model):
                 drain, gate, source, body = (net(node) for node in nodes[:4])
                 found.append((f"{path}.{child}", model, {"d": drain, "g": gate, "s": source, "b": body}))

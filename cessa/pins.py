@@ -4,6 +4,7 @@ import numpy as np
 
 from .waves import WaveError
 
+# The harvester terminals and the flip-capacitor plates
 PINS = ("vp", "vn", "cf1t", "cf1b", "cf2t", "cf2b", "cf3t", "cf3b")
 
 

@@ -36,7 +36,6 @@ move start and sel where the RTL did (within a cycle), each edge inside a kept s
 """
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -44,7 +43,7 @@ from . import circuit
 from . import conditions as bench
 from . import flips as flipping
 from . import power, power_replay, waves
-from .report import figure
+from .report import children_cpu, figure
 
 CAL_CYCLES = 53
 LONGEST_DELAY = 0.5e-3
@@ -63,7 +62,7 @@ PROBE_CYCLES = 9
 FLIP_MARGIN = 20e-6
 FLIP_TAIL = 200e-6
 
-FIRST_EDGE = power_replay.FIRST_EDGE
+FIRST_EDGE = bench.FIRST_EDGE
 CMP = power_replay.CMP
 SEL = power_replay.SEL
 TRIMS = power_replay.TRIMS
@@ -105,25 +104,19 @@ def check_armed(time, sel, level, window_start, first_start):
         raise waves.WaveError(f"sel changed at {changes[0] * 1e3:.4f} ms, so the probe had not armed before the period")
 
 
-def cpu_seconds():
-    """User and system time of the finished simulations so far."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vrect = float(os.environ["SIGNOFF_VRECT"])
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     circuit.link_logic(folder)
     preset = circuit.steady_preset(folder, vrect, level, phase=PHASE, after=PRESET_AFTER)
-    cpu = {"preset": cpu_seconds()}
+    cpu = {"preset": children_cpu()}
 
     # One source period with the logic in d_cosim
     window = period_window()
     record = circuit.simulate(folder, "power", period_deck(vrect, preset, window[1]))
     logic = waves.read(folder / "power_logic.txt")
-    cpu["period"] = cpu_seconds() - cpu["preset"]
+    cpu["period"] = children_cpu() - cpu["preset"]
     edges = power.rising_edges(FIRST_EDGE, bench.CLOCK_PERIOD, 0, window[1])
     calibrated, cycles = check_calibration(record.time, record["cal_done"], level, edges)
     print(f"cal_done at cycle {cycles}, {calibrated * 1e3:.4f} ms (RTL)")
@@ -146,7 +139,7 @@ def main():
 
     # The logic on kit cells, fed the comparator output and done of the run above
     replayed = power_replay.run(folder, record, logic, window, [(flip.start, flip_window) for flip, flip_window in zip(found, flip_windows)], level)
-    cpu["replay"] = cpu_seconds() - cpu["preset"] - cpu["period"]
+    cpu["replay"] = children_cpu() - cpu["preset"] - cpu["period"]
     if replayed.cal_cycles != CAL_CYCLES:
         raise waves.WaveError(f"cal_done on kit cells rose at cycle {replayed.cal_cycles}, not at cycle {CAL_CYCLES}")
     print(f"kit cells: cal_done at cycle {replayed.cal_cycles}, trim {replayed.trim}, {replayed.cycles} cycles replayed, "

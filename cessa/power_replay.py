@@ -10,11 +10,11 @@ import numpy as np
 
 from . import circuit
 from . import conditions as bench
-from . import power, waves
+from . import oxide, power, waves
 from .waves import WaveError
 
 FAST_EDGE = 0.1e-9
-FIRST_EDGE = 10e-6
+FIRST_EDGE = bench.FIRST_EDGE
 OPTIONS = ".option klu bypass=1 method=gear minbreak=1e-12"
 
 CMP = "xdut.xcontrol.xsense.cmp"
@@ -105,13 +105,7 @@ def corner_clock(stop):
     edge, so a flip-flop takes its data after that data has changed. A PWL corner keeps
     every breakpoint (with minbreak at 1 ps).
     """
-    corners = ["0 0"]
-    start = FIRST_EDGE
-    while start < stop:
-        high = start + bench.CLOCK_PERIOD / 2
-        corners += [f"{start:.12g} 0", f"{start + FAST_EDGE:.12g} {{vdd}}", f"{high:.12g} {{vdd}}", f"{high + FAST_EDGE:.12g} 0"]
-        start += bench.CLOCK_PERIOD
-    return "vclk clks 0 pwl(" + " ".join(corners) + ")"
+    return f"vclk clks 0 pwl({bench.clock_corners(stop, FAST_EDGE)})"
 
 
 # Cut points
@@ -275,42 +269,22 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
 
 
-def joined(text):
-    """Lines of a SPICE file with continuation lines joined to theirs."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def kit_sizes(library, *netlists):
     """{device: {(l, w, nf)}} in metres of every transistor in the kit cells that the netlists place."""
-    cells = {}
-    name = None
-    for line in joined(library):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1].lower()
-            cells[name] = []
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name and words[0][0].lower() == "x":
-            cells[name].append(line)
-    placed = {line.split()[-1].lower() for text in netlists for line in joined(text) if line[:1].lower() == "x"}
+    cells = oxide.subcircuits(library)
+    placed = set()
+    for text in netlists:
+        for line in re.sub(r"\n\+", " ", text).splitlines():
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0][0].lower() == "x":
+                placed.add(words[-1].lower())
     sizes = {}
     for cell in sorted(placed & set(cells)):
-        for line in cells[cell]:
-            words = line.split()
-            values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
-            if len(words) < 6 or "l" not in values or "w" not in values:
-                raise ValueError(f"{cell}: no transistor with a length and width in '{line}'")
+        for instance, nodes, device, values in cells[cell][1]:
+            if len(nodes) != 4 or "l" not in values or "w" not in values:
+                raise ValueError(f"{cell}: {instance} is not a transistor with a length and width")
             size = (spice_number(values["l"]) * SCALE, spice_number(values["w"]) * SCALE, spice_number(values.get("nf", "1")))
-            sizes.setdefault(words[5].lower(), set()).add(size)
+            sizes.setdefault(device, set()).add(size)
     if not sizes:
         raise ValueError("the netlists place no kit cell")
     return sizes

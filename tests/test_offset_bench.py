@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cessa import offset_bench
+from cessa import conditions, offset_bench
 from cessa.waves import WaveError, Waves
 
 
@@ -72,10 +72,11 @@ def test_a_fixed_code_before_the_logic_code_is_refused(monkeypatch):
 
 
 def test_the_clock_stops_before_the_take_over():
-    corners = offset_bench.clock_corners(1e-3).split()
+    corners = conditions.clock_corners(offset_bench.CLOCK_STOP).split()
     times = [float(value) for value in corners[0::2]]
-    assert max(times) < 1e-3 and corners[-1] == "0"
-    assert sum(1 for value in corners[1::2] if value == "{vdd}") == 2 * 32
+    assert max(times) < offset_bench.TAKE_OVER - 20e-6 and corners[-1] == "0"
+    cycles = sum(1 for value in corners[1::2] if value == "{vdd}") // 2
+    assert cycles == 64
 
 
 def current_record(amperes):

@@ -18,6 +18,8 @@ Each stage's tail is a copy of the bias diode (4 by 8 um) on the bias core's own
 | izcd, sigma | 8.0% | 6.6% | 7.9% | 6.5% | |
 | Mean phase against izcd, slope and correlation | −0.91, −0.68 | −0.89, −0.65 | −0.98, −0.98 | −0.98, −0.99 | |
 
+The clean-clone `.ci/run` of commit 5ce1750 (`signoff run`, the same 20 samples a corner, schematic) holds the phases from 49.1 us (ff_hot) to 85.2 us (ss_cold) and the gaps from 3.46 to 7.41 us. It came after the slow ramp reset (64e1e59) and the lagged bottom plate of the c phases (406e2c0), and it gives the trimmed offset as −1.28 to 1.95 mV over the 40 values of the offset bench.
+
 "Before" is `signoff sim signoff/cessa.toml phase_timing --corner tt,ss_cold,ff_hot` at commit 761674a, which drew the same fixed-seed samples at ss_cold and ff_hot (and tt's as well), and "now" is `signoff sim signoff/cessa.toml phase_timing --corner ss_cold,ff_hot --samples 20 -j 2` at commit 8414948, which took 1277 s of CPU (user and system) for the 40 samples and the two nominal runs. Without mismatch the phases run from 53.6 us (ff_hot) to 71.4 us (ss_cold) and 64.1 to 66.2 us at tt, and the gaps from 3.96 to 6.58 us (5.07 to 5.34 us at tt), from the same command and `--corner tt --samples 0`. The same run at commit 09b1dd2, with thirteen units in the late detector and 9.5 um of MIM, met the four rows too, but its shortest gap was 3.17 us against a longest of 7.15 us. The late detector therefore gained a unit, which raises the gap by about 4% (ln 7 against ln 6.5), and the MIM shrank to hold the phase.
 
 Within one sample the phases now agree to about 3% (d1 is the shortest), and the mean phase goes as izcd to the power −0.98, so nearly all of the spread left is that of the bias core's current. The gaps follow it as well. The longest gap, 7.37 us at ss_cold, is the row with the least margin (8.5%), and the shortest gap has 14%. The gap is a smaller share of the phase at ff_hot (7.2%) than at ss_cold (8.6%), since the ramp falls from the higher vdd while the detectors' n Vt ln 7 grows less, and that difference uses up much of the gap's room. A smaller spread of the core's current needs larger core devices, and at 8 by 16 um the core with the tails on its gate lines settled too slowly (doc/failures.md).
