@@ -414,10 +414,10 @@ bench showed, and binding figures whose evidence was not what their row says.
      - The power bench measures one whole source period at steady state: the analog blocks
        with the RTL in d_cosim, then the kit-cell logic on transistors fed that run's cmp and
        done. The replay holds every input change and each flip until the logic can arm, and
-       charges the quiet cycles left out at a measured quiet cycle. At tt it reads 200.6 nW
-       (167.4 nW analog from vdd, 8.1 nW from vhv, 25.2 nW logic), idle 195.0 nW, 127 pJ a
-       flip, with the logic calibrated at cycle 53 on the RTL and the kit cells and both flips
-       after their crossings (commit f38e84e).
+       charges the quiet cycles left out at a measured quiet cycle. At tt the analog part
+       reads 167.4 nW from vdd and 8.1 nW from vhv, with the logic calibrated at cycle 53 on
+       the RTL and the kit cells and both flips after their crossings (clean-clone run of
+       5ce1750); the logic's share is withdrawn (T13).
      - power (``power_nw`` by part and rail, ``idle_power_nw``, ``flip_energy_nj``)
    * - T7
      - Each sample's trim search and its trip ramps ran in separate ngspice runs, and nothing
@@ -459,3 +459,9 @@ bench showed, and binding figures whose evidence was not what their row says.
        the bins it uses, and the harvest, model and logic benches fit their budgets.
      - the clean-clone ``.ci/run`` of 5ce1750: 28.3 minutes on 8 cores and 138 CPU-minutes in
        all, a harvest point at most 3.5 minutes, the power run 13.1 CPU-minutes
+   * - T13
+     - The kit-cell replay gave the logic 25.2 nW at tt, below the netlist's own leakage.
+     - serious
+     - The logic's share, the total, idle power and energy a flip are withdrawn; cause not
+       traced.
+     - README and datasheet power rows

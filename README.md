@@ -32,7 +32,7 @@ The switch network and its drivers are drawn, and every bench of `signoff/cessa.
 | Zero crossings without a flip, from reset | 0 | 0 at all nine points | 0 at all nine points, one crossing of each polarity a point |
 | Comparator offset after trim, 20 samples at 0 C and 70 C | within 3 mV | 2.81 mV (−1.28 to 3.58 mV before trim) | −1.28 to 1.95 mV (schematic; −2.26 to 2.51 mV before trim) |
 | Calibration, cycles from reset | at most 64 | 53 | 53 |
-| Mean power from vdd and vhv over a source period | at most 400 nW | not measured | 200.6 nW (extracted core): 167.4 nW analog and 25.2 nW logic from vdd, 8.1 nW from vhv; idle 195.0 nW, 127 pJ a flip |
+| Mean power from vdd and vhv over a source period | at most 400 nW | not measured | 167.4 nW analog from vdd and 8.1 nW from vhv (extracted core). The logic's share from the kit-cell replay reads below the netlist's own leakage at tt, so it, the total, the idle power and the energy a flip are withdrawn |
 | Bias settling after a 1 us and a 1 ms ramp | at most 200 us | 29.5 us | 92.9 us (schematic, ss_cold, 1 us ramp) |
 | Harvest gain over a full bridge, model | at least 4 | not built | 5.48 (model, ff_hot); 6.21 at tt, 6.52 at ss_cold |
 | Model against transistors, flipping coefficient | within 0.03 | not built | 0.0007 (ss_cold); 0.0003 at tt, 0.0002 at ff_hot |

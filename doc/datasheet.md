@@ -65,9 +65,9 @@ Corners are tt (1.8 V, 25 C), ss_cold (ss, 1.6 V, 0 C, high resistance and capac
 | Comparator input-referred noise | tt, at the operating threshold, estimate from `.noise` | | 31 | | uV rms | schematic, `signoff sim ... zcd_noise` at 58b9fb9 |
 | Comparator delay | the model bench's ramp through the threshold, tt | | 111 | | us | schematic, model bench at 5ce1750 |
 | Calibration | cycles from reset to cal_done, each corner | 53 | 53 | 53 | cycles | schematic, 5ce1750 |
-| Mean power over a source period, vdd and vhv | tt, vrect 3.3 V, steady state | | 200.6 | 400 (limit) | nW | extracted, logic as kit cells replayed on the period run, 5ce1750 |
-| The same by part | analog from vdd, logic from vdd, vhv | | 167.4, 25.2, 8.1 | | nW | the same |
-| Idle power, energy a flip | the same | | 195.0, 127 | | nW, pJ | the same |
+| Mean power over a source period, vdd and vhv | tt, vrect 3.3 V, steady state | | withdrawn | 400 (limit) | nW | the logic's share from the kit-cell replay reads below the netlist's own leakage at tt, so it and the total are withdrawn |
+| The same by part | analog from vdd, vhv | | 167.4, 8.1 | | nW | extracted, 5ce1750 |
+| Idle power, energy a flip | the same | | withdrawn | | nW, pJ | both hold the logic's replayed share |
 | Bias settling | 1 us and 1 ms vdd ramps, each corner | | 77.7 | 92.9 | us | schematic, 5ce1750 |
 | Flip phase width | each corner | 54.4 | 65.2 to 67.3 | 72.4 | us | schematic, 5ce1750 |
 | Gap between phases | each corner | 3.89 | 4.97 | 6.59 | us | schematic, 5ce1750 |
@@ -101,7 +101,7 @@ Harvested power against vrect on the model at tt, for the flipping circuit and f
 
 ![Power by rail, and as idle power and flips](power.png)
 
-Mean power over a source period by rail, and as idle power plus flips at 44 flips a second (the same run).
+Mean power over a source period by rail, and as idle power plus flips at 44 flips a second (the same run). The vdd bar and both bars on the right hold the logic's share from the kit-cell replay, which reads below the netlist's own leakage at tt, so they are withdrawn with it; only the vhv bar stands.
 
 ![Offset before and after trim over the 40 draws](offset.png)
 

@@ -86,3 +86,4 @@ Each entry is a failure met while designing, with its cause and the fix. The fig
 - **Replay inputs losing their edges.** The replay's PWL inputs kept a corner only where a recorded input had moved 50 mV since the last kept one, so a step after a still stretch became a ramp from that corner. done rose over 0.62 ms instead of 75 ns, and the kit-cell logic took it eight cycles into the first flip and ended the flip there. The replay's edge match against the RTL caught it. The sample before each kept corner is now kept as well.
 - **Replay ending short of its last cut.** wrdata writes time to 11 digits, so the record ended just before the last kept span's end and that span's energy could not be read. The replay now runs 2 us past its last cut, while the clock is low.
 - **Setup cost of the kit-cell netlist, cut.** The replay includes a copy of the header's `models_fet.spice` cut to the bins that the placed kit cells' sizes fall in, written into its run folder. A 20-cycle run gave the same waveform to the last printed digit, with 6.6 s of setup and 280 MB against 335 s and 3.3 GB, and 59 s of transient against 91 s. The power bench reads 200.63 nW at tt in 13.5 core-minutes (`signoff sim signoff/cessa.toml power --corner tt` at f38e84e, extracted core).
+- **Logic's share of the power below its own leakage.** The replay gave the kit-cell logic 25.2 nW of the 200.6 nW at tt (clean-clone run of 5ce1750), and the earlier split cross-check 22.4 nW (bb90423). The synthesised netlist alone on its own rail at tt, 1.8 V, 25 C, with its outputs on kit buffers, draws 39.3 nW with the clock held low after reset and 78.3 nW clocked through the wait before the search (39.3 and 111.4 nW with the kit cells as extracted layouts). Those netlist figures come from a run outside this tree's benches and were not repeated here. The bench printed its figure with nothing to compare it against. Cause not traced; the candidates are the transistor models cut to the placed cells' bins, the energy summed over sparse time points at a 20 us maximum step, and the charge given to the cycles left out. The logic's share, the total, the idle power and the energy a flip are withdrawn from the README and the datasheet; the analog 167.4 nW from vdd and 8.1 nW from vhv stand. Analog blocks near those figures and a logic near 80 nW would still meet the 400 nW row.
