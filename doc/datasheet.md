@@ -101,7 +101,7 @@ Harvested power against vrect on the model at tt, for the flipping circuit and f
 
 ![Power by rail, and as idle power and flips](power.png)
 
-Mean power over a source period by rail, and as idle power plus flips at 44 flips a second (the same run). The vdd bar and both bars on the right hold the logic's share from the kit-cell replay, which reads below the netlist's own leakage at tt, so they are withdrawn with it; only the vhv bar stands.
+Mean power over a source period by rail, and as idle power plus flips at 44 flips a second (the same run). The vdd bar and both bars on the right hold the logic's withdrawn share (the power rows above); only the vhv bar stands.
 
 ![Offset before and after trim over the 40 draws](offset.png)
 
